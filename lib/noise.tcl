@@ -10,9 +10,10 @@ namespace eval noise {
 # Output variance (V^2) from 0 to band of the sampled kT/C terms, which .noise
 # cannot see:
 #   G and C: four charge samples of kT u a period at S1, white at the input
-#   C1b: two charge samples of kT u a period into B, seen at v1 through u/8
-#        and reaching vout through H(z) (1 - z^-1) / g
-proc noise::sampled {coefficients clock band unit celsius {points 2000}} {
+#   C1b: two charge samples of kT C1b a period into B, seen at v1 through
+#        C1a C1b / (C1a + C1b + C1c) and reaching vout through H(z) (1 - z^-1) / g
+# split holds the unit counts C1a, C1b and C1c.
+proc noise::sampled {coefficients split clock band unit celsius {points 2000}} {
     variable boltzmann
     foreach value [list $clock $band $unit $celsius] {
         if {![string is double -strict $value]} {
@@ -24,7 +25,14 @@ proc noise::sampled {coefficients clock band unit celsius {points 2000}} {
     }
     set kt [expr {$boltzmann * ($celsius + 273.15)}]
     set inputVariance [expr {4.0 * $kt / $unit}]
-    set splitVariance [expr {2.0 * $kt * $unit / pow($unit / 8.0, 2)}]
+    foreach name {C1a C1b C1c} {
+        if {![dict exists $split $name] || ![string is double -strict [dict get $split $name]]} {
+            error "no count for $name"
+        }
+    }
+    dict with split {}
+    set share [expr {double($C1a) * $C1b / ($C1a + $C1b + $C1c) * $unit}]
+    set splitVariance [expr {2.0 * $kt * $C1b * $unit / pow($share, 2)}]
     set g [dict get $coefficients g]
     set pi [expr {acos(-1)}]
 

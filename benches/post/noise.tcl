@@ -10,15 +10,18 @@ if {![info exists env(SIGNOFF_TEMP)]} {
 set clock 1e6
 set band 1e3
 set unit 1e-13
-set coefficients [biquad::coefficients {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}]
+set counts {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}
+set coefficients [biquad::coefficients $counts]
+set split [dict filter $counts key C1?]
 
 # OTA1 reaches vout as (1 + G/C) times its input. OTA2 reaches v1 as
 # (C1a + C1b + C1c) / C1a times its input, and vout through the shaping of v1.
 lassign [measure::read_columns [file join $folder noise_ota1.txt]] frequencies densities
 set ota1 [noise::ota $coefficients $clock $band $frequencies $densities 2.0 0]
 lassign [measure::read_columns [file join $folder noise_ota2.txt]] frequencies densities
-set ota2 [noise::ota $coefficients $clock $band $frequencies $densities 8.0 1]
-set sampled [noise::sampled $coefficients $clock $band $unit $env(SIGNOFF_TEMP)]
+set ota2Gain [expr {double([dict get $counts C1a] + [dict get $counts C1b] + [dict get $counts C1c]) / [dict get $counts C1a]}]
+set ota2 [noise::ota $coefficients $clock $band $frequencies $densities $ota2Gain 1]
+set sampled [noise::sampled $coefficients $split $clock $band $unit $env(SIGNOFF_TEMP)]
 set total [expr {$ota1 + $ota2 + [dict get $sampled input] + [dict get $sampled split]}]
 
 foreach {name variance} [list ota1_uv $ota1 ota2_uv $ota2 ktc_input_uv [dict get $sampled input] \
