@@ -147,3 +147,20 @@ OTAs leaving their .ic), so period 10 landed at x* plus the kick and never
 at x*. The start now moves by x* - x10, which cancels the kick because it is
 the same from any nearby start. A `signoff sim` run of step_match at ff_hot
 on the schematic then read 0.0193%.
+
+OTA1 offset sigma above its budget in ss_cold
+---------------------------------------------
+
+The offset bench (ota_offset, 10 mismatch samples with the trim DAC at code
+32) read an OTA1 input offset sigma of 0.718 mV in ss_cold against the plan's
+0.7 mV, and 0.638 mV at tt. Threshold differences printed from the same
+samples explain every sample to within 12 uV. The LVT load pair (48/4) had
+1.3 mV of threshold sigma and reached the input at gm_p/gm_n = 0.43, the same
+weight as the 96/2.5 input pair's 0.34 mV.
+
+- A longer input pair alone (96/4) read 0.699 mV in ss_cold, no margin.
+- The load at 72/6 (same W/L, so its share falls as 1/L) with the 96/4 pair
+  reads 0.521, 0.465 and 0.428 mV at ss_cold, tt and ff_hot. The mirror pole
+  falls to about 3 MHz and OTA1's switched-load phase margin with it, from
+  70.4 to 63.8 degrees at tt and from 66.8 to 59.8 at ff_hot (`signoff sim`
+  of ota1_loop at each corner, schematic).
