@@ -148,6 +148,97 @@ Each DAC bit steers its current to trima or trimb, so the total is constant
 and the code is monotonic. Code 32 is the untrimmed code and leaves outa one
 LSB above outb. A higher code moves vout down.
 
+Noise
+-----
+
+The noise bench gives an estimate, because .noise sees no sampled charge. Its
+figures below are from `signoff sim` of the noise bench at each corner on the
+schematic (2026-12-24, after the OTA1 load change), in uV in band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1
+     - 14.5
+     - 12.6
+     - 16.9
+   * - OTA2
+     - 34.0
+     - 28.7
+     - 39.9
+   * - kT/C of G and C
+     - 17.0
+     - 14.9
+     - 18.5
+   * - C1b's sampled charge
+     - 50.8
+     - 44.8
+     - 55.5
+   * - In band
+     - 65.1
+     - 56.7
+     - 72.8
+
+The 50 uV stretch is unmet at every corner. The two large terms both come
+through the charge sharing. k2 = (C1a/Ctot)(C1b/B), and with C1b/B at the
+1:20 limit, C1a/Ctot must be 1/8, so OTA2's input noise reaches v1 with a gain
+of eight whatever the unit counts. Only a quieter OTA2 lowers that term. The
+charge that C1b samples twice a period goes into B, and with the whole split
+scaled its term falls as 1/sqrt(C1b). By that scaling, C1b of 3 units (C1a 3,
+C1c 18, B 60, 84 units) gives about 50.3 uV in band at tt, and C1b of 4 units
+(112 units) about 48.1 uV.
+
+One attempt at the stretch was simulated and not kept. It had C1b and C1a of
+4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
+gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it gave:
+
+- noise 48.1 uV at tt, 41.6 at ss_cold and 54.6 at ff_hot, so the stretch
+  still missed at ff_hot;
+- k2 0.38% low at tt (integ2_coeff), against 0.24% with the kept split;
+- OTA2's switched-load phase margin at ff_hot 55.8 degrees against 61.5,
+  0.8 degrees above its limit, because B of 8 pF loads vout;
+- integ2 at 112 units in place of 36, and the filter at 498 in place of 422
+  (18% more capacitor area), with the same power.
+
+A plain second integrator of the same coefficient needs 161 units, so the
+attempt would also have given up most of the 125 units that the partial
+charge transfer saves. The split stays at C1a 2, C1b 1, C1c 13 and B 20.
+
+Offsets under mismatch
+----------------------
+
+The ota_offset bench holds each OTA as a follower at vcm (OTA1 with the trim
+DAC at code 32) and prints its input offset for 10 fixed-seed samples at each
+corner. From `signoff sim ... ota_offset --samples 10` on the schematic
+(2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - OTA1 offset sigma
+     - 0.465 mV
+     - 0.521 mV
+     - 0.428 mV
+     - 0.7 mV at most
+   * - OTA2 offset, mean and 3 sigma
+     - 1.73 mV
+     - 1.78 mV
+     - 1.99 mV
+     - 6.25 mV at most
+
+OTA2's limit is what the swing budget leaves for v1 (8 Vos2 within 50 mV).
+OTA1's is the plan's input sigma for a 3-sigma untrimmed output within
++-8 mV. The load of OTA1 was lengthened to meet it (see the design failures).
+
 Benches
 -------
 
