@@ -113,3 +113,87 @@ pending list until it exists.
      - The model must take g, c and e, like k2, from a bench of integ1 run
        with each sample's capacitor mismatch, at the same corner and seed.
      - Pending with the model (item model-integ1-coefficients).
+
+A review of the first cut, run as a new user would on a clean clone, and a
+second reading of the revised plan added cases 11 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A clean-clone CI took 57 minutes on 8 cores, 46 of them in tr_sweep,
+       which started only after integ2_coeff.
+     - serious
+     - tr_sweep is one transient of two tones over a common period, the
+       longest rows run first, tr_dc and integ2_coeff are shortened, and
+       every bench is budgeted in periods.
+     - The bench CPU times and the CI wall time in the design note.
+   * - 12
+     - From an all-X start the generator's pulse loop stays X in Icarus
+       whatever clk does, so the reset test fails on all eight outputs.
+     - serious
+     - A structure in which clk forces every output within two periods,
+       with every nonoverlap row kept.
+     - Row logic_unknowns (the reset test) and the nonoverlap rows, pending
+       until the reset test exists.
+   * - 13
+     - The noise estimate is 65 uV at tt against the 50 uV stretch, 51 uV of
+       it from C1b's sampled charge through the 8:1 sharing.
+     - moderate
+     - The split was analysed and a C1b of 4 units simulated (48.1 uV at tt,
+       54.6 uV at ff_hot). It was not kept, for its phase margin, coefficient
+       and area costs; the stretch stays unmet.
+     - The noise stretch row and the noise section of the design note.
+   * - 14
+     - g, c and e are never measured, so the model would take ideal ratios
+       for the first integrator.
+     - serious
+     - A bench integ1_coeff fits g, c, e and the per-period offset at every
+       corner, with a row on each, and the model takes them.
+     - The integ1_coeff rows, pending until the bench exists; the model,
+       pending.
+   * - 15
+     - Sine benches start at the ideal state, so the offset's ringing biases
+       the fit; tr_sweep's 993.6 Hz carries about 5 Hz of it.
+     - moderate
+     - Each sine starts at the circuit's rest state (one shooting step at
+       vin = vcm) plus the ideal sine state.
+     - tr_sweep before and after, side by side in the design note.
+   * - 16
+     - A coupling from C1a's bottom plate to C1b's reaches S2 unshared, 8% of
+       k2 per fF, so an adjacent C1a unit reads k2 about 2.4% high.
+     - serious
+     - C1b's neighbours are C1c units only, C1a sits on the diagonals, and
+       the ab and x wires keep away from S2 and C1b's bottom plate.
+     - The coefficient row on the extracted core, pending with the layout.
+   * - 17
+     - The model bench as planned costs 15 to 45 CPU-minutes a run, 8 to 22
+       CPU-hours for thirty runs.
+     - serious
+     - The model's block benches are budgeted in periods, about 4
+       CPU-minutes a run, measured on one run before all thirty.
+     - The model bench's recorded CPU time, pending with the model.
+   * - 18
+     - A larger split for the noise stretch would force the drawing, its
+       fault and every extracted run to be redone.
+     - moderate
+     - The clock generator and the split are settled, each with its review,
+       before the coefficient, crossing and mismatch runs and the drawing.
+     - The order of the work, and the rows of this table for cases 12
+       and 13.
+   * - 19
+     - With zero-delay cell models every tap equals clk, so a bench of
+       settled levels passes an overlap; a virtual clock leaves 990 ns of
+       slack whatever the line does.
+     - serious
+     - The self-checking bench runs with SDF delays of the slow and fast
+       Liberty and checks gap and lead in ns; the flow's constraints time
+       the gap and the lead on the routed netlist.
+     - Row logic_failures with its planted fault, and the flow slack rows,
+       pending until they exist.
