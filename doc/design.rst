@@ -260,6 +260,15 @@ start by each correction, and the trim bench takes one for each code.
 - integ2_coeff: four 40-period ramps with v1 at +-0.1 V and vout starting on
   either side of vcm, fitted as dvout = k2 (v1 - vcm) - leak (vout - vcm) +
   offset.
+- integ1_coeff: the first integrator with OTA1, the trim DAC at code 32 and
+  integ2 as its load, behind the clock generator, over four 12-period runs of
+  known vin and vout (vout steps once a period in p2, as OTA2 moves it),
+  fitted as dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + offset,
+  where vout' is the level that vout settles to in p2. At tt on the schematic
+  (`signoff sim`, 2026-12-24) it reads g, c and e 0.024%, 0.012% and -0.026%
+  from G/D, C/D and E/D, an offset of 8.8 uV a period and a fit residual of
+  0.05 uV, in 3.8 CPU-minutes at reltol 1e-4. At the default tolerance it
+  costs 1.0 CPU-minute but reads g 0.28% low, a tolerance artefact.
 - noise: the estimate that .noise allows. OTA1's input noise reaches vout
   times (1 + G/C), OTA2's reaches v1 times 8 and vout through the shaping of
   v1. The part above the band is folded flat into 0 to fs/2. The sampled terms
