@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide logscan 1.0
 
 namespace eval logscan {
-    namespace export fallbacks scan
+    namespace export fallbacks scan figures
 }
 
 # Count the transient operating points that replaced a failed one.
@@ -26,6 +26,30 @@ proc logscan::scan {path} {
     set text [read $channel]
     close $channel
     return [fallbacks $text]
+}
+
+# PRINTED FIGURES
+# Values that the deck printed as "name = number", for each name asked. The
+# last value printed under a name counts. A name never printed, or printed
+# with something other than a number, is an error.
+proc logscan::figures {text names} {
+    fallbacks $text
+    set values [dict create]
+    foreach name $names {
+        if {![regexp {^\w+$} $name]} {
+            error "'$name' is not a figure name"
+        }
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            error "$name was not printed"
+        }
+        set value [lindex $found end]
+        if {![string is double -strict $value]} {
+            error "$name = '$value' is not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
 }
 
 # COMMAND LINE
