@@ -1,5 +1,6 @@
 mulberry-lowpass second integrator coefficient
 .include cells/capbanks.spice
+.include cells/switch_sizes.spice
 .include cells/integ2.spice
 
 * Four short ramps, v1 at +-0.1 V with vout starting on either side of vcm,

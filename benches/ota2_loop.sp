@@ -1,4 +1,5 @@
 ota2 loop gain in integrator 2, both clock phases
+.include cells/switch_sizes.spice
 .param phase1=1
 
 * SUPPLY, BIAS AND HELD NODES
@@ -40,22 +41,22 @@ xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=20
 xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=2
 xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=13
 xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsav ab v1 p1 p1b vdd 0 tgate wn=1 wp=2
-xsacm ab cm p2 p2b vdd 0 tgate wn=1 wp=2
-xsxr x cm p2 p2b vdd 0 tgate wn=1 wp=2
-xsbx bt x p1 p1b vdd 0 tgate wn=0.42 wp=0.42
-xsbtr bt cm p2 p2b vdd 0 tgate wn=0.42 wp=0.42
-xsbbr bb cm p1 p1b vdd 0 tgate wn=0.42 wp=0.42
-xsbs bb s2 p2 p2b vdd 0 tgate wn=0.42 wp=0.42
+xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
+xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
+xsxr x cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
+xsbx bt x p1 p1b vdd 0 tgate wn={split_wn} wp={split_wp}
+xsbtr bt cm p2 p2b vdd 0 tgate wn={split_wn} wp={split_wp}
+xsbbr bb cm p1 p1b vdd 0 tgate wn={split_wn} wp={split_wp}
+xsbs bb s2 p2 p2b vdd 0 tgate wn={split_wn} wp={split_wp}
 
 * OUTPUT LOAD
 * E back to s1, C into s1 in p2, and the ADC
 xe s1 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
 xc cb ca sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xscr ca cm p1 p1b vdd 0 tgate wn=1 wp=2
-xscout ca vout p2 p2b vdd 0 tgate wn=1 wp=2
-xsct cb cm p1 p1b vdd 0 tgate wn=1 wp=1
-xscs cb s1 p2 p2b vdd 0 tgate wn=1 wp=1
+xscr ca cm p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
+xscout ca vout p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
+xsct cb cm p1 p1b vdd 0 tgate wn={side_wn} wp={side_wp}
+xscs cb s1 p2 p2b vdd 0 tgate wn={side_wn} wp={side_wp}
 cadc vout 0 2p
 
 * WIRE ESTIMATES

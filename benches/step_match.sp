@@ -1,5 +1,6 @@
 mulberry-lowpass transistor step response
 .include cells/capbanks.spice
+.include cells/switch_sizes.spice
 .include cells/integ1.spice
 .include cells/integ2.spice
 .include cells/mulberry_lowpass.spice

@@ -8,17 +8,17 @@ xe s1 vout cap_e
 * G, vin sampled in p1, non-inverting into S1 in p2
 * bottom plate ga on the driven side, top plate gb opens first in each phase
 xg gb ga sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsgin ga vin p1 p1b vdd vss tgate wn=1 wp=2
-xsgcm ga vcm p2 p2b vdd vss tgate wn=1 wp=2
-xsgr gb vcm p1e p1eb vdd vss tgate wn=1 wp=1
-xsgs gb s1 p2e p2eb vdd vss tgate wn=1 wp=1
+xsgin ga vin p1 p1b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xsgcm ga vcm p2 p2b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xsgr gb vcm p1e p1eb vdd vss tgate wn={side_wn} wp={side_wp}
+xsgs gb s1 p2e p2eb vdd vss tgate wn={side_wn} wp={side_wp}
 
 * C, reset in p1, reads vout into S1 in p2
 xc cb ca sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xscr ca vcm p1 p1b vdd vss tgate wn=1 wp=2
-xscout ca vout p2 p2b vdd vss tgate wn=1 wp=2
-xsct cb vcm p1e p1eb vdd vss tgate wn=1 wp=1
-xscs cb s1 p2e p2eb vdd vss tgate wn=1 wp=1
+xscr ca vcm p1 p1b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xscout ca vout p2 p2b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xsct cb vcm p1e p1eb vdd vss tgate wn={side_wn} wp={side_wp}
+xscs cb s1 p2e p2eb vdd vss tgate wn={side_wn} wp={side_wp}
 
 * WIRE ESTIMATES
 cws1 s1 vss 20f

@@ -9,9 +9,9 @@ xb s2 vout cap_b
 * x carries top plates only, so its parasitic is wire and two switch junctions
 xc1a x ab cap_c1a
 xc1c x vcm cap_c1c
-xsav ab v1 p1 p1b vdd vss tgate wn=1 wp=2
-xsacm ab vcm p2 p2b vdd vss tgate wn=1 wp=2
-xsxr x vcm p2 p2b vdd vss tgate wn=1 wp=2
+xsav ab v1 p1 p1b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xsacm ab vcm p2 p2b vdd vss tgate wn={plate_wn} wp={plate_wp}
+xsxr x vcm p2 p2b vdd vss tgate wn={plate_wn} wp={plate_wp}
 
 * PARTIAL TRANSFER
 * C1b leaves x first, on p1e, and dumps swapped into S2 in p2
@@ -19,10 +19,10 @@ xsxr x vcm p2 p2b vdd vss tgate wn=1 wp=2
 * u v1/8, so switch charge that follows the signal is a gain error of
 * percents with 2/4 um gates.
 xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsbx bt x p1e p1eb vdd vss tgate wn=0.42 wp=0.42
-xsbbr bb vcm p1 p1b vdd vss tgate wn=0.42 wp=0.42
-xsbtr bt vcm p2 p2b vdd vss tgate wn=0.42 wp=0.42
-xsbs bb s2 p2e p2eb vdd vss tgate wn=0.42 wp=0.42
+xsbx bt x p1e p1eb vdd vss tgate wn={split_wn} wp={split_wp}
+xsbbr bb vcm p1 p1b vdd vss tgate wn={split_wn} wp={split_wp}
+xsbtr bt vcm p2 p2b vdd vss tgate wn={split_wn} wp={split_wp}
+xsbs bb s2 p2e p2eb vdd vss tgate wn={split_wn} wp={split_wp}
 
 * WIRE ESTIMATES
 cwx x vss 5f
