@@ -5,15 +5,8 @@ mulberry-lowpass transistor step response
 .include cells/integ2.spice
 .include cells/mulberry_lowpass.spice
 
-* The rest state is found by two shooting steps over 30 periods. From samples
-* at periods 10 and 40 of a run from the previous start, x* solves
-* (I - A^30) x* = x40 - A^30 x10, with A the ideal difference equation's
-* matrix for (v1, vout). Over 30 periods the step is well conditioned, so
-* the small scatter of the transient solution is not blown up. The start
-* moves by x* - x10, not to x*: the first periods kick the state (clock
-* generator and OTAs leaving their .ic), and the kick is the same from any
-* nearby start. The second step removes most of what the ideal matrix
-* leaves of the first.
+* Two shooting steps, each moving the start by its correction, put the run at
+* rest. The second removes most of what the ideal matrix leaves of the first.
 .param vstep=0.4 vlow={vcm-vstep/2} tstep=55u
 .param v1init={vcm} voutinit={vlow}
 
@@ -39,51 +32,10 @@ cadc vout 0 2p
 set noaskquit
 save v(vout) v(xdut.v1) v(vin)
 
-* shooting step
-let k2 = 1/160
-let c = 1/159
-let e = 225/159
-let a11 = 1 - k2 * (c + e)
-let a12 = -c
-let a21 = k2
-let a22 = 1
-let m11 = 1
-let m12 = 0
-let m21 = 0
-let m22 = 1
-let count = 0
-while count < 30
-  let n11 = m11 * a11 + m12 * a21
-  let n12 = m11 * a12 + m12 * a22
-  let n21 = m21 * a11 + m22 * a21
-  let n22 = m21 * a12 + m22 * a22
-  let m11 = n11
-  let m12 = n12
-  let m21 = n21
-  let m22 = n22
-  let count = count + 1
-end
+* rest state
 let round = 0
 while round < 2
-  reset
-  tran 1u 41u 0 10n
-  meas tran v1z find v(xdut.v1) at=0
-  meas tran outz find v(vout) at=0
-  meas tran v1a find v(xdut.v1) at=10.45u
-  meas tran v1b find v(xdut.v1) at=40.45u
-  meas tran outa find v(vout) at=10.45u
-  meas tran outb find v(vout) at=40.45u
-  let r1 = v1b - (m11 * v1a + m12 * outa)
-  let r2 = outb - (m21 * v1a + m22 * outa)
-  let b11 = 1 - m11
-  let b12 = -m12
-  let b21 = -m21
-  let b22 = 1 - m22
-  let det = b11 * b22 - b12 * b21
-  let v1rest = (r1 * b22 - b12 * r2) / det
-  let outrest = (b11 * r2 - b21 * r1) / det
-  let v1start = v1z + v1rest - v1a
-  let outstart = outz + outrest - outa
+  source $ROOT/benches/shooting.ngspice
   alterparam v1init = $&v1start
   alterparam voutinit = $&outstart
   let round = round + 1

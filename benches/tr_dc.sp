@@ -5,8 +5,8 @@ mulberry-lowpass transistor DC gain
 .include cells/integ2.spice
 .include cells/mulberry_lowpass.spice
 
-* Two input levels, each started at its rest state. The offset and its
-* transient are the same at both levels, so they cancel in the difference.
+* The rest output at two input levels, each from one shooting step. The
+* offset is the same at both levels, so it cancels in the difference.
 .param vstep=0.2 side=-1
 .param vlevel={vcm+side*vstep}
 
@@ -21,7 +21,7 @@ rclk clksrc clk 1k
 xdut vin vout vcm clk 0 0 0 0 0 vdd vdd 0 mulberry_lowpass
 cadc vout 0 2p
 
-* REST STATE AT T = 0, IN P2
+* IDEAL REST STATE AT T = 0, IN P2
 .ic v(vout)={vlevel} v(xdut.v1)={vcm}
 .ic v(xdut.xint1.s1)={vcm} v(xdut.xint1.ga)={vcm} v(xdut.xint1.gb)={vcm}
 .ic v(xdut.xint1.ca)={vlevel} v(xdut.xint1.cb)={vcm}
@@ -30,22 +30,17 @@ cadc vout 0 2p
 
 .control
 set noaskquit
-save v(vout) v(vin)
+save v(vout) v(xdut.v1) v(vin)
 
-tran 1u 300u 0 10n
-meas tran outlow avg v(vout) from=200u to=300u
-meas tran inlow avg v(vin) from=200u to=300u
-set outlow = $&outlow
-set inlow = $&inlow
+* low level
+source $ROOT/benches/shooting.ngspice
+set outlow = "$&outrest"
+set inlow = "$&vinrest"
 
-reset
+* high level
 alterparam side = 1
-reset
-tran 1u 300u 0 10n
-meas tran outhigh avg v(vout) from=200u to=300u
-meas tran inhigh avg v(vin) from=200u to=300u
-
-let gain_db = db((outhigh - $outlow) / (inhigh - $inlow))
+source $ROOT/benches/shooting.ngspice
+let gain_db = db((outrest - $outlow) / (vinrest - $inlow))
 print gain_db
 .endc
 .end

@@ -36,29 +36,7 @@ cadc vout 0 2p
 .control
 set noaskquit
 save v(vout) v(xdut.v1) v(vin)
-let k2 = 1/160
-let c = 1/159
-let e = 225/159
-let a11 = 1 - k2 * (c + e)
-let a12 = -c
-let a21 = k2
-let a22 = 1
-let m11 = 1
-let m12 = 0
-let m21 = 0
-let m22 = 1
-let count = 0
-while count < 30
-  let n11 = m11 * a11 + m12 * a21
-  let n12 = m11 * a12 + m12 * a22
-  let n21 = m21 * a11 + m22 * a21
-  let n22 = m21 * a12 + m22 * a22
-  let m11 = n11
-  let m12 = n12
-  let m21 = n21
-  let m22 = n22
-  let count = count + 1
-end
+
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 32
@@ -75,23 +53,8 @@ while index < 3
     let bits = floor(bits / 2)
     let bit = bit + 1
   end
-  reset
-  tran 1u 41u 0 10n
-  meas tran v1a find v(xdut.v1) at=10.45u
-  meas tran v1b find v(xdut.v1) at=40.45u
-  meas tran outa find v(vout) at=10.45u
-  meas tran outb find v(vout) at=40.45u
-  meas tran vinat find v(vin) at=10.45u
-  let r1 = v1b - (m11 * v1a + m12 * outa)
-  let r2 = outb - (m21 * v1a + m22 * outa)
-  let b11 = 1 - m11
-  let b12 = -m12
-  let b21 = -m21
-  let b22 = 1 - m22
-  let det = b11 * b22 - b12 * b21
-  let v1rest = (r1 * b22 - b12 * r2) / det
-  let outrest = (b11 * r2 - b21 * r1) / det
-  let offsets[index] = (outrest - vinat) * 1e3
+  source $ROOT/benches/shooting.ngspice
+  let offsets[index] = (outrest - vinrest) * 1e3
   let index = index + 1
 end
 let offset_mid_mv = offsets[1]
