@@ -47,3 +47,17 @@ proc biquad::f3db {coefficients clock} {
     }
     expr {sqrt($low * $high)}
 }
+
+# NATURAL MODES
+# The complex pole pair of H(z) as {radius angle}, the angle in radians a
+# clock period, which is how a start transient rings and dies.
+proc biquad::modes {coefficients} {
+    dict with coefficients {}
+    set a1 [expr {$k2 * $c + $k2 * $e - 2.0}]
+    set a2 [expr {1.0 - $k2 * $e}]
+    if {$a2 <= 0 || $a1 * $a1 >= 4.0 * $a2} {
+        error "the poles are not a complex pair"
+    }
+    set radius [expr {sqrt($a2)}]
+    list [list $radius [expr {acos(-$a1 / (2.0 * $radius))}]]
+}

@@ -2,11 +2,12 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_columns sine_fit crossing linfit
+    namespace export read_columns linfit tone_fit tone_gains f3db
 }
 
 # READ NGSPICE WRDATA
-# Returns a list of columns. Every line must hold the same count of numbers.
+# Returns a list of columns. Every line must hold the same count of finite
+# numbers.
 proc measure::read_columns {path {count 2}} {
     if {![file readable $path]} {
         error "no data file $path"
@@ -25,7 +26,7 @@ proc measure::read_columns {path {count 2}} {
         }
         for {set index 0} {$index < $count} {incr index} {
             set value [lindex $line $index]
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "$path:$lineNumber: '$value' is not a number"
             }
             lset columns $index [linsert [lindex $columns $index] end $value]
@@ -35,57 +36,6 @@ proc measure::read_columns {path {count 2}} {
         error "$path holds no samples"
     }
     return $columns
-}
-
-# SINE FIT
-# Least squares of dc + a sin + b cos at a known count of samples per period.
-# The window must hold whole periods, so the three terms are orthogonal.
-proc measure::sine_fit {samples perPeriod} {
-    set count [llength $samples]
-    if {$perPeriod < 4 || $count < $perPeriod} {
-        error "need at least one period of $perPeriod samples, got $count"
-    }
-    set periods [expr {$count / $perPeriod}]
-    set count [expr {$periods * $perPeriod}]
-    set pi [expr {acos(-1)}]
-    set sumSin 0.0
-    set sumCos 0.0
-    set sum 0.0
-    for {set n 0} {$n < $count} {incr n} {
-        set value [lindex $samples $n]
-        set angle [expr {2.0 * $pi * $n / $perPeriod}]
-        set sumSin [expr {$sumSin + $value * sin($angle)}]
-        set sumCos [expr {$sumCos + $value * cos($angle)}]
-        set sum [expr {$sum + $value}]
-    }
-    set a [expr {2.0 * $sumSin / $count}]
-    set b [expr {2.0 * $sumCos / $count}]
-    dict create dc [expr {$sum / $count}] \
-        amplitude [expr {hypot($a, $b)}] \
-        phase [expr {atan2($b, $a)}] \
-        used $count
-}
-
-# CROSSING
-# Frequency at which a response in dB reaches target, linear in log f between
-# two points that bracket it. Points may come in either order.
-proc measure::crossing {f1 db1 f2 db2 target} {
-    foreach value [list $f1 $db1 $f2 $db2 $target] {
-        if {![string is double -strict $value]} {
-            error "'$value' is not a number"
-        }
-    }
-    if {$f1 <= 0 || $f2 <= 0 || $f1 == $f2} {
-        error "frequencies must be positive and distinct"
-    }
-    if {($db1 - $target) * ($db2 - $target) > 0} {
-        error "$target dB is not between $db1 and $db2"
-    }
-    if {$db1 == $db2} {
-        error "flat response, no single crossing"
-    }
-    set share [expr {($target - $db1) / ($db2 - $db1)}]
-    expr {exp(log($f1) + $share * (log($f2) - log($f1)))}
 }
 
 # LINEAR LEAST SQUARES
@@ -185,38 +135,121 @@ proc measure::fit_rms {rows coefficients} {
 }
 
 # -3 DB FREQUENCY
-# Interpolates log(|H|^-2 - 1) against log f, a straight line for a
-# Butterworth low-pass, so two points near the corner give it closely.
-# Gains are in dB relative to the passband gain.
+# log(|H|^-2 - 1) against log f is a straight line for a Butterworth
+# low-pass, so the line through any two points gives the corner, also when
+# both lie on one side of it. Gains are in dB relative to the passband gain.
 proc measure::f3db {f1 db1 f2 db2} {
+    foreach value [list $f1 $db1 $f2 $db2] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$f1 <= 0 || $f2 <= 0 || $f1 == $f2} {
+        error "frequencies must be positive and distinct"
+    }
     set shape {}
     foreach db [list $db1 $db2] {
-        if {![string is double -strict $db]} {
-            error "'$db' is not a number"
-        }
         if {$db >= 0} {
             error "gain $db dB is not below the passband"
         }
         lappend shape [expr {log(pow(10.0, -$db / 10.0) - 1.0)}]
     }
-    crossing $f1 [lindex $shape 0] $f2 [lindex $shape 1] 0.0
+    set slope [expr {([lindex $shape 1] - [lindex $shape 0]) / (log($f2) - log($f1))}]
+    if {$slope <= 0} {
+        error "the response does not fall with frequency between $f1 and $f2 Hz"
+    }
+    expr {exp(log($f1) - [lindex $shape 0] / $slope)}
 }
 
-# SINE GAIN
-# Gain in dB between two sampled sines, each file a wrdata pair of columns
-# holding whole periods of perPeriod samples (the first ones are used).
-proc measure::gain_db {inputPath outputPath perPeriod} {
+# TONE FIT
+# Least squares of dc plus a sine and a cosine at each harmonic of a common
+# period, over the first whole common periods of the samples. Over whole
+# periods these terms are orthogonal, so each tone's pair is its correlation
+# with the samples. modes lists decaying oscillations {radius angle} (per
+# sample) that are fitted alongside, so that a start transient of known poles
+# leaves the tones alone. Returns dc and, in the order of harmonics, each
+# tone's amplitude and phase (of a sine).
+proc measure::tone_fit {samples period harmonics {modes {}}} {
+    if {![string is integer -strict $period] || $period < 4} {
+        error "common period of '$period' samples is not usable"
+    }
+    if {[llength $harmonics] == 0} {
+        error "no tones to fit"
+    }
+    foreach harmonic $harmonics {
+        if {![string is integer -strict $harmonic] || $harmonic < 1 || 2 * $harmonic >= $period} {
+            error "harmonic '$harmonic' does not fit a period of $period samples"
+        }
+    }
+    if {[llength [lsort -unique $harmonics]] != [llength $harmonics]} {
+        error "harmonics $harmonics repeat"
+    }
+    foreach mode $modes {
+        lassign $mode radius angle
+        if {[llength $mode] != 2 || ![string is double -strict $radius] || ![string is double -strict $angle]
+                || $radius <= 0 || $radius >= 1} {
+            error "mode '$mode' is not a decaying {radius angle}"
+        }
+    }
+    set count [llength $samples]
+    if {$count < $period} {
+        error "need at least one common period of $period samples, got $count"
+    }
+    set count [expr {$count / $period * $period}]
+
+    set pi [expr {acos(-1)}]
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [lindex $samples $n]
+        if {![string is double -strict $value]} {
+            error "sample $n '$value' is not a number"
+        }
+        set row [list $value 1.0]
+        foreach harmonic $harmonics {
+            set angle [expr {2.0 * $pi * $harmonic * ($n % $period) / $period}]
+            lappend row [expr {sin($angle)}] [expr {cos($angle)}]
+        }
+        foreach mode $modes {
+            lassign $mode radius angle
+            set decay [expr {pow($radius, $n)}]
+            lappend row [expr {$decay * cos($angle * $n)}] [expr {$decay * sin($angle * $n)}]
+        }
+        lappend rows $row
+    }
+    set fit [linfit $rows]
+
+    set amplitudes {}
+    set phases {}
+    foreach harmonic $harmonics {
+        set index [expr {1 + 2 * [llength $amplitudes]}]
+        set a [lindex $fit $index]
+        set b [lindex $fit [expr {$index + 1}]]
+        lappend amplitudes [expr {hypot($a, $b)}]
+        lappend phases [expr {atan2($b, $a)}]
+    }
+    dict create dc [lindex $fit 0] amplitude $amplitudes phase $phases used $count
+}
+
+# TONE GAINS
+# Gain in dB of each tone from an input to an output record, each a wrdata
+# pair of columns sampled once a clock period from the same instant. Only
+# the output is fitted with the modes, because the input carries no transient.
+proc measure::tone_gains {inputPath outputPath period harmonics {modes {}}} {
     set input [lindex [read_columns $inputPath] 1]
     set output [lindex [read_columns $outputPath] 1]
     if {[llength $input] != [llength $output]} {
         error "$inputPath and $outputPath hold different sample counts"
     }
-    set in [dict get [sine_fit [lrange $input 0 [expr {$perPeriod - 1}]] $perPeriod] amplitude]
-    set out [dict get [sine_fit [lrange $output 0 [expr {$perPeriod - 1}]] $perPeriod] amplitude]
-    if {$in <= 0} {
-        error "no input sine in $inputPath"
+    set inputFit [tone_fit $input $period $harmonics]
+    set outputFit [tone_fit $output $period $harmonics $modes]
+    set gains {}
+    foreach harmonic $harmonics in [dict get $inputFit amplitude] out [dict get $outputFit amplitude] {
+        if {$in <= 1e-9} {
+            error "no input tone at harmonic $harmonic in $inputPath"
+        }
+        lappend gains [expr {20.0 * log10($out / $in)}]
     }
-    expr {20.0 * log10($out / $in)}
+    return $gains
 }
 
 # DRIFT

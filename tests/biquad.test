@@ -31,6 +31,21 @@ test attenuation-10k {at least 38 dB down at 10 kHz} -body {
     format %.1f [biquad::gain_db [biquad::coefficients $design] 1e4 1e6]
 } -result -40.0
 
+test modes-design {the poles lie at radius 0.995568 and 4.4445 mrad a period} -body {
+    lassign [lindex [biquad::modes [biquad::coefficients $design]] 0] radius angle
+    list [format %.6f $radius] [format %.4f [expr {$angle * 1e3}]]
+} -result {0.995568 4.4445}
+
+test modes-damping {a larger E damps faster} -body {
+    set slow [lindex [biquad::modes [biquad::coefficients $design]] 0 0]
+    set fast [lindex [biquad::modes [biquad::coefficients [dict replace $design E 300]]] 0 0]
+    expr {$fast < $slow}
+} -result 1
+
+test modes-real {real poles fail} -body {
+    biquad::modes [biquad::coefficients [dict replace $design E 2000]]
+} -returnCodes error -match glob -result {*not a complex pair}
+
 test counts-missing {a missing count fails} -body {
     biquad::coefficients {G 1 C 1}
 } -returnCodes error -match glob -result {no count for *}

@@ -6,57 +6,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc sine {count perPeriod amplitude phase dc} {
-    set pi [expr {acos(-1)}]
-    set samples {}
-    for {set n 0} {$n < $count} {incr n} {
-        lappend samples [expr {$dc + $amplitude * sin(2 * $pi * $n / $perPeriod + $phase)}]
-    }
-    return $samples
-}
-
-# SINE FIT
-test sine-amplitude {known amplitude, phase and offset} -body {
-    set fit [measure::sine_fit [sine 1053 1053 0.2 0.7 0.9] 1053]
-    list [near [dict get $fit amplitude] 0.2 1e-9] [near [dict get $fit phase] 0.7 1e-9] \
-        [near [dict get $fit dc] 0.9 1e-9]
-} -result {1 1 1}
-
-test sine-half {half the amplitude reads as half, not as the full one} -body {
-    set full [dict get [measure::sine_fit [sine 952 952 0.2 0 0] 952] amplitude]
-    set half [dict get [measure::sine_fit [sine 952 952 0.1 0 0] 952] amplitude]
-    near [expr {$full / $half}] 2.0 1e-9
-} -result 1
-
-test sine-sign {an inverted sine shows a phase of pi} -body {
-    set fit [measure::sine_fit [sine 100 100 -0.3 0 0] 100]
-    list [near [dict get $fit amplitude] 0.3 1e-9] [near [expr {abs([dict get $fit phase])}] [expr {acos(-1)}] 1e-9]
-} -result {1 1}
-
-test sine-whole {a trailing part period is dropped} -body {
-    dict get [measure::sine_fit [sine 250 100 0.3 0 0] 100] used
-} -result 200
-
-test sine-short {fewer samples than a period fail} -body {
-    measure::sine_fit [sine 50 100 0.3 0 0] 100
-} -returnCodes error -match glob -result {need at least one period*}
-
-# CROSSING
-test crossing-known {-3 dB between two points of a straight line in log f} -body {
-    set f [measure::crossing 900 -2.0 1100 -4.0 -3.0]
-    near $f [expr {sqrt(900.0 * 1100.0)}] 1e-6
-} -result 1
-
-test crossing-order {points in either order give the same frequency} -body {
-    expr {[measure::crossing 900 -2.0 1100 -4.5 -3.0] == [measure::crossing 1100 -4.5 900 -2.0 -3.0]}
-} -result 1
-
 proc butterworth {x} {expr {-10 * log10(1 + $x ** 4)}}
-
-test crossing-bias {plain dB interpolation reads a Butterworth corner 0.25% low} -body {
-    set f [measure::crossing 949.7 [butterworth 0.9497] 1050.4 [butterworth 1.0504] [butterworth 1.0]]
-    list [near $f 997.5 0.1]
-} -result 1
 
 # -3 DB FREQUENCY
 test f3db-butterworth {exact on a Butterworth response} -body {
@@ -67,21 +17,166 @@ test f3db-scaled {a corner at 2 kHz reads as 2 kHz, not 1 kHz} -body {
     near [measure::f3db 1899.4 [butterworth 0.9497] 2100.8 [butterworth 1.0504]] 2000.0 1e-6
 } -result 1
 
+test f3db-outside {two points above the corner still give it} -body {
+    near [measure::f3db 1000 [butterworth [expr {1000 / 993.6}]] 2000 [butterworth [expr {2000 / 993.6}]]] 993.6 1e-6
+} -result 1
+
 test f3db-order {points in either order} -body {
     expr {[measure::f3db 949.7 -2.6 1050.4 -3.4] == [measure::f3db 1050.4 -3.4 949.7 -2.6]}
 } -result 1
+
+test f3db-swapped {gains exchanged between the frequencies read as a rising response and fail} -body {
+    measure::f3db 1000 [butterworth 2.0] 2000 [butterworth 1.0]
+} -returnCodes error -match glob -result {*does not fall*}
 
 test f3db-gain {a gain at or above the passband fails} -body {
     measure::f3db 949.7 0.1 1050.4 -3.4
 } -returnCodes error -match glob -result {*not below the passband}
 
-test crossing-outside {a target outside the points fails} -body {
-    measure::crossing 900 -2.0 1100 -2.5 -3.0
-} -returnCodes error -match glob -result {*not between*}
-
-test crossing-garbled {a garbled value fails} -body {
-    measure::crossing 900 -2.0 abc -4.0 -3.0
+test f3db-garbled {a garbled value fails} -body {
+    measure::f3db 900 -2.0 abc -4.0
 } -returnCodes error -match glob -result {*not a number*}
+
+# TONE FIT
+proc tones {count period parts {dc 0.0}} {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value $dc
+        foreach {harmonic amplitude phase} $parts {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $harmonic * $n / $period + $phase)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+proc ringing {samples radius angle size} {
+    set result {}
+    set n 0
+    foreach value $samples {
+        lappend result [expr {$value + $size * pow($radius, $n) * cos($angle * $n + 0.3)}]
+        incr n
+    }
+    return $result
+}
+
+test tone-known {two tones with their amplitudes, phases and the dc} -body {
+    set fit [measure::tone_fit [tones 1000 1000 {1 0.2 0.7 2 0.05 -1.1} 0.9] 1000 {1 2}]
+    lassign [dict get $fit amplitude] low high
+    lassign [dict get $fit phase] lowPhase highPhase
+    list [near $low 0.2 1e-9] [near $high 0.05 1e-9] [near $lowPhase 0.7 1e-9] [near $highPhase -1.1 1e-9] \
+        [near [dict get $fit dc] 0.9 1e-9]
+} -result {1 1 1 1 1}
+
+test tone-order {amplitudes come back in the order of the harmonics asked for} -body {
+    set samples [tones 100 100 {1 0.2 0 2 0.05 0}]
+    set result {}
+    foreach order {{2 1} {1 2}} {
+        lappend result [lmap value [dict get [measure::tone_fit $samples 100 $order] amplitude] {format %.4f $value}]
+    }
+    return $result
+} -result {{0.0500 0.2000} {0.2000 0.0500}}
+
+test tone-sign {an inverted tone shows a phase of pi} -body {
+    set fit [measure::tone_fit [tones 100 100 {1 -0.3 0}] 100 {1}]
+    list [near [lindex [dict get $fit amplitude] 0] 0.3 1e-9] [near [expr {abs([lindex [dict get $fit phase] 0])}] [expr {acos(-1)}] 1e-9]
+} -result {1 1}
+
+test tone-whole {a trailing part period is dropped} -body {
+    dict get [measure::tone_fit [tones 250 100 {1 0.3 0}] 100 {1}] used
+} -result 200
+
+test tone-modes {ringing at known poles is fitted out, and without the modes it is not} -body {
+    set samples [ringing [tones 1000 1000 {1 0.14 0.2 2 0.024 0.5}] 0.99557 0.004444 0.002]
+    set with [dict get [measure::tone_fit $samples 1000 {1 2} {{0.99557 0.004444}}] amplitude]
+    set without [dict get [measure::tone_fit $samples 1000 {1 2}] amplitude]
+    list [near [lindex $with 0] 0.14 1e-9] [near [lindex $with 1] 0.024 1e-9] [expr {abs([lindex $without 0] / 0.14 - 1) > 1e-4}]
+} -result {1 1 1}
+
+test tone-short {fewer samples than a common period fail} -body {
+    measure::tone_fit [tones 999 1000 {1 0.2 0}] 1000 {1 2}
+} -returnCodes error -match glob -result {need at least one common period*}
+
+test tone-nyquist {a harmonic at half the samples of a period fails} -body {
+    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {50}
+} -returnCodes error -match glob -result {*does not fit*}
+
+test tone-repeat {a harmonic asked for twice fails} -body {
+    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {1 1}
+} -returnCodes error -match glob -result {*repeat}
+
+test tone-mode-growing {a mode that does not decay fails} -body {
+    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {1} {{1.01 0.1}}
+} -returnCodes error -match glob -result {*not a decaying*}
+
+# TONE GAINS
+proc record {name samples} {
+    set lines {}
+    set n 0
+    foreach value $samples {
+        lappend lines "[expr {($n + 5.45) * 1e-6}] $value"
+        incr n
+    }
+    makeFile [join $lines \n] $name
+}
+
+proc corner_case {inputParts outputParts} {
+    set input [record tones_vin.txt [tones 1000 1000 $inputParts 0.9]]
+    set output [record tones_vout.txt [ringing [tones 1000 1000 $outputParts 0.9] 0.99557 0.004444 0.001]]
+    set gains [measure::tone_gains $input $output 1000 {1 2} {{0.99557 0.004444}}]
+    removeFile tones_vin.txt
+    removeFile tones_vout.txt
+    measure::f3db 1000 [lindex $gains 0] 2000 [lindex $gains 1]
+}
+
+set lowGain [expr {pow(10, [butterworth [expr {1000 / 993.6}]] / 20)}]
+set highGain [expr {pow(10, [butterworth [expr {2000 / 993.6}]] / 20)}]
+
+set output [list 1 [expr {0.2 * $lowGain}] -0.4 2 [expr {0.15 * $highGain}] -0.9]
+
+test gains-corner {tones of known gains at 1 and 2 kHz give the known corner} -body {
+    near [corner_case {1 0.2 0 2 0.15 0} $output] 993.6 1e-4
+} -result 1
+
+test gains-swapped {input tones exchanged give another corner} -body {
+    set corner [corner_case {1 0.15 0 2 0.2 0} $output]
+    expr {abs($corner / 993.6 - 1) > 0.05}
+} -result 1
+
+set cases [file join $::projectRoot tests cases]
+
+test gains-short {a record shorter than the common period fails} -body {
+    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_short_vout.txt] 1000 {1 2}
+} -returnCodes error -match glob -result {need at least one common period*}
+
+test gains-garbled {a garbled output record fails} -body {
+    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_garbled_vout.txt] 1000 {1 2}
+} -returnCodes error -match glob -result {*tones_garbled_vout.txt:3: *not a number}
+
+test gains-nan {a nan from a failed run fails} -body {
+    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_nan_vout.txt] 1000 {1 2}
+} -returnCodes error -match glob -result {*tones_nan_vout.txt:3: 'nan' is not a number}
+
+test gains-mismatch {records of different lengths fail} -setup {
+    set input [record long_vin.txt [tones 1001 1000 {1 0.2 0} 0.9]]
+    set output [record long_vout.txt [tones 1000 1000 {1 0.14 0} 0.9]]
+} -body {
+    measure::tone_gains $input $output 1000 {1}
+} -cleanup {
+    removeFile long_vin.txt
+    removeFile long_vout.txt
+} -returnCodes error -match glob -result {*different sample counts}
+
+test gains-no-input {a record without the input tone fails} -setup {
+    set input [record flat_vin.txt [tones 1000 1000 {1 0.2 0} 0.9]]
+    set output [record flat_vout.txt [tones 1000 1000 {1 0.14 0 2 0.02 0} 0.9]]
+} -body {
+    measure::tone_gains $input $output 1000 {1 2}
+} -cleanup {
+    removeFile flat_vin.txt
+    removeFile flat_vout.txt
+} -returnCodes error -match glob -result {no input tone at harmonic 2*}
 
 # LINEAR FIT
 test linfit-known {recovers k2, the leak and the offset with their signs} -body {

@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
-# Post-processing of benches/tr_sweep.sp: prints f3db_hz and the two gains.
-source [file join [file dirname [info script]] .. .. lib measure.tcl]
+set root [file join [file dirname [info script]] .. ..]
+source [file join $root lib measure.tcl]
+source [file join $root lib biquad.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set frequencies {low 949.6676163 high 1050.420168}
-set periods {low 1053 high 952}
+set period 1000
+set frequencies {1000.0 2000.0}
 
-foreach side {low high} {
-    set gain($side) [measure::gain_db \
-        [file join $folder sine_${side}_vin.txt] \
-        [file join $folder sine_${side}_vout.txt] [dict get $periods $side]]
-    puts "gain_${side}_db = [format %.5f $gain($side)]"
-}
-set corner [measure::f3db [dict get $frequencies low] $gain(low) [dict get $frequencies high] $gain(high)]
-puts "f3db_hz = [format %.2f $corner]"
+# The start carries what is left of the offset's and the start's ringing. It
+# dies at the poles of the ideal equation, so they are fitted with the tones.
+set design [biquad::coefficients {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}]
+lassign [measure::tone_gains [file join $folder tones_vin.txt] [file join $folder tones_vout.txt] \
+    $period {1 2} [biquad::modes $design]] low high
+
+puts "gain_1k_db = [format %.5f $low]"
+puts "gain_2k_db = [format %.5f $high]"
+puts "f3db_hz = [format %.2f [measure::f3db [lindex $frequencies 0] $low [lindex $frequencies 1] $high]]"
