@@ -37,7 +37,9 @@ cadc vout 0 2p
 .control
 set noaskquit
 save v(vout) v(v1)
-let cycles = 40
+* 20 periods a ramp, 80 steps in all, hold the fit's scatter well under the
+* coefficient row's 1%
+let cycles = 20
 let tfirst = 2.45u
 let tlast = tfirst + cycles * 1u
 
