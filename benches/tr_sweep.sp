@@ -34,7 +34,9 @@ cadc vout 0 2p
 
 .control
 set noaskquit
-save v(vout) v(xdut.v1) v(vin)
+* v(vin) rings by up to 0.4 mV from one time step to the next, which read
+* the 1 kHz tone 0.12% high, so the tones are read at the source instead.
+save v(vout) v(xdut.v1) v(vin) v(vinsrc)
 
 * rest state at vin = vcm
 source $ROOT/benches/shooting.ngspice
@@ -83,8 +85,8 @@ reset
 * 5 periods for the clock generator to settle from its start, then one
 * common period
 tran 1u 1005.5u 5.45u 10n
-linearize v(vout) v(vin)
+linearize v(vout) v(vinsrc)
 wrdata tones_vout.txt v(vout)
-wrdata tones_vin.txt v(vin)
+wrdata tones_source.txt v(vinsrc)
 .endc
 .end
