@@ -104,6 +104,9 @@ through C and E), so vout is valid during p1, when the ADC samples it.
   charges of the two devices cancel at mid supply and the injected offset
   stays inside the trim range. The rest are 1/2 um.
 
+The sizes are set once, in cells/switch_sizes.spice, which the integrators,
+the OTA loop benches and the switch bench include.
+
 .. list-table:: Blocks
    :header-rows: 1
 
@@ -152,21 +155,29 @@ Benches
 -------
 
 Every whole-circuit bench starts in p2 with .ic on every floating node (S1,
-S2, x and each switched plate), with v1 and vout at their rest values, feeds
-vin and clk through 1 kOhm with 1 ns edges, and loads vout with 2 pF. The
-rest state comes from shooting over 30 periods: from v1 and vout at periods
-10 and 40 of a short run, the ideal difference equation's 30-period matrix
-gives the fixed point. The step bench takes two such steps and moves its
-start by each correction, and the trim bench takes one for each code.
+S2, x and each switched plate), feeds vin and clk through 1 kOhm with 1 ns
+edges, and loads vout with 2 pF. Rest states come from shooting over 30
+periods (benches/shooting.ngspice, which every such deck sources). From v1
+and vout at periods 10 and 40 of a short run, the ideal difference
+equation's 30-period matrix gives the fixed point, and the deck moves its
+start by the correction. The step bench takes two such steps, the DC bench
+one at each level and the trim bench one for each code. The simulator rings
+on vin by up to 0.4 mV from one time step to the next, so the input level is
+averaged over the 30 periods.
 
-- tr_sweep: two sines of 0.2 V, 1053 and 952 periods long, each started at
-  the steady state of the difference equation and fitted over one whole
-  period after 200 periods. f3db is interpolated on log(|H|^-2 - 1) against
-  log f, which is a straight line for a Butterworth response, referred to the
-  nominal K = 1.
-- tr_dc: two levels at vcm +- 0.2 V, averaged over 100 periods after 200.
-  The offset and its transient are common to both and cancel.
-- integ2_coeff: four 40-period ramps with v1 at +-0.1 V and vout starting on
+- tr_sweep: one transient with tones of 0.2 V at 1 kHz and 0.1 V at 2 kHz,
+  whose common period is 1,000 clock periods. It starts at the circuit's own
+  rest state (one shooting step at vin = vcm, which carries the offset) plus
+  the ideal equation's steady state for both tones. After 5 periods, one
+  common period of vout, sampled once a clock period, is fitted with its dc,
+  both tones and the ideal equation's decaying pole pair, which takes up what
+  is left of the start. The input tones are read at the source. f3db comes
+  from the line through the two points on log(|H|^-2 - 1) against log f,
+  which is straight for a Butterworth response, referred to the nominal
+  K = 1. The corner follows the 1 kHz gain almost alone.
+- tr_dc: the rest output at vcm +- 0.2 V, one shooting step each. The offset
+  is common to both levels and cancels.
+- integ2_coeff: four 20-period ramps with v1 at +-0.1 V and vout starting on
   either side of vcm, fitted as dvout = k2 (v1 - vcm) - leak (vout - vcm) +
   offset.
 - noise: the estimate that .noise allows. OTA1's input noise reaches vout
@@ -189,11 +200,86 @@ transistors:
 - 132 s at reltol 1e-4, which is 4.4 s a period.
 
 The clock generator costs about nine tenths of every whole-circuit run (see
-the design failures). The longest CI bench is tr_sweep at tt (2 x about 1,200
-periods). The other whole-circuit benches run at all three corners side by
-side: tr_dc (2 x 300 periods), step_match (2 x 41 + 455 periods) and trim_step
-(3 x 41 periods). integ2_coeff runs the second integrator alone at reltol
-1e-4.
+the design failures), so every bench is budgeted in clock periods. The CPU
+times below come from one `signoff sim signoff/mulberry.toml BENCH --corner
+tt --out build/signoff/BENCH_tt` run each (tr_sweep with --out
+build/signoff/tr_sweep_source_tt), timed with `time` as user time of ngspice
+and the post-processing together. Other simulations kept six to eight of the
+eight cores busy meanwhile. All are on the schematic.
+
+.. list-table:: Bench budgets and CPU time at tt
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Clock periods
+     - CPU at tt
+   * - tr_sweep
+     - tt
+     - 41 + 1,006
+     - 860 s
+   * - step_match
+     - 3
+     - 2 x 41 + 456
+     - 467 s
+   * - integ2_coeff
+     - 3
+     - 4 x 22 (second integrator alone, reltol 1e-4)
+     - 226 s
+   * - trim_step
+     - 3
+     - 3 x 41
+     - 114 s
+   * - tr_dc
+     - 3
+     - 2 x 41
+     - 70 s
+   * - power
+     - tt
+     - 30
+     - 34 s
+   * - tgate, ota1_loop, ota2_loop
+     - 3
+     - operating point and AC
+     - 1 to 2 s each
+
+The three benches that were shortened read as follows at tt, before and
+after. The earlier tr_dc and integ2_coeff were run again with `signoff sim`
+(--out build/signoff/tr_dc_old_tt and integ2_coeff_old_tt). The earlier
+tr_sweep figure is the tt run inside the first whole CI run and was not run
+again.
+
+.. list-table:: Shortened benches at tt, schematic
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - tr_sweep
+     - 993.6 Hz from two sines of 1,253 and 1,152 periods, 46 minutes in CI
+     - 1000.10 Hz from two tones in one run of 1,047 periods, 860 s
+   * - tr_dc
+     - +0.0002 dB from 2 x 300 periods, 535 s
+     - +0.0044 dB from 2 x 41 periods, 70 s
+   * - integ2_coeff
+     - 0.2422% (k2 = 0.0062349) from 4 x 42 periods, 466 s
+     - 0.2457% (k2 = 0.0062346) from 4 x 22 periods, 226 s
+
+- tr_sweep now reads 0.26 Hz below the ideal equation's 1000.36 Hz. The
+  earlier sines started at the ideal state, so the offset's ringing entered
+  a fit over one tone period and read the corner low. In the new run the fit found 1.8 mV of ringing left from the start
+  at its first sample and took it out with the pole pair. Read against
+  v(vin) in place of the source, the same run gave 998.93 Hz (see the design
+  failures).
+- tr_dc moved by 0.0042 dB, which is 0.19 mV on the 0.4 V span. The earlier
+  bench averaged periods 200 to 300, where the start still rang by
+  millivolts (its low level sat 2.6 mV below the rest output), and relied on
+  that ringing being equal at both levels. A scratch copy of the new bench
+  with three shooting steps at each level (build/signoff/tr_dc_rounds_tt)
+  found the rest output within 20 uV from step to step, which is +0.0043 dB,
+  so one step is enough for a figure held to 0.1 dB.
+- integ2_coeff moved by 0.0035 points of error_pct, and its fit residual
+  fell from 3.5 to 2.1 uV rms. Both are far inside the 1% row.
 
 The first whole CI run on a clean clone (.ci/run, 2026-12-24, 8 cores) took
 55 minutes of wall time, 3,314 s of it in signoff's spec check. signoff
@@ -202,3 +288,12 @@ whose row comes eighth, started after 9 minutes and then ran alone for most
 of its 46 minutes. Its two sines of about 1,200 periods at 1.2 s each set the
 CI time, which is above the specification's aim of 30 minutes. The clock
 generator, nine tenths of each period's cost, is where it would shrink most.
+
+With the longest bench first, we expect CI to take about 20 to 25 minutes on
+8 cores. This is an estimate from the table, not a measured CI run. tr_sweep
+starts first and needs 860 s of CPU at tt (1,047 periods at up to 1.6 s
+with every core busy is 28 minutes at worst). The other benches of the table
+come to 45 minutes of CPU at three corners, and the block benches not timed
+here add a little. The other seven cores finish them in about ten minutes,
+after which tr_sweep runs at the idle rate. The model bench, thirty runs
+when it is built, will add to this.

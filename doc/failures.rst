@@ -147,3 +147,26 @@ OTAs leaving their .ic), so period 10 landed at x* plus the kick and never
 at x*. The start now moves by x* - x10, which cancels the kick because it is
 the same from any nearby start. A `signoff sim` run of step_match at ff_hot
 on the schematic then read 0.0193%.
+
+DC bench reading vin at one instant
+-----------------------------------
+
+Once tr_dc took its rest states from the shooting step, it first read vin at
+the period-10 sample and gave -0.0093 dB at tt, against +0.0002 dB from the
+earlier 600-period bench (both `signoff sim` runs on the schematic). A waveform of the 1.1 V level showed v(vin)
+alternating by about 0.8 mV peak to peak from one time step to the next,
+which is ringing of the simulator, not of the circuit. The one sample read
+0.58 mV high at 1.1 V and 5 uV low at 0.7 V. The shooting step now averages
+v(vin) over its 30 whole periods, as the earlier bench averaged over 100, and
+tr_dc reads +0.0044 dB.
+
+Sweep input tones read at the pin
+---------------------------------
+
+The first run of the two-tone tr_sweep at tt fitted its input tones to
+v(vin) sampled once a period, which carries the same ringing. The fit put
+the 1 kHz tone at 0.200233 V against the source's 0.2 V and left 97 uV rms
+of residual on a clean sine, so f3db read 998.93 Hz. The input tones are now
+read at the source ahead of the 1 kOhm resistor, and the same bench reads
+1000.10 Hz. The mean current that G draws through the resistor (about 20 nA
+at 0.2 V) shifts the gain by only 0.01%.

@@ -30,28 +30,29 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
 
 Every figure below comes from the schematic (no block is drawn yet). The tt
 column is from one `signoff sim signoff/mulberry.toml BENCH --corner tt` run
-each, except the -3 dB frequency, which is the tt run of tr_sweep inside the
-first whole `signoff run` on a clean clone (2026-12-24). The worst-corner
-column is from that same whole run, except the step drift, whose bench was
-fixed after it and re-run with `signoff sim` at tt and ff_hot only. Every
-`signoff run` writes each corner's figure to build/signoff/mulberry/report.json
-and spec/table.md. The model and layout rows of the specification are not
-built yet and stand in signoff/pending. The transistor step is run, but its
-comparison with the model is not.
+each. The worst-corner column is from the first whole `signoff run` on a
+clean clone (2026-12-24), except the step drift, whose bench was fixed after
+it and re-run with `signoff sim` at tt and ff_hot only. tr_dc and
+integ2_coeff were shortened, and trim_step reads its input level differently,
+since that run, so their worst-corner figures come from the earlier benches.
+Every `signoff run` writes each corner's figure to
+build/signoff/mulberry/report.json and spec/table.md. The model and layout
+rows of the specification are not built yet and stand in signoff/pending.
+The transistor step is run, but its comparison with the model is not.
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, transistors | tr_sweep | 993.6 Hz | tt only | 980 to 1020 Hz |
-| DC gain, transistors | tr_dc | +0.0002 dB | -0.0044 dB, ff_hot | -0.1 to 0.1 dB |
+| -3 dB frequency, transistors | tr_sweep | 1000.1 Hz | tt only | 980 to 1020 Hz |
+| DC gain, transistors | tr_dc | +0.0044 dB | -0.0044 dB, ff_hot | -0.1 to 0.1 dB |
 | Power, whole macro | power | 240.8 uW | tt only | 360 uW at most |
 | OTA1 phase margin, worse phase, switched load | ota1_loop | 70.4 deg | 66.8 deg, ff_hot | 55 deg at least |
 | OTA2 phase margin, worse phase, switched load | ota2_loop | 66.8 deg | 61.5 deg, ff_hot | 55 deg at least |
 | OTA2 DC gain, worst of vout 0.5 to 1.35 V | ota2_gain | 80.4 dB | 74.4 dB, ff_hot | 70 dB at least |
 | Bias current after a 1, 10 or 100 us ramp, against the forced state | bias_startup | 0.99999 | 0.99998, ss_cold | 0.95 to 1.05 |
-| PCT coefficient k2 against 1/160 | integ2_coeff | 0.24% low | 0.24%, ss_cold | 1.0% at most (on the schematic; the extracted layout is pending) |
+| PCT coefficient k2 against 1/160 | integ2_coeff | 0.25% low | 0.24%, ss_cold | 1.0% at most (on the schematic; the extracted layout is pending) |
 | Trim step at vout | trim_step | 0.50 mV | 0.62 mV, ff_hot | 1.0 mV at most |
 | Trim reach below and above code 32 | trim_step | 15.7 and 15.9 mV | 10.5 and 14.2 mV, ss_cold | 8 mV at least |
-| Output offset at code 32, no mismatch | trim_step | +0.97 mV | | reported |
+| Output offset at code 32, no mismatch | trim_step | +0.93 mV | | reported |
 | vout drift over the 50 periods before the step | step_match | 0.0039% | 0.0193%, ff_hot (ss_cold not re-run) | 0.1% at most |
 | Worst switch settling constant (Ron C) | tgate | 5.8 ns | 18.7 ns, ss_cold | 30 ns at most |
 | Clock non-overlap and early lead | nonoverlap | 7.75 and 5.08 ns | 5.62 and 3.66 ns, ff_hot | 5 and 3 ns at least |
