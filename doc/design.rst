@@ -238,9 +238,21 @@ eight cores busy meanwhile. All are on the schematic.
      - tt
      - 30
      - 34 s
-   * - tgate, ota1_loop, ota2_loop
+   * - trim_dac
+     - 3, three samples at tt
+     - DC levels by transient, no clock
+     - 44 s
+   * - nonoverlap
      - 3
-     - operating point and AC
+     - 3 (clock generator alone, 0.1 ns steps)
+     - 38 s
+   * - bias_startup
+     - 3, three ramps
+     - no clock
+     - 4 s
+   * - noise, tgate, ota1_gain, ota2_gain, ota1_loop, ota2_loop
+     - 3
+     - operating point, AC and .noise
      - 1 to 2 s each
 
 The three benches that were shortened read as follows at tt, before and
@@ -293,7 +305,6 @@ With the longest bench first, we expect CI to take about 20 to 25 minutes on
 8 cores. This is an estimate from the table, not a measured CI run. tr_sweep
 starts first and needs 860 s of CPU at tt (1,047 periods at up to 1.6 s
 with every core busy is 28 minutes at worst). The other benches of the table
-come to 45 minutes of CPU at three corners, and the block benches not timed
-here add a little. The other seven cores finish them in about ten minutes,
+come to about 50 minutes of CPU at three corners. The other seven cores finish them in about ten minutes,
 after which tr_sweep runs at the idle rate. The model bench, thirty runs
 when it is built, will add to this.
