@@ -1,5 +1,6 @@
 mulberry-lowpass first integrator coefficients
 .include cells/capbanks.spice
+.include cells/switch_sizes.spice
 .include cells/integ1.spice
 .include cells/integ2.spice
 

@@ -238,6 +238,21 @@ corner. From `signoff sim ... ota_offset --samples 10` on the schematic
      - 1.99 mV
      - 6.25 mV at most
 
+The untrimmed output offset of the whole biquad under mismatch comes from
+trim_step with 5 samples at tt (`signoff sim signoff/mulberry.toml trim_step
+--corner tt --samples 5`, schematic, 2026-12-24). The offset at code 32 ran
+from -1.50 to +3.75 mV (sigma 2.2 mV), and the headroom (the reach on the
+side that the offset needs, less the offset) from 12.55 to 16.19 mV against
+the row's 0 mV.
+
+The coefficients under capacitor mismatch were run once at tt with 3 samples
+each (`signoff sim ... integ1_coeff --samples 3` and `... integ2_coeff
+--samples 3`, schematic, 2026-12-24). g read -0.085 to +0.036% from G/D, c
+-0.089 to +0.129% from C/D, and e -0.033 to -0.024% from E/D, so G/C, the
+DC gain, moved by at most 0.2% (0.02 dB). k2 read 0.081 to 0.152% below
+1/160, against 0.242% for the nominal run. These are one-off runs with no
+row.
+
 OTA2's limit is what the swing budget leaves for v1 (8 Vos2 within 50 mV).
 OTA1's is the plan's input sigma for a 3-sigma untrimmed output within
 +-8 mV. The load of OTA1 was lengthened to meet it (see the design failures).
