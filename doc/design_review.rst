@@ -197,3 +197,65 @@ second reading of the revised plan added cases 11 to 19.
        the gap and the lead on the routed netlist.
      - Row logic_failures with its planted fault, and the flow slack rows,
        pending until they exist.
+
+The loop-free clock generator that answers case 12 changes the architecture,
+so it was reviewed before anything was built on it, by reading, hand
+calculation and scratch runs in ngspice, Magic, OpenSTA and Icarus. The first
+cut of it was a 34-cell line of dlygate4sd3_1 carrying clk, with the early
+copies from clk and line13 and the late taps from line34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - dlygate4sd3_1 holds the kit's only pfet_01v8_hvt at W 0.42 and
+       L 0.5, and that model bin is a fatal model error at ss, which the
+       simulator's model check being off lets through. The cell then runs
+       faster at ss than at tt, so the ss figures of the line were invalid.
+       The kit's slow Liberty gives a width of 475.3 ns against 480 and a
+       p1 to p1b skew of 0.33 ns against 0.3.
+     - serious
+     - A delay cell whose ss model is valid, drivers balanced at the slow
+       Liberty corner, and a check of the ss_cold log for model errors.
+     - nonoverlap rows at ss_cold, and the logic bench at the slow Liberty
+       corner.
+   * - 21
+     - The kit's cell netlists carry no junction areas and the line nets no
+       wire load. Extracted from the kit's layout, dlygate4sd3_1 takes
+       0.375 ns at ff, -40 C and 1.98 V against 0.245 ns bare, so the line
+       was about ten cells too long, which made a whole-biquad period 19 to
+       26% dearer than with the pulse loop.
+     - serious
+     - The generator's cells are simulated as extracted from the kit's
+       layout with estimated wire loads, and the taps are derived again at
+       the fast crossing.
+     - nonoverlap rows at every corner, the crossings run, and the power
+       deck's CPU time in the design note.
+   * - 22
+     - An early copy taken one tap late (p1e from line01) reads a lead of
+       3.35 ns in ngspice at ff_hot and 4.29 ns with fast SDF delays, so a
+       bench that only checks the 3 ns limit passes the slip.
+     - moderate
+     - The logic bench also checks each phase edge against the arrival of
+       its own source in the same run, within half a cell delay, and the
+       planted logic fault is that one-tap slip.
+     - logic_failures with the planted logic fault.
+   * - 23
+     - The design note claimed that no generator forced by clk can reuse its
+       line, named the wrong fastest corner, and left out its own direct CPU
+       runs.
+     - minor
+     - The statements are corrected. A reused line needs one loop for each
+       edge, so it saves no cells.
+     - The design note.
+   * - 24
+     - The pending reason of logic_unknowns still named the pulse loop.
+     - minor
+     - The reason names the missing reset test until it exists.
+     - signoff/pending.
