@@ -215,8 +215,9 @@ copies from clk and line13 and the late taps from line34.
      - Covered by
    * - 20
      - dlygate4sd3_1 holds the kit's only pfet_01v8_hvt at W 0.42 and
-       L 0.5, and that model bin is a fatal model error at ss, which the
-       simulator's model check being off lets through. The cell then runs
+       L 0.5. That model bin is a fatal model error at ss, and with model
+       checks off, as the simulation header sets them, the run goes on. The
+       cell then runs
        faster at ss than at tt, so the ss figures of the line were invalid.
        The kit's slow Liberty gives a width of 475.3 ns against 480 and a
        p1 to p1b skew of 0.33 ns against 0.3.
