@@ -187,3 +187,25 @@ of residual on a clean sine, so f3db read 998.93 Hz. The input tones are now
 read at the source ahead of the 1 kOhm resistor, and the same bench reads
 1000.10 Hz. The mean current that G draws through the resistor (about 20 nA
 at 0.2 V) shifts the gain by only 0.01%.
+
+OTA2 gain at the lowest supply, hot, with fast devices
+------------------------------------------------------
+
+`make crossings` found OTA2's open-loop gain at 62.9 dB for vout = 1.35 V at
+ff, 1.62 V and 85 C with low resistance, against 70 dB (74.4 dB at ff_hot,
+where the supply is 1.98 V). The beta multiplier's current rises as the
+resistance falls, so the output device (LVT, 200/2) carries about 75 uA. At
+that current it sits in moderate inversion (inversion coefficient near 5)
+with a saturation voltage of 0.22 V, and vout = 1.35 V leaves it 0.27 V, so
+its output conductance rises tenfold. Three attempts were simulated on a
+scratch copy:
+
+- the output device at 320/2: 64.6 dB, and the phase margin at ff_hot fell
+  from 61.5 to 58.0 degrees;
+- the output sink at 9 times the reference in place of 11: 63.9 dB, 59.4
+  degrees;
+- both together: 64.8 dB, 56.2 degrees.
+
+Weak inversion at that current needs about ten times the width, which the
+Miller loop cannot carry. The case is kept as the row ota2_dc_gain_low_supply
+and stands unmet in the pending list until OTA2 gets a new output stage.
