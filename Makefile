@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mulberry.toml
 GENERATED := cells/capbanks.spice cells/nonoverlap.spice
 
-.PHONY: all netlists check-generated typical test tests signoff crossings clean
+.PHONY: all netlists layout layout-plain check-generated typical test tests signoff crossings clean
 
 all: netlists
 
@@ -14,6 +14,23 @@ cells/capbanks.spice: scripts/capbanks.tcl
 
 cells/nonoverlap.spice: rtl/nonoverlap.sv scripts/sv2spice.tcl
 	tclsh scripts/sv2spice.tcl rtl/nonoverlap.sv $@
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integ2.gds
+
+build/layout/integ2.gds: layout/integ2.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/integ2.tcl > integ2.log 2>&1
+	grep -E '^(ARRAY|AREA|UNIT_SITE|DRC_COUNT)' build/layout/integ2.log
+	test -f $@
+
+# the plain integrator of the same coefficient, placed for its area
+layout-plain:
+	mkdir -p build/layout
+	cd build/layout && INTEG2_VARIANT=plain $(MAGIC) ../../layout/integ2.tcl > integ2_plain.log 2>&1
+	grep -E '^(ARRAY|AREA|UNIT_SITE)' build/layout/integ2_plain.log
 
 # The committed netlists must equal what their generators type out.
 check-generated:

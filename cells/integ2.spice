@@ -24,10 +24,4 @@ xsbbr bb vcm p1 p1b vdd vss tgate wn=0.42 wp=0.42
 xsbtr bt vcm p2 p2b vdd vss tgate wn=0.42 wp=0.42
 xsbs bb s2 p2e p2eb vdd vss tgate wn=0.42 wp=0.42
 
-* WIRE ESTIMATES
-cwx x vss 5f
-cws2 s2 vss 20f
-cwab ab vss 5f
-cwbt bt vss 3f
-cwbb bb vss 3f
 .ends

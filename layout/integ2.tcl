@@ -1,0 +1,598 @@
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/integ2.tcl
+
+# UNIT COUNTS
+set count_c1a 2
+set count_c1b 1
+set count_c1c 13
+set count_b 20
+
+# The plain variant is placed for its area only and is neither wired nor checked.
+set variant [expr {[info exists env(INTEG2_VARIANT)] ? $env(INTEG2_VARIANT) : "pct"}]
+if {$variant eq "plain"} {
+    set count_c1a 1
+    set count_c1b 0
+    set count_c1c 0
+    set count_b 160
+}
+set top [expr {$variant eq "plain" ? "integ2_plain" : "integ2"}]
+
+# UNIT CAPACITOR AND ARRAY PITCH
+set unit_w 6.92
+set gap 3.0
+set plate_x 4.39          ;# bottom plate half width, via3 strip included
+set plate_y 3.66
+set pitch_x [expr {2 * $plate_x + $gap}]
+set pitch_y [expr {2 * $plate_y + $gap}]
+
+# TRACKS AND DEVICE ROW
+set track_pitch 1.5
+set track_w 0.4
+set device_gap 1.6
+
+proc grid_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set a [grid_snap [expr {min($x1, $x2)}]]
+    set b [grid_snap [expr {min($y1, $y2)}]]
+    set c [grid_snap [expr {max($x1, $x2)}]]
+    set d [grid_snap [expr {max($y1, $y2)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# CONTACT STACKS
+proc via1 {x y} {
+    square metal1 $x $y 0.4
+    square metal2 $x $y 0.4
+    square via1 $x $y 0.3
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.42
+    square metal3 $x $y 0.42
+    square via2 $x $y 0.3
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.5
+    square via3 $x $y 0.34
+}
+
+# GEOMETRY OF A GENERATED CELL
+# Reads the metal1 shapes of the cell that gencell just wrote and merges
+# touching rectangles, because Magic splits every shape around its contacts.
+proc layer_groups {def {wanted metal1}} {
+    set file [open $def.mag]
+    set text [read $file]
+    close $file
+    set layer ""
+    set rects {}
+    set bbox {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            set bbox [list $a $b $c $d]
+        }
+        if {$layer eq $wanted && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend rects [list $a $b $c $d]
+        }
+    }
+    set groups {}
+    foreach rect $rects {
+        set merged $rect
+        set rest {}
+        foreach group $groups {
+            lassign $merged a b c d
+            lassign $group e f g h
+            if {$a <= $g && $e <= $c && $b <= $h && $f <= $d} {
+                set merged [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+            } else {
+                lappend rest $group
+            }
+        }
+        set groups [concat $rest [list $merged]]
+    }
+    # a second pass joins groups that the first order left apart
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set out {}
+        foreach group $groups {
+            set joined 0
+            for {set i 0} {$i < [llength $out]} {incr i} {
+                lassign [lindex $out $i] a b c d
+                lassign $group e f g h
+                if {$a <= $g && $e <= $c && $b <= $h && $f <= $d} {
+                    lset out $i [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+                    set joined 1
+                    set changed 1
+                    break
+                }
+            }
+            if {!$joined} {lappend out $group}
+        }
+        set groups $out
+    }
+    return [list $bbox $groups]
+}
+
+# Places a generated device with its bounding box's lower left at (x, y) and
+# returns its metal1 groups in microns of the top cell.
+proc place {name x y generator args} {
+    box [grid_snap $x]um [grid_snap $y]um [grid_snap $x]um [grid_snap $y]um
+    magic::gencell sky130::$generator $name {*}$args
+    global last_def
+    set def [instance list celldef $name]
+    set last_def $def
+    writeall force $def
+    lassign [layer_groups $def] bbox groups
+    lassign $bbox llx lly urx ury
+    set shifted {}
+    foreach group $groups {
+        lassign $group a b c d
+        lappend shifted [list [expr {$x + ($a - $llx) * 0.005}] [expr {$y + ($b - $lly) * 0.005}] \
+            [expr {$x + ($c - $llx) * 0.005}] [expr {$y + ($d - $lly) * 0.005}]]
+    }
+    return [list [expr {($urx - $llx) * 0.005}] [expr {($ury - $lly) * 0.005}] $shifted]
+}
+
+# start from an empty cell, never from the last run's file
+proc load_top {name} {
+    file delete -force $name.mag
+    load $name -force
+    select top cell
+    box 0 0 0 0
+}
+
+load_top $top
+
+# CAPACITOR ARRAY
+# Site roles on the 8 x 8 grid, row 0 at the bottom next to the tracks: C1b
+# at the centre with C1c on all four sides, C1a on its two lower diagonals,
+# the rest of the inner 4 x 4 C1c, B the 6 x 6 ring, dummies outside.
+proc role {column row side} {
+    global variant
+    set last [expr {$side - 1}]
+    if {$column == 0 || $row == 0 || $column == $last || $row == $last} {return dummy}
+    if {$variant eq "plain"} {
+        set middle [expr {$side / 2}]
+        if {$column == $middle && $row == $middle} {return c1a}
+        return b
+    }
+    if {$column == 1 || $row == 1 || $column == $last - 1 || $row == $last - 1} {return b}
+    if {$column == 3 && $row == 4} {return c1b}
+    if {($column == 2 || $column == 4) && $row == 3} {return c1a}
+    return c1c
+}
+
+array set top_net {c1a x c1b bt c1c x b s2 dummy vss}
+array set bottom_net {c1a ab c1b bb c1c vcm b vout dummy vss}
+
+set units [expr {$count_c1a + $count_c1b + $count_c1c + $count_b}]
+if {$variant eq "plain"} {
+    set inner [expr {int(ceil(sqrt($units)))}]
+} else {
+    set inner 6
+}
+set side [expr {$inner + 2}]
+
+# the whole array sits above the tracks, so it starts at a positive height
+set array_x0 [expr {$plate_x + 2.0}]
+set array_y0 [expr {$plate_y + 12.0 + 26 * $track_pitch}]
+proc cx {column} {
+    global array_x0 pitch_x
+    return [expr {$array_x0 + $column * $pitch_x}]
+}
+proc cy {row} {
+    global array_y0 pitch_y
+    return [expr {$array_y0 + $row * $pitch_y}]
+}
+
+array set placed {}
+foreach kind {c1a c1b c1c b dummy} {set placed($kind) 0}
+for {set row 0} {$row < $side} {incr row} {
+    for {set column 0} {$column < $side} {incr column} {
+        set kind [role $column $row $side]
+        incr placed($kind)
+        place cap_${column}_$row [expr {[cx $column] - $plate_x}] [expr {[cy $row] - $plate_y}] \
+            sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w nx 1 ny 1
+    }
+}
+foreach {kind wanted} [list c1a $count_c1a c1b $count_c1b c1c $count_c1c b $count_b] {
+    if {$placed($kind) != $wanted} {
+        error "array holds $placed($kind) units of $kind, the counts ask for $wanted"
+    }
+}
+puts "ARRAY $side x $side sites, $placed(dummy) dummies"
+
+if {$variant ne "plain"} {
+
+    # TOP PLATES
+    # Metal4 tabs run from each top plate into the channel above or below it
+    # and bars along the channels join them. Tabs sit on the left of the unit,
+    # clear of the bottom plate's metal4 strip on the right.
+    set channel_half [expr {$pitch_y / 2.0}]
+    proc tab {column row direction} {
+        global plate_y channel_half
+        set x [cx $column]
+        set y [cy $row]
+        if {$direction eq "up"} {
+            rect metal4 [expr {$x - 2.5}] [expr {$y + 3.0}] [expr {$x - 0.5}] [expr {$y + $channel_half + 0.5}]
+        } else {
+            rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
+        }
+    }
+    proc bar {layer below first last} {
+        global channel_half
+        set y [expr {[cy $below] + $channel_half}]
+        rect $layer [expr {[cx $first] - 2.5}] [expr {$y - 0.5}] [expr {[cx $last] - 0.5}] [expr {$y + 0.5}]
+    }
+
+    # x over the inner block, kept out of the channel under C1b
+    for {set row 2} {$row <= 5} {incr row} {
+        for {set column 2} {$column <= 5} {incr column} {
+            if {[role $column $row $side] eq "c1b"} continue
+            if {!($column == 3 && $row == 3)} {tab $column $row up}
+            if {!($column == 3 && $row == 5)} {tab $column $row down}
+        }
+    }
+    foreach below {1 2 4 5} {bar metal4 $below 2 5}
+
+    # s2 around the B ring
+    for {set column 1} {$column <= 6} {incr column} {
+        tab $column 1 down
+        tab $column 6 up
+    }
+    for {set row 1} {$row <= 6} {incr row} {
+        foreach column {1 6} {
+            tab $column $row up
+            tab $column $row down
+        }
+    }
+    bar metal4 0 1 6
+    bar metal4 6 1 6
+
+    # dummies
+    for {set column 0} {$column <= 7} {incr column} {
+        tab $column 0 down
+        tab $column 7 up
+    }
+    for {set row 0} {$row <= 7} {incr row} {
+        foreach column {0 7} {
+            tab $column $row up
+            tab $column $row down
+        }
+    }
+    bar metal4 -1 0 7
+    bar metal4 7 0 7
+
+    # BOTTOM PLATES
+    # Metal3 links join neighbouring units whose bottom plates share a net.
+    for {set row 0} {$row < $side} {incr row} {
+        for {set column 0} {$column < $side} {incr column} {
+            set net $bottom_net([role $column $row $side])
+            if {$column + 1 < $side && $bottom_net([role [expr {$column + 1}] $row $side]) eq $net} {
+                rect metal3 [expr {[cx $column] + $plate_x - 0.1}] [expr {[cy $row] - 1.0}] \
+                    [expr {[cx [expr {$column + 1}]] - $plate_x + 0.1}] [expr {[cy $row] + 1.0}]
+            }
+            if {$row + 1 < $side && $bottom_net([role $column [expr {$row + 1}] $side]) eq $net} {
+                rect metal3 [expr {[cx $column] + 0.5}] [expr {[cy $row] + $plate_y - 0.1}] \
+                    [expr {[cx $column] + 2.5}] [expr {[cy [expr {$row + 1}]] - $plate_y + 0.1}]
+            }
+        }
+    }
+
+    # EXITS
+    # Every net leaves the array southwards on metal2 under the bottom plates,
+    # which shield it from the top plates. bt and bb take column 3, ab columns
+    # 2 and 4, x and vcm column 5, so the ab and x wires stay clear of C1b and S2.
+    set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
+    set exits {}
+    proc exit_down {net x y} {
+        global exits array_bottom
+        via2 $x $y
+        rect metal2 [expr {$x - 0.21}] $y [expr {$x + 0.21}] [expr {$array_bottom - 0.5}]
+        lappend exits [list $net $x]
+    }
+    proc plate_tab {column row y_to} {
+        set x [cx $column]
+        rect metal3 [expr {$x + 0.75}] [cy $row] [expr {$x + 1.75}] $y_to
+    }
+
+    # bt: from C1b's top plate into the channel below it
+    set y [expr {[cy 3] + $channel_half}]
+    tab 3 4 down
+    via3 [expr {[cx 3] - 1.5}] $y
+    exit_down bt [expr {[cx 3] - 1.5}] $y
+
+    # bb
+    plate_tab 3 4 $y
+    exit_down bb [expr {[cx 3] + 1.25}] $y
+
+    # ab
+    set y [expr {[cy 2] + $channel_half}]
+    foreach column {2 4} {
+        plate_tab $column 3 [expr {$y - 0.3}]
+        exit_down ab [expr {[cx $column] + 1.25}] $y
+    }
+
+    # x and vcm
+    set y [expr {[cy 1] + $channel_half}]
+    via3 [expr {[cx 5] - 1.5}] $y
+    exit_down x [expr {[cx 5] - 1.5}] $y
+    plate_tab 5 2 [expr {$y - 0.3}]
+    exit_down vcm [expr {[cx 5] + 1.25}] $y
+
+    # s2 and vout
+    set y [expr {[cy 0] + $channel_half}]
+    via3 [expr {[cx 1] - 1.5}] $y
+    exit_down s2 [expr {[cx 1] - 1.5}] $y
+    plate_tab 6 1 [expr {$y - 0.3}]
+    exit_down vout [expr {[cx 6] + 1.25}] $y
+
+    # dummies: both plates tied, then to vss
+    set y [expr {[cy 0] - $channel_half}]
+    rect metal3 [expr {[cx 0] - 2.5}] [cy 0] [expr {[cx 0] - 0.5}] [expr {$y - 1.8}]
+    via3 [expr {[cx 0] - 1.5}] $y
+    exit_down vss [expr {[cx 0] - 1.5}] [expr {$y - 1.5}]
+}
+
+# TRACKS
+# One metal2 track a net below the array. Array exits come down to them and
+# device terminals come up to them, both on metal3.
+set track_order {
+    vout s2 vss bb vcm bt vdd x ab v1
+    p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 tail d1 d2 rc
+}
+set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
+array set track_y {}
+set index 0
+foreach net $track_order {
+    set track_y($net) [expr {$track_top - $index * $track_pitch}]
+    incr index
+}
+set device_top [expr {$track_top - $index * $track_pitch - 1.5}]
+# devices stand on one line, low enough for the tallest (the 40 um capacitor)
+set device_bottom [expr {$device_top - 45.0}]
+
+array set span {}
+proc reach {net x} {
+    global span
+    if {![info exists span($net)]} {
+        set span($net) [list $x $x]
+    } else {
+        lassign $span($net) low high
+        set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+set risers {}
+if {$variant ne "plain"} {
+    foreach exit $exits {
+        lassign $exit net x
+        via2 $x [expr {$array_bottom - 0.3}]
+        rect metal3 [expr {$x - 0.21}] [expr {$array_bottom - 0.3}] [expr {$x + 0.21}] $track_y($net)
+        via2 $x $track_y($net)
+        reach $net $x
+        lappend risers $x
+    }
+}
+
+# DEVICE ROW
+# A terminal is brought to metal2 at (x, y), jogged sideways on metal2 to its
+# riser if needed, and climbs on metal3 to its track.
+set drops {}
+proc drop_to {net x y {riser ""}} {
+    global drops
+    if {$riser eq ""} {set riser $x}
+    lappend drops [list $net $x $y $riser]
+}
+
+proc draw_drops {} {
+    global drops track_y
+    foreach item $drops {
+        lassign $item net x y riser
+        via1 $x $y
+        if {abs($riser - $x) > 0.001} {
+            rect metal2 $x [expr {$y - 0.21}] $riser [expr {$y + 0.21}]
+        }
+        via2 $riser $y
+        rect metal3 [expr {$riser - 0.21}] $y [expr {$riser + 0.21}] $track_y($net)
+        via2 $riser $track_y($net)
+        reach $net $riser
+    }
+    set drops {}
+}
+
+# Sorts the metal1 groups of a MOS device into source and drain strips,
+# gate pads and the guard ring's right side.
+proc mos_terminals {groups} {
+    set ring [lindex [lsort -real -index 2 $groups] end]
+    set others [lsearch -all -inline -not -exact $groups $ring]
+    set top_y [tcl::mathfunc::max {*}[lmap group $others {lindex $group 3}]]
+    set pads {}
+    set strips {}
+    foreach group $others {
+        if {abs([lindex $group 3] - $top_y) < 0.01} {lappend pads $group} else {lappend strips $group}
+    }
+    return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $pads] $ring]
+}
+
+proc centre {group} {
+    lassign $group a b c d
+    return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+}
+
+# strip_nets has nf + 1 entries, gate_nets one for every finger or a single net.
+set cursor 0.0
+set forbidden {}
+proc mos {name generator w l nf strip_nets gate_nets bulk} {
+    global cursor device_bottom device_gap risers
+    set shift 0.0
+    while 1 {
+        set x [expr {$cursor + 2.5 + $shift}]
+        set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf topc 1 botc 0 viagr 100]
+        lassign $geometry width height groups
+        lassign [mos_terminals $groups] strips pads ring
+        set planned {}
+        set pitch [expr {[lindex [centre [lindex $strips 1]] 0] - [lindex [centre [lindex $strips 0]] 0]}]
+
+        # source and drain
+        set index 0
+        foreach strip $strips {
+            lassign [centre $strip] sx sy
+            set riser $sx
+            if {$pitch < 1.2} {
+                set riser [expr {$index == 0 ? $sx - 0.75 : $sx + 0.75}]
+            }
+            lappend planned [list [lindex $strip_nets $index] $sx $sy $riser]
+            incr index
+        }
+
+        # gates
+        if {[llength $gate_nets] == 1} {
+            lassign [centre [lindex $pads 0]] first_x pad_y
+            set last_x [lindex [centre [lindex $pads end]] 0]
+            set gate_x [expr {[lindex [centre [lindex $strips 0]] 0] - ($pitch < 1.2 ? 1.6 : 0.9)}]
+            rect metal1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$last_x + 0.1}] [expr {$pad_y + 0.115}]
+            lappend planned [list $gate_nets $gate_x $pad_y $gate_x]
+        } else {
+            set index 0
+            foreach pad $pads {
+                lassign [centre $pad] px py
+                lappend planned [list [lindex $gate_nets $index] $px $py $px]
+                incr index
+            }
+        }
+
+        # bulk through the ring's right side
+        lassign $ring a b c d
+        set rx [expr {($a + $c) / 2.0}]
+        lappend planned [list $bulk $rx [expr {$d - 0.4}] [expr {$rx + 1.0}]]
+
+        set clash 0
+        foreach item $planned {
+            foreach riser $risers {
+                if {abs([lindex $item 3] - $riser) < 1.0} {set clash 1}
+            }
+        }
+        if {!$clash} break
+        select cell $name
+        delete
+        set shift [expr {$shift + 0.5}]
+    }
+    foreach item $planned {drop_to {*}$item}
+    set right [expr {$x + $width}]
+    foreach item $planned {set right [expr {max($right, [lindex $item 3] + 0.5)}]}
+    set cursor [expr {$right + $device_gap}]
+}
+
+proc tgate {name a b en enb wn wp} {
+    mos ${name}_n sky130_fd_pr__nfet_01v8_lvt $wn 0.35 1 [list $a $b] $en vss
+    mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd
+}
+
+# SWITCHES
+# Placed under the array in the order of their exits, so the x, bt and bb
+# tracks stay short.
+tgate sbs  bb s2  p2e p2eb 0.42 0.42
+tgate sbbr bb vcm p1  p1b  0.42 0.42
+tgate sbtr bt vcm p2  p2b  0.42 0.42
+tgate sbx  bt x   p1e p1eb 0.42 0.42
+tgate sxr  x  vcm p2  p2b  1 2
+tgate sacm ab vcm p2  p2b  1 2
+tgate sav  ab v1  p1  p1b  1 2
+
+# OTA2
+# The input pair is one four-finger device in ABBA order with a dummy on each
+# side, and so is the mirror. Dummies have every terminal on their bulk.
+mos ota_mref sky130_fd_pr__nfet_01v8 4 1 1 {ib2 vss} ib2 vss
+mos ota_tail sky130_fd_pr__nfet_01v8 4 1 2 {vss tail vss} ib2 vss
+mos ota_sink sky130_fd_pr__nfet_01v8 4 1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss
+mos ota_pair_dummy_left sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
+mos ota_pair sky130_fd_pr__nfet_01v8 7 8 4 {d1 tail d2 tail d1} {s2 vcm vcm s2} vss
+mos ota_pair_dummy_right sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
+mos ota_mirror_dummy_left sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
+mos ota_mirror sky130_fd_pr__pfet_01v8_lvt 10 4 4 {d1 vdd d2 vdd d1} d1 vdd
+mos ota_mirror_dummy_right sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
+mos ota_m5 sky130_fd_pr__pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd
+
+# nulling resistor, upright
+set x [expr {$cursor + 1.5}]
+lassign [place ota_rz $x $device_bottom sky130_fd_pr__res_high_po_0p69 w 0.69 l 37 viagr 100] width height groups
+set ring [lindex [lsort -real -index 2 $groups] end]
+set ends [lsort -real -index 1 [lsearch -all -inline -not -exact $groups $ring]]
+lassign [centre [lindex $ends 0]] ex ey
+drop_to d2 $ex $ey [expr {$ex - 1.2}]
+lassign [centre [lindex $ends end]] ex ey
+drop_to rc $ex $ey
+lassign $ring a b c d
+drop_to vss [expr {($a + $c) / 2.0}] [expr {$d - 0.4}] [expr {$c + 1.2}]
+set cursor [expr {$x + $width + 1.2 + 0.5 + $device_gap + 1.0}]
+
+# compensation capacitor, bottom plate on vout; the generator's 30 um limit
+# is lifted because the schematic holds one 40 x 40 um device
+set x [expr {$cursor + 1.0}]
+lassign [place ota_cc $x $device_bottom sky130_fd_pr__cap_mim_m3_1 w 40 l 40 wmax 40 lmax 40] width height groups
+lassign [layer_groups $last_def metal4] bbox plates
+lassign $bbox llx lly
+set plate [lindex [lsort -real -index 0 $plates] 0]
+lassign $plate a b c d
+set centre_x [expr {$x + (($a + $c) / 2.0 - $llx) * 0.005}]
+set centre_y [expr {$device_bottom + (($b + $d) / 2.0 - $lly) * 0.005}]
+set plate_top [expr {$centre_y + 20.2}]
+rect metal4 [expr {$centre_x - 5.0}] [expr {$centre_y + 18.0}] [expr {$centre_x - 3.0}] [expr {$plate_top + 2.0}]
+via3 [expr {$centre_x - 4.0}] [expr {$plate_top + 1.5}]
+rect metal3 [expr {$centre_x - 4.2}] [expr {$plate_top + 1.5}] [expr {$centre_x - 3.8}] $track_y(rc)
+via2 [expr {$centre_x - 4.0}] $track_y(rc)
+reach rc [expr {$centre_x - 4.0}]
+rect metal3 [expr {$centre_x + 4.0}] [expr {$centre_y + 18.0}] [expr {$centre_x + 4.4}] $track_y(vout)
+via2 [expr {$centre_x + 4.2}] $track_y(vout)
+reach vout [expr {$centre_x + 4.2}]
+
+if {$variant ne "plain"} {
+    draw_drops
+
+    # TRACK METAL AND LABELS
+    set ports {v1 vout vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss}
+    foreach net $track_order {
+        if {![info exists span($net)]} {error "net $net has no connection"}
+        lassign $span($net) low high
+        set y $track_y($net)
+        rect metal2 [expr {$low - 0.3}] [expr {$y - $track_w / 2}] [expr {$high + 0.3}] [expr {$y + $track_w / 2}]
+        box [grid_snap $low]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$low + 0.2}]]um [grid_snap [expr {$y + 0.1}]]um
+        label $net c metal2
+        set index [lsearch -exact $ports $net]
+        if {$index >= 0} {
+            port make [expr {$index + 1}]
+        }
+    }
+}
+
+# AREA
+select top cell
+lassign [box values] llx lly urx ury
+set width [expr {($urx - $llx) * 0.005}]
+set height [expr {($ury - $lly) * 0.005}]
+puts [format "AREA %s %.1f x %.1f um = %.0f um2" $top $width $height [expr {$width * $height}]]
+set site_x [expr {2 * $plate_x + $gap}]
+set site_y [expr {2 * $plate_y + $gap}]
+puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y [expr {$site_x * $site_y}]]
+
+if {$variant ne "plain"} {
+    drc catchup
+    drc check
+    puts "DRC_COUNT [drc list count total]"
+}
+
+save $top
+gds write $top.gds
+quit -noprompt
