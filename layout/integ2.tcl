@@ -25,7 +25,7 @@ set pitch_x [expr {2 * $plate_x + $gap}]
 set pitch_y [expr {2 * $plate_y + $gap}]
 
 # TRACKS AND DEVICE ROW
-set track_pitch 1.5
+set track_pitch 2.0
 set track_w 0.4
 set device_gap 1.6
 
@@ -186,7 +186,7 @@ set side [expr {$inner + 2}]
 
 # the whole array sits above the tracks, so it starts at a positive height
 set array_x0 [expr {$plate_x + 2.0}]
-set array_y0 [expr {$plate_y + 12.0 + 26 * $track_pitch}]
+set array_y0 [expr {$plate_y + 12.0 + 24 * $track_pitch}]
 proc cx {column} {
     global array_x0 pitch_x
     return [expr {$array_x0 + $column * $pitch_x}]
@@ -236,15 +236,16 @@ if {$variant ne "plain"} {
         rect $layer [expr {[cx $first] - 2.5}] [expr {$y - 0.5}] [expr {[cx $last] - 0.5}] [expr {$y + 0.5}]
     }
 
-    # x over the inner block, kept out of the channel under C1b
+    # x over the inner block. Bars run only in the two inner channels, away
+    # from the B plates, and none runs in the channel under C1b.
     for {set row 2} {$row <= 5} {incr row} {
         for {set column 2} {$column <= 5} {incr column} {
             if {[role $column $row $side] eq "c1b"} continue
-            if {!($column == 3 && $row == 3)} {tab $column $row up}
-            if {!($column == 3 && $row == 5)} {tab $column $row down}
+            if {$row < 5 && !($column == 3 && $row == 3)} {tab $column $row up}
+            if {$row > 2} {tab $column $row down}
         }
     }
-    foreach below {1 2 4 5} {bar metal4 $below 2 5}
+    foreach below {2 4} {bar metal4 $below 2 5}
 
     # s2 around the B ring
     for {set column 1} {$column <= 6} {incr column} {
@@ -307,15 +308,14 @@ if {$variant ne "plain"} {
         rect metal3 [expr {$x + 0.75}] [cy $row] [expr {$x + 1.75}] $y_to
     }
 
-    # bt: from C1b's top plate into the channel below it
+    # bt and bb: from C1b into the channel below it, 6 um apart
     set y [expr {[cy 3] + $channel_half}]
-    tab 3 4 down
-    via3 [expr {[cx 3] - 1.5}] $y
-    exit_down bt [expr {[cx 3] - 1.5}] $y
-
-    # bb
-    plate_tab 3 4 $y
-    exit_down bb [expr {[cx 3] + 1.25}] $y
+    set x [cx 3]
+    rect metal4 [expr {$x - 3.5}] [expr {[cy 4] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
+    via3 [expr {$x - 2.5}] $y
+    exit_down bt [expr {$x - 2.5}] $y
+    rect metal3 [expr {$x + 3.0}] [cy 4] [expr {$x + 4.0}] [expr {$y - 0.3}]
+    exit_down bb [expr {$x + 3.5}] $y
 
     # ab
     set y [expr {[cy 2] + $channel_half}]
@@ -324,10 +324,10 @@ if {$variant ne "plain"} {
         exit_down ab [expr {[cx $column] + 1.25}] $y
     }
 
-    # x and vcm
-    set y [expr {[cy 1] + $channel_half}]
+    # x from the lower bar, vcm from the C1c unit below it
     via3 [expr {[cx 5] - 1.5}] $y
     exit_down x [expr {[cx 5] - 1.5}] $y
+    set y [expr {[cy 1] + $channel_half}]
     plate_tab 5 2 [expr {$y - 0.3}]
     exit_down vcm [expr {[cx 5] + 1.25}] $y
 
@@ -348,9 +348,12 @@ if {$variant ne "plain"} {
 # TRACKS
 # One metal2 track a net below the array. Array exits come down to them and
 # device terminals come up to them, both on metal3.
+# The floating and switched nodes take the tracks nearest the switches, each
+# kept from the next by a quiet net, because a femtofarad between ab and bb
+# moves k2 by 8% and one across C1b or C1a by 1% or 0.5%.
 set track_order {
-    vout s2 vss bb vcm bt vdd x ab v1
-    p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 tail d1 d2 rc
+    vout tail d1 d2 rc v1 p1 p1b p1e p1eb p2 p2b p2e p2eb
+    ib2 s2 vdd ab vss x bt vcm bb
 }
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
@@ -360,7 +363,8 @@ foreach net $track_order {
     incr index
 }
 set device_top [expr {$track_top - $index * $track_pitch - 1.5}]
-# devices stand on one line, low enough for the tallest (the 40 um capacitor)
+# devices are generated on one line low enough for the tallest (the 40 um
+# capacitor), and transistors are then lifted to the row's top
 set device_bottom [expr {$device_top - 45.0}]
 
 array set span {}
@@ -435,12 +439,20 @@ proc centre {group} {
 set cursor 0.0
 set forbidden {}
 proc mos {name generator w l nf strip_nets gate_nets bulk} {
-    global cursor device_bottom device_gap risers
+    global cursor device_bottom device_top device_gap risers
     set shift 0.0
     while 1 {
         set x [expr {$cursor + 2.5 + $shift}]
         set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf topc 1 botc 0 viagr 100]
         lassign $geometry width height groups
+        # lift the device under the tracks to keep its risers short
+        set lift [grid_snap [expr {$device_top - $device_bottom - $height}]]
+        select cell $name
+        move n ${lift}um
+        set groups [lmap group $groups {
+            lassign $group a b c d
+            list $a [expr {$b + $lift}] $c [expr {$d + $lift}]
+        }]
         lassign [mos_terminals $groups] strips pads ring
         set planned {}
         set pitch [expr {[lindex [centre [lindex $strips 1]] 0] - [lindex [centre [lindex $strips 0]] 0]}]
