@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mulberry.toml
 GENERATED := cells/capbanks.spice cells/nonoverlap.spice
 
-.PHONY: all netlists layout layout-plain check-generated typical test tests signoff crossings clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff crossings clean
 
 all: netlists
 
@@ -23,14 +23,18 @@ layout: build/layout/integ2.gds
 build/layout/integ2.gds: layout/integ2.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/integ2.tcl > integ2.log 2>&1
-	grep -E '^(ARRAY|AREA|UNIT_SITE|DRC_COUNT)' build/layout/integ2.log
+	grep -E '^(ARRAY|AREA|UNIT_SITE|BIQUAD_CAPS|DRC_COUNT)' build/layout/integ2.log
 	test -f $@
+
+# the picture in the README, a generated file
+layout-picture: build/layout/integ2.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ2.gds doc/integ2_layout.png
 
 # the plain integrator of the same coefficient, placed for its area
 layout-plain:
 	mkdir -p build/layout
 	cd build/layout && INTEG2_VARIANT=plain $(MAGIC) ../../layout/integ2.tcl > integ2_plain.log 2>&1
-	grep -E '^(ARRAY|AREA|UNIT_SITE)' build/layout/integ2_plain.log
+	grep -E '^(ARRAY|AREA|UNIT_SITE|ARRAY_AREA)' build/layout/integ2_plain.log
 
 # The committed netlists must equal what their generators type out.
 check-generated:

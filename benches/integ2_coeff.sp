@@ -1,6 +1,9 @@
 mulberry-lowpass second integrator coefficient
 .include cells/capbanks.spice
 .include cells/integ2.spice
+* neighbours, for configurations that do not list them
+.include cells/nonoverlap.spice
+.include cells/bias.spice
 
 * Four short ramps, v1 at +-0.1 V with vout starting on either side of vcm,
 * so that the fit can tell the coefficient from the finite-gain leak.

@@ -163,9 +163,8 @@ proc role {column row side} {
     set last [expr {$side - 1}]
     if {$column == 0 || $row == 0 || $column == $last || $row == $last} {return dummy}
     if {$variant eq "plain"} {
-        set middle [expr {$side / 2}]
-        if {$column == $middle && $row == $middle} {return c1a}
-        return b
+        global plain_role
+        return $plain_role($column,$row)
     }
     if {$column == 1 || $row == 1 || $column == $last - 1 || $row == $last - 1} {return b}
     if {$column == 3 && $row == 4} {return c1b}
@@ -183,6 +182,36 @@ if {$variant eq "plain"} {
     set inner 6
 }
 set side [expr {$inner + 2}]
+
+# plain variant: the input unit at the centre, B filled ring by ring outwards,
+# and the sites left over in the last ring made dummies
+if {$variant eq "plain"} {
+    set middle [expr {$side / 2}]
+    set sites {}
+    for {set row 1} {$row < $side - 1} {incr row} {
+        for {set column 1} {$column < $side - 1} {incr column} {
+            set ring [expr {max(abs($column - $middle), abs($row - $middle))}]
+            lappend sites [list $ring $column $row]
+        }
+    }
+    set left $count_b
+    foreach site [lsort -integer -index 0 $sites] {
+        lassign $site ring column row
+        if {$ring == 0} {
+            set plain_role($column,$row) c1a
+        } elseif {$left > 0} {
+            set plain_role($column,$row) b
+            incr left -1
+        } else {
+            set plain_role($column,$row) dummy
+        }
+    }
+    for {set index 0} {$index < $side} {incr index} {
+        foreach {column row} [list $index 0 $index [expr {$side - 1}] 0 $index [expr {$side - 1}] $index] {
+            set plain_role($column,$row) dummy
+        }
+    }
+}
 
 # the whole array sits above the tracks, so it starts at a positive height
 set array_x0 [expr {$plate_x + 2.0}]
@@ -597,7 +626,20 @@ set height [expr {($ury - $lly) * 0.005}]
 puts [format "AREA %s %.1f x %.1f um = %.0f um2" $top $width $height [expr {$width * $height}]]
 set site_x [expr {2 * $plate_x + $gap}]
 set site_y [expr {2 * $plate_y + $gap}]
-puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y [expr {$site_x * $site_y}]]
+set site [expr {$site_x * $site_y}]
+puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y $site]
+puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$side * $side}] [expr {$side * $side * $site}]]
+
+# Whole-biquad capacitor area at this site pitch, dummies left out. The plain
+# F-type count is the range of the design review, finding 9.
+foreach {design units} {
+    pct_e_type 422
+    plain_e_type 547
+    plain_f_type_low 322
+    plain_f_type_high 341
+} {
+    puts [format "BIQUAD_CAPS %s %d units = %.0f um2" $design $units [expr {$units * $site}]]
+}
 
 if {$variant ne "plain"} {
     drc catchup
