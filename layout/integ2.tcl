@@ -156,8 +156,9 @@ load_top $top
 
 # CAPACITOR ARRAY
 # Site roles on the 8 x 8 grid, row 0 at the bottom next to the tracks: C1b
-# at the centre with C1c on all four sides, C1a on its two lower diagonals,
-# the rest of the inner 4 x 4 C1c, B the 6 x 6 ring, dummies outside.
+# at the centre with C1c on all four sides, C1a on its two right-hand
+# diagonals, the rest of the inner 4 x 4 C1c, B the 6 x 6 ring, dummies
+# outside. Both C1a units share column 4, so ab leaves by one wire.
 proc role {column row side} {
     global variant
     set last [expr {$side - 1}]
@@ -168,7 +169,7 @@ proc role {column row side} {
     }
     if {$column == 1 || $row == 1 || $column == $last - 1 || $row == $last - 1} {return b}
     if {$column == 3 && $row == 4} {return c1b}
-    if {($column == 2 || $column == 4) && $row == 3} {return c1a}
+    if {$column == 4 && ($row == 3 || $row == 5)} {return c1a}
     return c1c
 }
 
@@ -214,7 +215,6 @@ if {$variant eq "plain"} {
 }
 
 # the whole array sits above the tracks, so it starts at a positive height
-set array_x0 [expr {$plate_x + 2.0}]
 set array_y0 [expr {$plate_y + 12.0 + 24 * $track_pitch}]
 proc cx {column} {
     global array_x0 pitch_x
@@ -225,164 +225,16 @@ proc cy {row} {
     return [expr {$array_y0 + $row * $pitch_y}]
 }
 
-array set placed {}
-foreach kind {c1a c1b c1c b dummy} {set placed($kind) 0}
-for {set row 0} {$row < $side} {incr row} {
-    for {set column 0} {$column < $side} {incr column} {
-        set kind [role $column $row $side]
-        incr placed($kind)
-        place cap_${column}_$row [expr {[cx $column] - $plate_x}] [expr {[cy $row] - $plate_y}] \
-            sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w nx 1 ny 1
-    }
-}
-foreach {kind wanted} [list c1a $count_c1a c1b $count_c1b c1c $count_c1c b $count_b] {
-    if {$placed($kind) != $wanted} {
-        error "array holds $placed($kind) units of $kind, the counts ask for $wanted"
-    }
-}
-puts "ARRAY $side x $side sites, $placed(dummy) dummies"
-
-if {$variant ne "plain"} {
-
-    # TOP PLATES
-    # Metal4 tabs run from each top plate into the channel above or below it
-    # and bars along the channels join them. Tabs sit on the left of the unit,
-    # clear of the bottom plate's metal4 strip on the right.
-    set channel_half [expr {$pitch_y / 2.0}]
-    proc tab {column row direction} {
-        global plate_y channel_half
-        set x [cx $column]
-        set y [cy $row]
-        if {$direction eq "up"} {
-            rect metal4 [expr {$x - 2.5}] [expr {$y + 3.0}] [expr {$x - 0.5}] [expr {$y + $channel_half + 0.5}]
-        } else {
-            rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
-        }
-    }
-    proc bar {layer below first last} {
-        global channel_half
-        set y [expr {[cy $below] + $channel_half}]
-        rect $layer [expr {[cx $first] - 2.5}] [expr {$y - 0.5}] [expr {[cx $last] - 0.5}] [expr {$y + 0.5}]
-    }
-
-    # x over the inner block. Bars run only in the two inner channels, away
-    # from the B plates, and none runs in the channel under C1b.
-    for {set row 2} {$row <= 5} {incr row} {
-        for {set column 2} {$column <= 5} {incr column} {
-            if {[role $column $row $side] eq "c1b"} continue
-            if {$row < 5 && !($column == 3 && $row == 3)} {tab $column $row up}
-            if {$row > 2} {tab $column $row down}
-        }
-    }
-    foreach below {2 4} {bar metal4 $below 2 5}
-
-    # s2 around the B ring
-    for {set column 1} {$column <= 6} {incr column} {
-        tab $column 1 down
-        tab $column 6 up
-    }
-    for {set row 1} {$row <= 6} {incr row} {
-        foreach column {1 6} {
-            tab $column $row up
-            tab $column $row down
-        }
-    }
-    bar metal4 0 1 6
-    bar metal4 6 1 6
-
-    # dummies
-    for {set column 0} {$column <= 7} {incr column} {
-        tab $column 0 down
-        tab $column 7 up
-    }
-    for {set row 0} {$row <= 7} {incr row} {
-        foreach column {0 7} {
-            tab $column $row up
-            tab $column $row down
-        }
-    }
-    bar metal4 -1 0 7
-    bar metal4 7 0 7
-
-    # BOTTOM PLATES
-    # Metal3 links join neighbouring units whose bottom plates share a net.
-    for {set row 0} {$row < $side} {incr row} {
-        for {set column 0} {$column < $side} {incr column} {
-            set net $bottom_net([role $column $row $side])
-            if {$column + 1 < $side && $bottom_net([role [expr {$column + 1}] $row $side]) eq $net} {
-                rect metal3 [expr {[cx $column] + $plate_x - 0.1}] [expr {[cy $row] - 1.0}] \
-                    [expr {[cx [expr {$column + 1}]] - $plate_x + 0.1}] [expr {[cy $row] + 1.0}]
-            }
-            if {$row + 1 < $side && $bottom_net([role $column [expr {$row + 1}] $side]) eq $net} {
-                rect metal3 [expr {[cx $column] + 0.5}] [expr {[cy $row] + $plate_y - 0.1}] \
-                    [expr {[cx $column] + 2.5}] [expr {[cy [expr {$row + 1}]] - $plate_y + 0.1}]
-            }
-        }
-    }
-
-    # EXITS
-    # Every net leaves the array southwards on metal2 under the bottom plates,
-    # which shield it from the top plates. bt and bb take column 3, ab columns
-    # 2 and 4, x and vcm column 5, so the ab and x wires stay clear of C1b and S2.
-    set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
-    set exits {}
-    proc exit_down {net x y} {
-        global exits array_bottom
-        via2 $x $y
-        rect metal2 [expr {$x - 0.21}] $y [expr {$x + 0.21}] [expr {$array_bottom - 0.5}]
-        lappend exits [list $net $x]
-    }
-    proc plate_tab {column row y_to} {
-        set x [cx $column]
-        rect metal3 [expr {$x + 0.75}] [cy $row] [expr {$x + 1.75}] $y_to
-    }
-
-    # bt and bb: from C1b into the channel below it, 6 um apart
-    set y [expr {[cy 3] + $channel_half}]
-    set x [cx 3]
-    rect metal4 [expr {$x - 3.5}] [expr {[cy 4] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
-    via3 [expr {$x - 2.5}] $y
-    exit_down bt [expr {$x - 2.5}] $y
-    rect metal3 [expr {$x + 3.0}] [cy 4] [expr {$x + 4.0}] [expr {$y - 0.3}]
-    exit_down bb [expr {$x + 3.5}] $y
-
-    # ab
-    set y [expr {[cy 2] + $channel_half}]
-    foreach column {2 4} {
-        plate_tab $column 3 [expr {$y - 0.3}]
-        exit_down ab [expr {[cx $column] + 1.25}] $y
-    }
-
-    # x from the lower bar, vcm from the C1c unit below it
-    via3 [expr {[cx 5] - 1.5}] $y
-    exit_down x [expr {[cx 5] - 1.5}] $y
-    set y [expr {[cy 1] + $channel_half}]
-    plate_tab 5 2 [expr {$y - 0.3}]
-    exit_down vcm [expr {[cx 5] + 1.25}] $y
-
-    # s2 and vout
-    set y [expr {[cy 0] + $channel_half}]
-    via3 [expr {[cx 1] - 1.5}] $y
-    exit_down s2 [expr {[cx 1] - 1.5}] $y
-    plate_tab 6 1 [expr {$y - 0.3}]
-    exit_down vout [expr {[cx 6] + 1.25}] $y
-
-    # dummies: both plates tied, then to vss
-    set y [expr {[cy 0] - $channel_half}]
-    rect metal3 [expr {[cx 0] - 2.5}] [cy 0] [expr {[cx 0] - 0.5}] [expr {$y - 1.8}]
-    via3 [expr {[cx 0] - 1.5}] $y
-    exit_down vss [expr {[cx 0] - 1.5}] [expr {$y - 1.5}]
-}
-
 # TRACKS
-# One metal2 track a net below the array. Array exits come down to them and
-# device terminals come up to them, both on metal3.
-# The floating and switched nodes take the tracks nearest the switches, each
-# kept from the next by a quiet net, because a femtofarad between ab and bb
-# moves k2 by 8% and one across C1b or C1a by 1% or 0.5%.
+# One metal2 track a net below the array. Array exits come down to their
+# tracks and device terminals climb to theirs, both on metal3, so a riser
+# crosses every track between its end and its own track. bb and bt take the
+# top tracks, and ab sits right of bb and of the s2 track, because a
+# femtofarad from ab to bb or S2 moves k2 by 8%. Quiet nets separate the
+# rest.
 set track_order {
-    vout tail d1 d2 rc v1 p1 p1b p1e p1eb p2 p2b p2e p2eb
-    ib2 s2 vdd ab vss x bt vcm bb
+    bb bt vcm x vss ab vdd s2 vout
+    p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
 }
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
@@ -408,16 +260,6 @@ proc reach {net x} {
 }
 
 set risers {}
-if {$variant ne "plain"} {
-    foreach exit $exits {
-        lassign $exit net x
-        via2 $x [expr {$array_bottom - 0.3}]
-        rect metal3 [expr {$x - 0.21}] [expr {$array_bottom - 0.3}] [expr {$x + 0.21}] $track_y($net)
-        via2 $x $track_y($net)
-        reach $net $x
-        lappend risers $x
-    }
-}
 
 # DEVICE ROW
 # A terminal is brought to metal2 at (x, y), jogged sideways on metal2 to its
@@ -433,6 +275,7 @@ proc draw_drops {} {
     global drops track_y
     foreach item $drops {
         lassign $item net x y riser
+        if {[info exists ::env(INTEG2_DEBUG)]} {puts "DROP $item"}
         via1 $x $y
         if {abs($riser - $x) > 0.001} {
             rect metal2 $x [expr {$y - 0.21}] $riser [expr {$y + 0.21}]
@@ -541,20 +384,10 @@ proc tgate {name a b en enb wn wp} {
     mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd
 }
 
-# SWITCHES
-# Placed under the array in the order of their exits, so the x, bt and bb
-# tracks stay short.
-tgate sbs  bb s2  p2e p2eb 0.42 0.42
-tgate sbbr bb vcm p1  p1b  0.42 0.42
-tgate sbtr bt vcm p2  p2b  0.42 0.42
-tgate sbx  bt x   p1e p1eb 0.42 0.42
-tgate sxr  x  vcm p2  p2b  1 2
-tgate sacm ab vcm p2  p2b  1 2
-tgate sav  ab v1  p1  p1b  1 2
-
 # OTA2
-# The input pair is one four-finger device in ABBA order with a dummy on each
-# side, and so is the mirror. Dummies have every terminal on their bulk.
+# OTA2 stands left of the array, next to the s2 exit. The input pair is one
+# four-finger device in ABBA order with a dummy on each side, and so is the
+# mirror. Dummies have every terminal on their bulk.
 mos ota_mref sky130_fd_pr__nfet_01v8 4 1 1 {ib2 vss} ib2 vss
 mos ota_tail sky130_fd_pr__nfet_01v8 4 1 2 {vss tail vss} ib2 vss
 mos ota_sink sky130_fd_pr__nfet_01v8 4 1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss
@@ -598,6 +431,199 @@ reach rc [expr {$centre_x - 4.0}]
 rect metal3 [expr {$centre_x + 4.0}] [expr {$centre_y + 18.0}] [expr {$centre_x + 4.4}] $track_y(vout)
 via2 [expr {$centre_x + 4.2}] $track_y(vout)
 reach vout [expr {$centre_x + 4.2}]
+set cursor [expr {$x + $width + 0.5 + $device_gap}]
+
+# the array stands over the switches, right of OTA2
+set array_x0 [expr {$cursor + $plate_x + 1.0}]
+
+array set placed {}
+foreach kind {c1a c1b c1c b dummy} {set placed($kind) 0}
+for {set row 0} {$row < $side} {incr row} {
+    for {set column 0} {$column < $side} {incr column} {
+        set kind [role $column $row $side]
+        incr placed($kind)
+        place cap_${column}_$row [expr {[cx $column] - $plate_x}] [expr {[cy $row] - $plate_y}] \
+            sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w nx 1 ny 1
+    }
+}
+foreach {kind wanted} [list c1a $count_c1a c1b $count_c1b c1c $count_c1c b $count_b] {
+    if {$placed($kind) != $wanted} {
+        error "array holds $placed($kind) units of $kind, the counts ask for $wanted"
+    }
+}
+puts "ARRAY $side x $side sites, $placed(dummy) dummies"
+
+if {$variant ne "plain"} {
+
+    # TOP PLATES
+    # Metal4 tabs run from each top plate into the channel above or below it
+    # and bars along the channels join them. Tabs sit on the left of the unit,
+    # clear of the bottom plate's metal4 strip on the right.
+    set channel_half [expr {$pitch_y / 2.0}]
+    proc tab {column row direction} {
+        global plate_y channel_half
+        set x [cx $column]
+        set y [cy $row]
+        if {$direction eq "up"} {
+            rect metal4 [expr {$x - 2.5}] [expr {$y + 3.0}] [expr {$x - 0.5}] [expr {$y + $channel_half + 0.5}]
+        } else {
+            rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
+        }
+    }
+    proc bar {layer below first last} {
+        global channel_half
+        set y [expr {[cy $below] + $channel_half}]
+        rect $layer [expr {[cx $first] - 2.5}] [expr {$y - 0.5}] [expr {[cx $last] - 0.5}] [expr {$y + 0.5}]
+    }
+
+    # x over the inner block. Bars run only in the two inner channels, away
+    # from the B plates, and none runs in the channel under C1b.
+    for {set row 2} {$row <= 5} {incr row} {
+        for {set column 2} {$column <= 5} {incr column} {
+            if {[role $column $row $side] eq "c1b"} continue
+            if {$row < 5 && !($column == 3 && $row == 3)} {tab $column $row up}
+            if {$row > 2} {tab $column $row down}
+        }
+    }
+    foreach below {2 4} {bar metal4 $below 2 5}
+
+    # s2 around the B ring
+    for {set column 1} {$column <= 6} {incr column} {
+        tab $column 1 down
+        tab $column 6 up
+    }
+    for {set row 1} {$row <= 6} {incr row} {
+        foreach column {1 6} {
+            tab $column $row up
+            tab $column $row down
+        }
+    }
+    # The lower bar is cut where ab passes under it, because a femtofarad from
+    # ab to S2 moves k2 by 8%. Each half still reaches a side of the ring.
+    set y [expr {[cy 0] + $channel_half}]
+    rect metal4 [expr {[cx 1] - 2.5}] [expr {$y - 0.5}] [expr {[cx 4] + 0.05}] [expr {$y + 0.5}]
+    rect metal4 [expr {[cx 4] + 2.45}] [expr {$y - 0.5}] [expr {[cx 6] - 0.5}] [expr {$y + 0.5}]
+    bar metal4 6 1 6
+
+    # dummies
+    for {set column 0} {$column <= 7} {incr column} {
+        tab $column 0 down
+        tab $column 7 up
+    }
+    for {set row 0} {$row <= 7} {incr row} {
+        foreach column {0 7} {
+            tab $column $row up
+            tab $column $row down
+        }
+    }
+    bar metal4 -1 0 7
+    bar metal4 7 0 7
+
+    # BOTTOM PLATES
+    # Metal3 links join neighbouring units whose bottom plates share a net.
+    for {set row 0} {$row < $side} {incr row} {
+        for {set column 0} {$column < $side} {incr column} {
+            set net $bottom_net([role $column $row $side])
+            if {$column + 1 < $side && $bottom_net([role [expr {$column + 1}] $row $side]) eq $net} {
+                rect metal3 [expr {[cx $column] + $plate_x - 0.1}] [expr {[cy $row] - 1.0}] \
+                    [expr {[cx [expr {$column + 1}]] - $plate_x + 0.1}] [expr {[cy $row] + 1.0}]
+            }
+            if {$row + 1 < $side && $bottom_net([role $column [expr {$row + 1}] $side]) eq $net} {
+                rect metal3 [expr {[cx $column] + 0.5}] [expr {[cy $row] + $plate_y - 0.1}] \
+                    [expr {[cx $column] + 2.5}] [expr {[cy [expr {$row + 1}]] - $plate_y + 0.1}]
+            }
+        }
+    }
+
+    # EXITS
+    # Every net leaves the array southwards on metal2 under the bottom plates,
+    # which shield it from the top plates. bt and bb take column 3, ab columns
+    # 2 and 4, x and vcm column 5, so the ab and x wires stay clear of C1b and S2.
+    set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
+    set exits {}
+    proc exit_down {net x y} {
+        global exits array_bottom
+        via2 $x $y
+        rect metal2 [expr {$x - 0.21}] $y [expr {$x + 0.21}] [expr {$array_bottom - 0.5}]
+        lappend exits [list $net $x]
+    }
+    proc plate_tab {column row y_to} {
+        set x [cx $column]
+        rect metal3 [expr {$x + 0.75}] [cy $row] [expr {$x + 1.75}] $y_to
+    }
+
+    # bt and bb: from C1b into the channel below it, 6 um apart
+    set y [expr {[cy 3] + $channel_half}]
+    set x [cx 3]
+    rect metal4 [expr {$x - 3.5}] [expr {[cy 4] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
+    via3 [expr {$x - 2.5}] $y
+    exit_down bt [expr {$x - 2.5}] $y
+    rect metal3 [expr {$x + 3.0}] [cy 4] [expr {$x + 4.0}] [expr {$y - 0.3}]
+    exit_down bb [expr {$x + 3.5}] $y
+
+    # ab: one wire down column 4 collects both C1a units
+    set y [expr {[cy 4] + $channel_half}]
+    plate_tab 4 5 [expr {$y - 0.3}]
+    exit_down ab [expr {[cx 4] + 1.25}] $y
+    set y [expr {[cy 2] + $channel_half}]
+    plate_tab 4 3 [expr {$y - 0.3}]
+    via2 [expr {[cx 4] + 1.25}] $y
+
+    # x from the lower bar, vcm from the C1c unit below it
+    via3 [expr {[cx 5] - 1.5}] $y
+    exit_down x [expr {[cx 5] - 1.5}] $y
+    set y [expr {[cy 1] + $channel_half}]
+    plate_tab 5 2 [expr {$y - 0.3}]
+    exit_down vcm [expr {[cx 5] + 1.25}] $y
+
+    # s2 leaves on the left, where OTA2 and the C1b switch sit
+    set y [expr {[cy 0] + $channel_half}]
+    via3 [expr {[cx 1] - 1.5}] $y
+    exit_down s2 [expr {[cx 1] - 1.5}] $y
+    plate_tab 6 1 [expr {$y - 0.3}]
+    exit_down vout [expr {[cx 6] + 1.25}] $y
+
+    # vcm guard frame on metal4 in the channels between the inner block and
+    # the B ring. It takes the fringe field between the C1c and B top plates,
+    # which would otherwise couple x to S2.
+    set low_y [expr {[cy 1] + $channel_half}]
+    set high_y [expr {[cy 5] + $channel_half}]
+    set left_x [expr {[cx 1] + $pitch_x / 2.0}]
+    set right_x [expr {[cx 5] + $pitch_x / 2.0}]
+    rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$low_y + 0.5}]
+    rect metal4 [expr {$left_x - 0.5}] [expr {$high_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
+    rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$left_x + 0.5}] [expr {$high_y + 0.5}]
+    rect metal4 [expr {$right_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
+    via3 [expr {[cx 5] + 1.25}] $low_y
+
+    # dummies: both plates tied, then to vss
+    set y [expr {[cy 0] - $channel_half}]
+    rect metal3 [expr {[cx 0] - 2.5}] [cy 0] [expr {[cx 0] - 0.5}] [expr {$y - 1.8}]
+    via3 [expr {[cx 0] - 1.5}] $y
+    exit_down vss [expr {[cx 0] - 1.5}] [expr {$y - 1.5}]
+}
+
+if {$variant ne "plain"} {
+    foreach exit $exits {
+        lassign $exit net x
+        via2 $x [expr {$array_bottom - 0.3}]
+        rect metal3 [expr {$x - 0.21}] [expr {$array_bottom - 0.3}] [expr {$x + 0.21}] $track_y($net)
+        via2 $x $track_y($net)
+        reach $net $x
+        lappend risers $x
+    }
+}
+
+# SWITCHES
+# Placed under the array in the order of its exits, so the x, bt and bb
+# tracks stay short and no ab riser meets the bb or s2 track.
+tgate sbs  bb s2  p2e p2eb 0.42 0.42
+tgate sbbr bb vcm p1  p1b  0.42 0.42
+tgate sbtr bt vcm p2  p2b  0.42 0.42
+tgate sbx  bt x   p1e p1eb 0.42 0.42
+tgate sxr  x  vcm p2  p2b  1 2
+tgate sacm ab vcm p2  p2b  1 2
+tgate sav  ab v1  p1  p1b  1 2
 
 if {$variant ne "plain"} {
     draw_drops
@@ -615,6 +641,12 @@ if {$variant ne "plain"} {
         if {$index >= 0} {
             port make [expr {$index + 1}]
         }
+    }
+}
+
+if {$variant ne "plain"} {
+    foreach net {bb bt x ab s2 vout} {
+        puts [format "SPAN %s %.2f %.2f" $net {*}$span($net)]
     }
 }
 
