@@ -228,13 +228,14 @@ proc cy {row} {
 # TRACKS
 # One metal2 track a net below the array. Array exits come down to their
 # tracks and device terminals climb to theirs, both on metal3, so a riser
-# crosses every track between its end and its own track. bb and bt take the
-# top tracks, and ab sits right of bb and of the s2 track, because a
-# femtofarad from ab to bb or S2 moves k2 by 8%. Quiet nets separate the
-# rest.
+# crosses every track between its end and its own track. The switched nodes
+# take the bottom tracks to keep their switch risers short, because every
+# femtofarad on x or bt lowers k2 by 0.06%. ab sits above bb and s2 and to
+# the right of them, so that no ab riser crosses them, because a femtofarad
+# from ab to bb or S2 moves k2 by 8%.
 set track_order {
-    bb bt vcm x vss ab vdd s2 vout
-    p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
+    vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
+    vdd ab vss s2 x bt vcm bb
 }
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
