@@ -226,27 +226,38 @@ proc cy {row} {
 }
 
 # TRACKS
-# One metal2 track a net below the array. Array exits come down to their
-# tracks and device terminals climb to theirs, both on metal3, so a riser
-# crosses every track between its end and its own track. The switched nodes
-# take the bottom tracks to keep their switch risers short, because every
-# femtofarad on x or bt lowers k2 by 0.06%. ab sits above bb and s2 and to
-# the right of them, so that no ab riser crosses them, because a femtofarad
-# from ab to bb or S2 moves k2 by 8%.
-set track_order {
+# Metal2 tracks, one a net, in two bands. Array exits come down to their
+# tracks and device terminals run up or down to theirs, all on metal3, so a
+# riser crosses every track between its end and its own track.
+#
+# The upper band, right under the array, holds the switched nodes, so their
+# exits and the switch risers that reach them stay short, because every
+# femtofarad on x or bt lowers k2 by 0.06%. vcm and vss guards separate them.
+# ab lies right of bb and s2, so no ab riser crosses them, because a
+# femtofarad from ab to bb or S2 moves k2 by 8%. The switches stand between
+# the bands, and the lower band feeds them and OTA2, which stands below it.
+set upper_band {bb vcm_guard bt x vss_guard ab}
+set lower_band {
     vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
-    vdd ab vss s2 x bt vcm bb
+    vdd vss s2 vcm
 }
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
-set index 0
-foreach net $track_order {
-    set track_y($net) [expr {$track_top - $index * $track_pitch}]
-    incr index
+set y $track_top
+foreach net $upper_band {
+    set track_y($net) $y
+    set y [expr {$y - $track_pitch}]
 }
-set device_top [expr {$track_top - $index * $track_pitch - 1.5}]
+set switch_top [expr {$y + $track_pitch - 1.5}]
+set y [expr {$switch_top - 5.5}]
+foreach net $lower_band {
+    set track_y($net) $y
+    set y [expr {$y - $track_pitch}]
+}
+set device_top [expr {$y + $track_pitch - 1.5}]
+set row_top $device_top
 # devices are generated on one line low enough for the tallest (the 40 um
-# capacitor), and transistors are then lifted to the row's top
+# capacitor), and transistors are then lifted to their row's top
 set device_bottom [expr {$device_top - 45.0}]
 
 array set span {}
@@ -312,14 +323,14 @@ proc centre {group} {
 set cursor 0.0
 set forbidden {}
 proc mos {name generator w l nf strip_nets gate_nets bulk} {
-    global cursor device_bottom device_top device_gap risers
+    global cursor device_bottom row_top device_gap risers
     set shift 0.0
     while 1 {
         set x [expr {$cursor + 2.5 + $shift}]
         set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf topc 1 botc 0 viagr 100]
         lassign $geometry width height groups
         # lift the device under the tracks to keep its risers short
-        set lift [grid_snap [expr {$device_top - $device_bottom - $height}]]
+        set lift [grid_snap [expr {$row_top - $device_bottom - $height}]]
         select cell $name
         move n ${lift}um
         set groups [lmap group $groups {
@@ -611,11 +622,16 @@ if {$variant ne "plain"} {
         rect metal3 [expr {$x - 0.21}] [expr {$array_bottom - 0.3}] [expr {$x + 0.21}] $track_y($net)
         via2 $x $track_y($net)
         reach $net $x
+        if {[info exists track_y(${net}_guard)]} {
+            via2 $x $track_y(${net}_guard)
+            reach ${net}_guard $x
+        }
         lappend risers $x
     }
 }
 
 # SWITCHES
+set row_top $switch_top
 # Placed under the array in the order of its exits, so the x, bt and bb
 # tracks stay short and no ab riser meets the bb or s2 track.
 tgate sbs  bb s2  p2e p2eb 0.42 0.42
@@ -629,14 +645,22 @@ tgate sav  ab v1  p1  p1b  1 2
 if {$variant ne "plain"} {
     draw_drops
 
+    # the guards run the width of the switched tracks
+    foreach guard {vcm_guard vss_guard} {
+        foreach net {bb bt x ab} {
+            foreach end $span($net) {reach $guard $end}
+        }
+    }
+
     # TRACK METAL AND LABELS
     set ports {v1 vout vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd vss}
-    foreach net $track_order {
+    foreach net [concat $upper_band $lower_band] {
         if {![info exists span($net)]} {error "net $net has no connection"}
         lassign $span($net) low high
         set y $track_y($net)
         rect metal2 [expr {$low - 0.3}] [expr {$y - $track_w / 2}] [expr {$high + 0.3}] [expr {$y + $track_w / 2}]
         box [grid_snap $low]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$low + 0.2}]]um [grid_snap [expr {$y + 0.1}]]um
+        if {[string match *_guard $net]} continue
         label $net c metal2
         set index [lsearch -exact $ports $net]
         if {$index >= 0} {
