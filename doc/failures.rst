@@ -147,3 +147,38 @@ OTAs leaving their .ic), so period 10 landed at x* plus the kick and never
 at x*. The start now moves by x* - x10, which cancels the kick because it is
 the same from any nearby start. A `signoff sim` run of step_match at ff_hot
 on the schematic then read 0.0193%.
+
+First drawing of the second integrator far off in its couplings
+---------------------------------------------------------------
+
+The first layout that passed DRC and LVS placed every transistor on one line
+45 um under the tracks, so the risers of neighbouring switch terminals ran side
+by side for some 40 um. The extraction put 6.1 fF from bb to bt (on top of
+the per-unit term that every MIM unit carries), 12.7 fF from ab to x and
+0.12 fF from ab to bb. The devices are now lifted to the top of their row.
+
+The next extraction still showed 1.3 fF from x to S2 and 0.34 fF from ab to
+S2. Most of the first came from the fringe between the C1c and B top plates
+across the channel, and the second from ab risers crossing the s2 track and
+the s2 bar. A vcm frame on metal4 now runs between the inner block and the B
+ring, the s2 bar is cut where ab passes under it, both C1a units share one
+ab wire in column 4, and OTA2 stands left of the array so that the s2 track
+ends before the ab switches begin. That left 0.06 fF from x to S2 and from
+ab to S2.
+
+With those couplings gone, integ2_coeff on the extracted netlist read k2
+1.88% low at tt, because the wire on x and bt (which joins x in p1) adds to
+the 1.6 pF sharing node. The switched nodes first took the bottom tracks, so
+that the switch risers were short, which gave 1.07% low. The tracks are now
+split into an upper band for the switched nodes, right under the array, and
+a lower band for the rest, with the switches between the bands.
+
+Layout script reused the previous run's cell
+--------------------------------------------
+
+Magic's `load` reads an existing integ2.mag from the working folder, so a
+second run of the layout script painted over the first run's geometry and
+DRC reported errors from shapes that the script no longer drew. The script
+now deletes the file before it loads the cell. Its own procedure named
+`snap` also shadowed Magic's command of that name, which the kit's
+generators call, and is now `grid_snap`.
