@@ -50,12 +50,12 @@ typical: netlists
 tests:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated
+test: check-generated layout
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; \

@@ -138,8 +138,10 @@ through C and E), so vout is valid during p1, when the ADC samples it.
      - 27 sky130_fd_sc_hd cells, from rtl/nonoverlap.sv
 
 The eight phases are p1 p1b p1e p1eb p2 p2b p2e p2eb, in that order. The
-estimated wire loads are placed in the level above each block (S1 and S2
-20 fF, x 5 fF, each switched plate 3 to 5 fF, each phase line 30 fF).
+estimated wire loads of the schematics are placed in the level above each
+block (S1 20 fF, each switched plate 3 to 5 fF, each phase line 30 fF).
+integ2 is drawn, and its extracted netlist carries its own wiring in place
+of the estimates it had (S2 20 fF, x 5 fF, ab 5 fF, bt and bb 3 fF).
 
 Trim
 ----
@@ -174,6 +176,176 @@ start by each correction, and the trim bench takes one for each code.
   v1. The part above the band is folded flat into 0 to fs/2. The sampled terms
   of G and C (4 kT u a period at S1) and of C1b (2 kT u a period into B) are
   added.
+
+Layout of the second integrator
+-------------------------------
+
+integ2 is drawn by layout/integ2.tcl, which `make layout` runs in Magic. It
+places the kit's device generators (magic::gencell with the sky130
+generators) for every capacitor unit, switch and OTA2 device, wires them,
+labels every port on metal2 in the top cell, and writes
+build/layout/integ2.gds. Nothing it writes is committed.
+
+The unit counts are variables at the top of the script (C1a 2, C1b 1, C1c
+13, B 20). The capacitor array is an 8 x 8 grid of 6.92 um cap_mim_m3_1
+units on an 11.78 x 10.32 um site, with rows counted from the bottom:
+
+::
+
+    row 7   D  D  D  D  D  D  D  D
+    row 6   D  B  B  B  B  B  B  D
+    row 5   D  B  c  c  a  c  B  D
+    row 4   D  B  c  b  c  c  B  D
+    row 3   D  B  c  c  a  c  B  D
+    row 2   D  B  c  c  c  c  B  D
+    row 1   D  B  B  B  B  B  B  D
+    row 0   D  D  D  D  D  D  D  D
+
+    a C1a, b C1b, c C1c, B B, D dummy with both plates on vss
+
+- C1b's four neighbours are C1c units, whose bottom plates sit on vcm. The
+  two C1a units sit on C1b's right-hand diagonals and share one ab wire down
+  column 4.
+- Top plates are joined on metal4 by tabs into the channels and bars along
+  them, bottom plates by metal3 links between neighbours. x has bars only in
+  the two inner channels, and none runs in the channel under C1b.
+- Every net leaves the array downwards on metal2 under the bottom plates,
+  which shield it from the top plates above. bt and bb leave from the channel
+  under C1b 6 um apart, and ab, x and vcm from columns 4 and 5.
+- A metal4 frame on vcm runs in the channels between the inner block and the
+  B ring, and catches the fringe field between the C1c and B top plates.
+- The s2 bar under the B ring is cut where the ab wire passes under it. Each
+  half still reaches a side of the ring.
+- Metal2 tracks, one a net, run in two bands under the array. The upper band
+  holds bb, bt, x and ab with vcm and vss guards between them, the switches
+  stand under it, and the lower band feeds the switches and OTA2. Terminals
+  reach their tracks on metal3 risers.
+- OTA2 stands left of the array, next to the s2 exit. Its input pair is one
+  four-finger device in ABBA order and its mirror likewise, each with a
+  dummy device on either side whose terminals all sit on its bulk. The
+  compensation capacitor is one 40 x 40 um cap_mim_m3_1, for which the
+  script lifts the generator's 30 um limit.
+
+signoff/integ2.toml (kind analog) holds the layout with its own copy of the
+three corners and one row, coefficient_extracted, which runs integ2_coeff on
+the extracted netlist. `signoff run signoff/integ2.toml --only
+lock,drc,lvs,pex,faults` passed on the final layout: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and
+1079 fF of extracted wiring (integ2.wiring_fF). signoff/mulberry.toml lists
+integ2 with the same layout key, so every bench that includes integ2
+simulates the extracted netlist, and the schematic no longer carries the
+estimated wire loads.
+
+The planted layout fault (tests/faults/dummy_top_floating.patch) leaves out
+the via that ties the dummy ring's top plates to its bottom plates. The
+faults check of that run reported it caught by LVS (one unmatched net of
+dummy top plates).
+
+Coupling into C1b before drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before drawing, 0.2 fF from ab to bb was added to a scratch copy of the
+schematic and integ2_coeff was run once at tt (run build/signoff/coupling,
+from the schematic). k2 moved from 0.0062349 (run
+build/signoff/coeff_schematic, same bench and corner) to 0.0063393, which is
+1.67% for 0.2 fF, or 8.4% of k2 per fF, close to the 8% per fF of the plan.
+The layout therefore keeps ab away from bb and S2 above all.
+
+The final extraction (build/extracted/integ2.spice) holds these couplings
+between the sensitive nets. Every MIM unit also carries about 5.3 fF from its
+top to its bottom plate in Magic's extraction, which is the same for every
+unit and leaves the ratios alone, so it is listed apart.
+
+.. list-table:: Couplings in the extracted netlist
+   :header-rows: 1
+
+   * - Nets
+     - Extracted
+     - Weight on k2
+   * - ab to bb
+     - 0.017 fF
+     - 8% per fF
+   * - ab to s2
+     - 0.057 fF
+     - 8% per fF
+   * - x to s2
+     - 0.064 fF
+     - 1% per fF
+   * - x to bb
+     - 0.40 fF
+     - 1% per fF
+   * - bt to bb
+     - 5.52 fF, of which about 5.3 fF is C1b's own unit term
+     - 1% per fF
+   * - ab to x
+     - 11.65 fF, of which about 10.6 fF is the two C1a units' own term
+     - 0.5% per fF
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+.. list-table:: Second integrator, schematic against extracted layout
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted layout
+     - Limit
+   * - k2 error against 1/160 (integ2_coeff)
+     - tt
+     - 0.24% low (k2 = 0.0062349, build/signoff/coeff_schematic)
+     - 0.27% low (k2 = 0.0062331, build/signoff/integ2_ext_tt3)
+     - 1.0%
+   * - k2 error against 1/160 (integ2_coeff)
+     - ss_cold
+     - 0.24% low (README table, first whole run)
+     - 0.52% low (k2 = 0.0062176, build/signoff/integ2_ext_ss_cold)
+     - 1.0%
+   * - k2 error against 1/160 (integ2_coeff)
+     - ff_hot
+     - within 0.24% (README table, first whole run)
+     - 0.43% low (k2 = 0.0062234, build/signoff/integ2_ext_ff_hot)
+     - 1.0%
+
+The extracted runs are `signoff sim signoff/integ2.toml integ2_coeff
+--corner CORNER` on the final layout, one corner at a time. The whole
+`signoff run signoff/integ2.toml` was not run as one, because it starts the
+three corners side by side. The ramp fit's residual fell from 3.5 uV on the
+schematic to 0.25 to 0.8 uV on the extracted netlist.
+
+Area
+~~~~
+
+The script prints the areas of what it draws. With the plain variant
+(`make layout-plain`) the same script places a plain integrator of the same
+coefficient, one input unit into a B of 160, on the same site pitch with the
+same switches and OTA2. It is placed only, for its area, and is neither
+wired nor checked.
+
+.. list-table:: Areas printed by the layout script (make layout, make layout-plain)
+   :header-rows: 1
+
+   * - Drawing
+     - Capacitor array
+     - Whole cell
+   * - PCT second integrator (2 + 1 + 13 + 20 units, 28 dummies)
+     - 64 sites, 7,780 um2
+     - 342.1 x 187.3 um, 64,086 um2
+   * - Plain second integrator (1 + 160 units, 64 dummies), placed only
+     - 225 sites, 27,353 um2
+     - 407.7 x 257.6 um, 105,007 um2
+
+The PCT array takes 28% of the plain one's area, and the whole cell 61%.
+The switch set and OTA2 are the same in both, so the cell figures favour the
+plain design slightly, because a plain integrator needs only four switches.
+
+The whole biquad's capacitors, counted in unit sites of 121.6 um2 with no
+dummies, come to 51,302 um2 for this design (422 units), against 66,499 um2
+for a plain E-type Fleischer-Laker design (547 units) and 39,145 to 41,455
+um2 for a plain F-type one (322 to 341 units, the range of the design
+review, case 9). The PCT design saves 23% of capacitor area against the
+plain E-type design and needs 24 to 31% more than the plain F-type one.
 
 Simulation cost
 ---------------
