@@ -299,7 +299,7 @@ Extracted figures
      - 1.0%
    * - k2 error against 1/160 (integ2_coeff)
      - ss_cold
-     - 0.24% low (README table, first whole run)
+     - 0.24% (README table, first whole run)
      - 0.52% low (k2 = 0.0062176, build/signoff/integ2_ext_ss_cold)
      - 1.0%
    * - k2 error against 1/160 (integ2_coeff)

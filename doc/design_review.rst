@@ -49,8 +49,9 @@ pending list until it exists.
        (13 to 15 fF), which is 0.8 to 1.0% of the 1.6 pF sharing node.
      - serious
      - C1c is the inner ring round C1a and C1b, and B the outer ring.
-     - The coefficient row on the extracted layout, pending with the
-       layout of the second integrator.
+     - The coefficient rows on the extracted layout (coefficient_extracted
+       in the second integrator's own configuration, and coefficient in the
+       biquad's, which now simulates the extracted netlist).
    * - 4
      - S1, S2 and X have no DC path, so ngspice parks them near vdd/2 and
        the first clock edges kick v1 by 0.22 V.
