@@ -308,6 +308,19 @@ Extracted figures
      - 0.43% low (k2 = 0.0062234, build/signoff/integ2_ext_ff_hot)
      - 1.0%
 
+   * - vout drift before the step (step_match, drift_pct)
+     - tt
+     - 0.0039% (README table)
+     - 0.0048% (build/signoff/step_match_ext)
+     - 0.1%
+
+The biquad's configuration gives the same k2 at tt on the extracted netlist
+(`signoff sim signoff/mulberry.toml integ2_coeff --corner tt`, run
+build/signoff/integ2_coeff_ext), and its step_match run at tt
+(build/signoff/step_match_ext) simulated the extracted integ2 and read a
+400-period rise of 86.913% of the step. Its comparison with the model is not
+printed until the model exists.
+
 The extracted runs are `signoff sim signoff/integ2.toml integ2_coeff
 --corner CORNER` on the final layout, one corner at a time. The whole
 `signoff run signoff/integ2.toml` was not run as one, because it starts the
@@ -365,7 +378,9 @@ the design failures). The longest CI bench is tr_sweep at tt (2 x about 1,200
 periods). The other whole-circuit benches run at all three corners side by
 side: tr_dc (2 x 300 periods), step_match (2 x 41 + 455 periods) and trim_step
 (3 x 41 periods). integ2_coeff runs the second integrator alone at reltol
-1e-4.
+1e-4. On the extracted netlist it took 6.7 to 7.3 minutes of CPU a corner,
+against 6.8 minutes on the schematic at tt, and step_match at tt took 7.3
+minutes with the extracted second integrator.
 
 The first whole CI run on a clean clone (.ci/run, 2026-12-24, 8 cores) took
 55 minutes of wall time, 3,314 s of it in signoff's spec check. signoff
