@@ -1,5 +1,3 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/integ2.tcl
-
 # UNIT COUNTS
 set count_c1a 2
 set count_c1b 1
@@ -173,7 +171,6 @@ proc role {column row side} {
     return c1c
 }
 
-array set top_net {c1a x c1b bt c1c x b s2 dummy vss}
 array set bottom_net {c1a ab c1b bb c1c vcm b vout dummy vss}
 
 set units [expr {$count_c1a + $count_c1b + $count_c1c + $count_b}]
@@ -287,7 +284,6 @@ proc draw_drops {} {
     global drops track_y
     foreach item $drops {
         lassign $item net x y riser
-        if {[info exists ::env(INTEG2_DEBUG)]} {puts "DROP $item"}
         via1 $x $y
         if {abs($riser - $x) > 0.001} {
             rect metal2 $x [expr {$y - 0.21}] $riser [expr {$y + 0.21}]
@@ -321,7 +317,6 @@ proc centre {group} {
 
 # strip_nets has nf + 1 entries, gate_nets one for every finger or a single net.
 set cursor 0.0
-set forbidden {}
 proc mos {name generator w l nf strip_nets gate_nets bulk} {
     global cursor device_bottom row_top device_gap risers
     set shift 0.0
