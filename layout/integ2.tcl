@@ -477,6 +477,19 @@ if {$variant ne "plain"} {
             rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
         }
     }
+    # every tab of the square ring of sites from low to high, both ways
+    proc ring_tabs {low high} {
+        for {set column $low} {$column <= $high} {incr column} {
+            tab $column $low down
+            tab $column $high up
+        }
+        for {set row $low} {$row <= $high} {incr row} {
+            foreach column [list $low $high] {
+                tab $column $row up
+                tab $column $row down
+            }
+        }
+    }
     proc bar {layer below first last} {
         global channel_half
         set y [expr {[cy $below] + $channel_half}]
@@ -495,16 +508,7 @@ if {$variant ne "plain"} {
     foreach below {2 4} {bar metal4 $below 2 5}
 
     # s2 around the B ring
-    for {set column 1} {$column <= 6} {incr column} {
-        tab $column 1 down
-        tab $column 6 up
-    }
-    for {set row 1} {$row <= 6} {incr row} {
-        foreach column {1 6} {
-            tab $column $row up
-            tab $column $row down
-        }
-    }
+    ring_tabs 1 6
     # The lower bar is cut where ab passes under it, because a femtofarad from
     # ab to S2 moves k2 by 8%. Each half still reaches a side of the ring.
     set y [expr {[cy 0] + $channel_half}]
@@ -513,16 +517,7 @@ if {$variant ne "plain"} {
     bar metal4 6 1 6
 
     # dummies
-    for {set column 0} {$column <= 7} {incr column} {
-        tab $column 0 down
-        tab $column 7 up
-    }
-    for {set row 0} {$row <= 7} {incr row} {
-        foreach column {0 7} {
-            tab $column $row up
-            tab $column $row down
-        }
-    }
+    ring_tabs 0 7
     bar metal4 -1 0 7
     bar metal4 7 0 7
 
