@@ -7,18 +7,18 @@ module nonoverlap (
   output logic p2, p2b, p2e, p2eb
 );
 
-  logic pulse, blank, phase, phase_n;
+  logic clk_n, early_n, late_n;
   logic line01, line02, line03, line04, line05, line06, line07, line08;
   logic line09, line10, line11, line12, line13, line14, line15, line16;
-
-  // EDGE PULSE
-  // Each clk edge sends one pulse down the line, and its return updates the latch and ends it.
-  // No gate in this loop is forced by clk, so a four-state simulator keeps it at X until a pulse
-  // has passed. From any binary start the circuit settles within three line delays.
-  sky130_fd_sc_hd__xor2_1 toggle (.A(clk), .B(phase), .X(pulse));
+  logic line17, line18, line19, line20, line21, line22, line23, line24;
+  logic line25, line26, line27, line28, line29, line30, line31, line32;
+  logic line33, line34;
 
   // DELAY LINE
-  sky130_fd_sc_hd__dlygate4sd3_1 delay01 (.A(pulse), .X(line01));
+  // The line carries clk itself and has no loop, so every net is a delayed copy of clk and
+  // the outputs are known one line delay after clk is. line13 sets the early lead and
+  // line13 to line34 the gap.
+  sky130_fd_sc_hd__dlygate4sd3_1 delay01 (.A(clk), .X(line01));
   sky130_fd_sc_hd__dlygate4sd3_1 delay02 (.A(line01), .X(line02));
   sky130_fd_sc_hd__dlygate4sd3_1 delay03 (.A(line02), .X(line03));
   sky130_fd_sc_hd__dlygate4sd3_1 delay04 (.A(line03), .X(line04));
@@ -34,22 +34,41 @@ module nonoverlap (
   sky130_fd_sc_hd__dlygate4sd3_1 delay14 (.A(line13), .X(line14));
   sky130_fd_sc_hd__dlygate4sd3_1 delay15 (.A(line14), .X(line15));
   sky130_fd_sc_hd__dlygate4sd3_1 delay16 (.A(line15), .X(line16));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay17 (.A(line16), .X(line17));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay18 (.A(line17), .X(line18));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay19 (.A(line18), .X(line19));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay20 (.A(line19), .X(line20));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay21 (.A(line20), .X(line21));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay22 (.A(line21), .X(line22));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay23 (.A(line22), .X(line23));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay24 (.A(line23), .X(line24));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay25 (.A(line24), .X(line25));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay26 (.A(line25), .X(line26));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay27 (.A(line26), .X(line27));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay28 (.A(line27), .X(line28));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay29 (.A(line28), .X(line29));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay30 (.A(line29), .X(line30));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay31 (.A(line30), .X(line31));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay32 (.A(line31), .X(line32));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay33 (.A(line32), .X(line33));
+  sky130_fd_sc_hd__dlygate4sd3_1 delay34 (.A(line33), .X(line34));
 
-  // PHASE STATE AND BLANKING
-  // blank rises at line13, well before the latch opens at line16, so the phase change never
-  // reaches a driver. The tap sets the early lead and the pulse length sets the gap.
-  sky130_fd_sc_hd__dlxbp_1 hold (.D(clk), .GATE(line16), .Q(phase), .Q_N(phase_n));
-  sky130_fd_sc_hd__or2_1 blanking (.A(line13), .B(line16), .X(blank));
+  // INVERTED TAPS
+  sky130_fd_sc_hd__inv_1 invert_clk (.A(clk), .Y(clk_n));
+  sky130_fd_sc_hd__inv_1 invert_early (.A(line13), .Y(early_n));
+  sky130_fd_sc_hd__inv_1 invert_late (.A(line34), .Y(late_n));
 
   // PHASE DRIVERS
-  sky130_fd_sc_hd__and2b_1 drive_p1 (.A_N(blank), .B(phase), .X(p1));
-  sky130_fd_sc_hd__nand2b_1 drive_p1b (.A_N(blank), .B(phase), .Y(p1b));
-  sky130_fd_sc_hd__and3b_1 drive_p1e (.A_N(blank), .B(phase), .C(clk), .X(p1e));
-  sky130_fd_sc_hd__nand3b_1 drive_p1eb (.A_N(blank), .B(phase), .C(clk), .Y(p1eb));
-  sky130_fd_sc_hd__and2b_1 drive_p2 (.A_N(blank), .B(phase_n), .X(p2));
-  sky130_fd_sc_hd__nand2b_1 drive_p2b (.A_N(blank), .B(phase_n), .Y(p2b));
-  sky130_fd_sc_hd__and4bb_1 drive_p2e (.A_N(blank), .B_N(clk), .C(phase_n), .D(phase_n), .X(p2e));
-  sky130_fd_sc_hd__nand4bb_1 drive_p2eb (.A_N(blank), .B_N(clk), .C(phase_n), .D(phase_n), .Y(p2eb));
+  // Each phase and its complement come from an AND and a NAND on the same two nets, which
+  // keeps the skew down. NOR and OR pairs lag on the stacked pull-up at the slow corner.
+  sky130_fd_sc_hd__and2_1 drive_p1 (.A(line13), .B(line34), .X(p1));
+  sky130_fd_sc_hd__nand2_1 drive_p1b (.A(line13), .B(line34), .Y(p1b));
+  sky130_fd_sc_hd__and2_1 drive_p1e (.A(clk), .B(line34), .X(p1e));
+  sky130_fd_sc_hd__nand2_1 drive_p1eb (.A(clk), .B(line34), .Y(p1eb));
+  sky130_fd_sc_hd__and2_1 drive_p2 (.A(early_n), .B(late_n), .X(p2));
+  sky130_fd_sc_hd__nand2_1 drive_p2b (.A(early_n), .B(late_n), .Y(p2b));
+  sky130_fd_sc_hd__and2_1 drive_p2e (.A(clk_n), .B(late_n), .X(p2e));
+  sky130_fd_sc_hd__nand2_1 drive_p2eb (.A(clk_n), .B(late_n), .Y(p2eb));
 
 endmodule
 
