@@ -135,7 +135,7 @@ through C and E), so vout is valid during p1, when the ADC samples it.
      - 6-bit binary-weighted current steering, cascoded, LSB ib/20
    * - nonoverlap
      - clk, eight phases, vdd vss
-     - 27 sky130_fd_sc_hd cells, from rtl/nonoverlap.sv
+     - 45 sky130_fd_sc_hd cells, from rtl/nonoverlap.sv
 
 The eight phases are p1 p1b p1e p1eb p2 p2b p2e p2eb, in that order. The
 estimated wire loads are placed in the level above each block (S1 and S2
@@ -147,6 +147,124 @@ Trim
 Each DAC bit steers its current to trima or trimb, so the total is constant
 and the code is monotonic. Code 32 is the untrimmed code and leaves outa one
 LSB above outb. A higher code moves vout down.
+
+Clock generator
+---------------
+
+The generator is a loop-free line of 34 dlygate4sd3_1 cells that carries clk
+itself. Two taps set the timing: line13 (the early tap) and line34 (the late
+tap). Every phase is an AND of two nets and its complement the NAND of the
+same two nets, so the pair switches on the same input edge.
+
+.. list-table:: Phase drivers
+   :header-rows: 1
+
+   * - Phase
+     - Inputs
+     - Rises at
+     - Falls at
+   * - p1, p1b
+     - line13, line34
+     - line34 rising
+     - line13 falling
+   * - p1e, p1eb
+     - clk, line34
+     - line34 rising
+     - clk falling
+   * - p2, p2b
+     - not line13, not line34
+     - line34 falling
+     - line13 rising
+   * - p2e, p2eb
+     - not clk, not line34
+     - line34 falling
+     - clk rising
+
+The early copies therefore open on the clk edge and the main phases one
+early-tap delay later (cells 1 to 13). The other family closes after the late
+tap, so the gap is the delay of cells 14 to 34, plus or minus one inverter
+because the p2 family takes inverted taps. Both clk edges travel the whole line
+once, so each of the 34 cells switches twice a period and the eight drivers
+and three inverters twice each, 90 cell transitions a period in all.
+
+Leaving X
+~~~~~~~~~
+
+There is no loop and no storage in the generator. Every net is clk delayed by
+a fixed number of cells, so every output is known one line delay after clk is,
+from any start and in a four-state simulator too. The first cut's pulse loop
+(see the design failures) had no such path, and the macro has no reset pin.
+
+We checked this in Icarus from an all-X start with clk unknown for the first
+100 ns and then toggling at 1 MHz:
+
+- with the kit's functional models (zero delay), every output was known at
+  100 ns, the moment clk was;
+- with SDF delays written by OpenSTA from the ff_n40C_1v95 and ss_n40C_1v60
+  Liberty, every output was known by 112 ns and 137 ns.
+
+These runs were made once while designing and are not yet a committed bench.
+
+Tap arithmetic
+~~~~~~~~~~~~~~
+
+The limits are a gap of 5 ns and an early lead of 3 ns at every corner.
+Of the single-input cells we compared (dlygate4sd2_1 and 4sd3_1,
+clkdlybuf4s25_1 and 4s50_1, dlymetal6s6s_1, clkinvlp_2, inv_1),
+dlygate4sd3_1 gives the most delay per transistor, and in the kit's SPICE it
+is fastest at ff_hot. We sized the line for the fast crossing
+of the specification's ranges (ff at -40 C and 1.98 V), where a ten-cell chain
+in ngspice gave 0.246 ns a cell against 0.274 ns at ff_hot. There, 13 cells
+give a lead of about 3.2 ns and 21 cells a gap of about 5.2 ns. The crossing
+itself has not been run with the bench yet.
+
+Note that the kit's long-channel hvt pfet in this cell sits in a model bin
+that is flagged (negative Pclm) at ss, and the cell is faster in ss_cold than
+at tt. The slow corner therefore does not set the width of the line.
+
+.. list-table:: nonoverlap bench on the schematic (``signoff sim signoff/mulberry.toml nonoverlap --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ns)
+     - Early lead (ns)
+     - Width (ns)
+     - Skew (ns)
+     - Delay a cell (ns)
+   * - tt
+     - 8.094
+     - 4.994
+     - 491.6
+     - 0.090
+     - 0.384
+   * - ss_cold
+     - 6.109
+     - 3.735
+     - 491.8
+     - 0.231
+     - 0.287
+   * - ff_hot
+     - 5.832
+     - 3.576
+     - 493.9
+     - 0.077
+     - 0.275
+
+The delay a cell is the early lead divided by 13. The skew is largest in
+ss_cold, where the AND's output stage lags the NAND.
+
+Cost
+~~~~
+
+A period of the whole biquad costs more with this generator than with the
+pulse loop. ngspice evaluates every transistor at every iteration, switching
+or not, and the line holds 272 transistors against 128 in the loop, which
+used its 16 cells twice per clk edge. The generator now has 318 transistors
+and the rest of the macro 94. Any generator that clk must force cannot reuse
+its line within an edge, because the line's input would have to be held by
+clk at one level, and then the edge into that level gets one pass only. A
+clk-forced generator therefore needs the whole lead plus gap as loop-free
+delay. The figures are in the simulation cost section below.
 
 Benches
 -------
@@ -202,3 +320,27 @@ whose row comes eighth, started after 9 minutes and then ran alone for most
 of its 46 minutes. Its two sines of about 1,200 periods at 1.2 s each set the
 CI time, which is above the specification's aim of 30 minutes. The clock
 generator, nine tenths of each period's cost, is where it would shrink most.
+
+The loop-free clock generator was measured against the pulse loop with the
+power bench at tt, each pair run side by side on a machine shared with other
+work (load average 5 to 9), so the two runs of a pair saw the same load:
+
+.. list-table:: power bench at tt, CPU of ``signoff sim signoff/mulberry.toml power --corner tt``
+   :header-rows: 1
+
+   * - Run
+     - Pulse loop (s)
+     - Loop-free line (s)
+   * - first pair
+     - 27.1
+     - 37.1
+   * - second pair
+     - 36.2
+     - 40.3
+
+Two more pairs of the same decks run directly in ngspice read 30.6 against
+43.8 s and 33.6 against 51.2 s of analysis time. Both generators take about
+47,800 Newton iterations for the 30 periods, so the rise follows the
+transistor count (412 against 332 in the whole macro, about 24%). The loop-free
+line costs 1.2 to 1.4 s a period under that load, against 0.9 to 1.2 s for the
+pulse loop. The power figure is 240.6 uW against 240.8 uW.

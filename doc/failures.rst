@@ -57,7 +57,20 @@ with the generator, whose sixteen delay cells switch four times a period. The
 standard cells are fast in these models (0.28 ns for dlygate4sd3_1 at
 ff_hot), so 8 ns of lead and gap needs about 30 cell delays for each clock
 edge. A cross-coupled NOR pair or a loop-free line carrying clk would switch
-about as many cells. The fix is not made yet.
+about as many cells. The fix is not made yet. The loop-free line that replaced
+the pulse loop (below) costs about a quarter more, because ngspice evaluates
+every transistor at every iteration and the line has more of them.
+
+Clock generator unknown from an all-X start
+-------------------------------------------
+
+The first cut sent a pulse down its delay line at each clk edge (an XOR of clk
+with a latched phase), and the line's return updated the latch. No gate in
+that loop was forced by clk, so from an all-X start the XOR, the line and the
+latch kept each other at X, and every phase stayed unknown. The macro has no
+reset pin to clear it, so the reset test would fail on every output. The
+generator is now a loop-free line carrying clk, with each phase an AND of two
+of its taps, and every output is known one line delay after clk is.
 
 Standard-threshold load in OTA1
 -------------------------------
