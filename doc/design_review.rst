@@ -113,3 +113,150 @@ pending list until it exists.
      - The model must take g, c and e, like k2, from a bench of integ1 run
        with each sample's capacitor mismatch, at the same corner and seed.
      - Pending with the model (item model-integ1-coefficients).
+
+A review of the first cut, run as a new user would on a clean clone, and a
+second reading of the revised plan added cases 11 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A clean-clone CI took 57 minutes on 8 cores, 46 of them in tr_sweep,
+       which started only after integ2_coeff.
+     - serious
+     - tr_sweep is one transient of two tones over a common period, the
+       longest rows run first, tr_dc and integ2_coeff are shortened, and
+       every bench is budgeted in periods.
+     - The bench CPU times and the CI wall time in the design note.
+   * - 12
+     - From an all-X start the generator's pulse loop stays X in Icarus
+       whatever clk does, so the reset test fails on all eight outputs.
+     - serious
+     - A structure in which clk forces every output within two periods,
+       with every nonoverlap row kept.
+     - Row logic_unknowns (the reset test) and the nonoverlap rows, pending
+       until the reset test exists.
+   * - 13
+     - The noise estimate is 65 uV at tt against the 50 uV stretch, 51 uV of
+       it from C1b's sampled charge through the 8:1 sharing.
+     - moderate
+     - The split was analysed and a C1b of 4 units simulated (48.1 uV at tt,
+       54.6 uV at ff_hot). It was not kept, for its phase margin, coefficient
+       and area costs; the stretch stays unmet.
+     - The noise stretch row and the noise section of the design note.
+   * - 14
+     - g, c and e are never measured, so the model would take ideal ratios
+       for the first integrator.
+     - serious
+     - A bench integ1_coeff fits g, c, e and the per-period offset at every
+       corner, with a row on each, and the model takes them.
+     - The integ1_coeff rows, pending until the bench exists; the model,
+       pending.
+   * - 15
+     - Sine benches start at the ideal state, so the offset's ringing biases
+       the fit; tr_sweep's 993.6 Hz carries about 5 Hz of it.
+     - moderate
+     - Each sine starts at the circuit's rest state (one shooting step at
+       vin = vcm) plus the ideal sine state.
+     - tr_sweep before and after, side by side in the design note.
+   * - 16
+     - A coupling from C1a's bottom plate to C1b's reaches S2 unshared, 8% of
+       k2 per fF, so an adjacent C1a unit reads k2 about 2.4% high.
+     - serious
+     - C1b's neighbours are C1c units only, C1a sits on the diagonals, and
+       the ab and x wires keep away from S2 and C1b's bottom plate.
+     - The coefficient row on the extracted core, pending with the layout.
+   * - 17
+     - The model bench as planned costs 15 to 45 CPU-minutes a run, 8 to 22
+       CPU-hours for thirty runs.
+     - serious
+     - The model's block benches are budgeted in periods, about 4
+       CPU-minutes a run, measured on one run before all thirty.
+     - The model bench's recorded CPU time, pending with the model.
+   * - 18
+     - A larger split for the noise stretch would force the drawing, its
+       fault and every extracted run to be redone.
+     - moderate
+     - The clock generator and the split are settled, each with its review,
+       before the coefficient, crossing and mismatch runs and the drawing.
+     - The order of the work, and the rows of this table for cases 12
+       and 13.
+   * - 19
+     - With zero-delay cell models every tap equals clk, so a bench of
+       settled levels passes an overlap; a virtual clock leaves 990 ns of
+       slack whatever the line does.
+     - serious
+     - The self-checking bench runs with SDF delays of the slow and fast
+       Liberty and checks gap and lead in ns; the flow's constraints time
+       the gap and the lead on the routed netlist.
+     - Row logic_failures with its planted fault, and the flow slack rows,
+       pending until they exist.
+
+The loop-free clock generator that answers case 12 changes the architecture,
+so it was reviewed before anything was built on it, by reading, hand
+calculation and scratch runs in ngspice, Magic, OpenSTA and Icarus. The first
+cut of it was a 34-cell line of dlygate4sd3_1 carrying clk, with the early
+copies from clk and line13 and the late taps from line34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - dlygate4sd3_1 holds the kit's only pfet_01v8_hvt at W 0.42 and
+       L 0.5. That model bin is a fatal model error at ss, and with model
+       checks off, as the simulation header sets them, the run goes on. The
+       cell then runs
+       faster at ss than at tt, so the ss figures of the line were invalid.
+       The kit's slow Liberty gives a width of 475.3 ns against 480 and a
+       p1 to p1b skew of 0.33 ns against 0.3.
+     - serious
+     - A delay cell whose ss model is valid, drivers balanced at the slow
+       Liberty corner, and a check of the ss_cold log for model errors.
+     - nonoverlap rows at ss_cold, and the logic bench at the slow Liberty
+       corner.
+   * - 21
+     - The kit's cell netlists carry no junction areas and the line nets no
+       wire load. Extracted from the kit's layout, dlygate4sd3_1 takes
+       0.375 ns at ff, -40 C and 1.98 V against 0.245 ns bare, so the line
+       was about ten cells too long, which made a whole-biquad period 19 to
+       26% dearer than with the pulse loop.
+     - serious
+     - The generator's cells are simulated as extracted from the kit's
+       layout with estimated wire loads, and the taps are derived again at
+       the fast crossing.
+     - nonoverlap rows at every corner, the crossings run, and the power
+       deck's CPU time in the design note.
+   * - 22
+     - An early copy taken one tap late (p1e from line01) reads a lead of
+       3.35 ns in ngspice at ff_hot and 4.29 ns with fast SDF delays, so a
+       bench that only checks the 3 ns limit passes the slip.
+     - moderate
+     - The logic bench also checks each phase edge against the arrival of
+       its own source in the same run, within half a cell delay, and the
+       planted logic fault is that one-tap slip.
+     - logic_failures with the planted logic fault.
+   * - 23
+     - The design note claimed that no generator forced by clk can reuse its
+       line, named the wrong fastest corner, and left out its own direct CPU
+       runs.
+     - minor
+     - The statements are corrected. A reused line needs one loop for each
+       edge, so it saves no cells.
+     - The design note.
+   * - 24
+     - The pending reason of logic_unknowns still named the pulse loop.
+     - minor
+     - The reason names the missing reset test until it exists.
+     - signoff/pending.
