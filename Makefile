@@ -1,19 +1,30 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/mulberry.toml
 GENERATED := cells/capbanks.spice cells/nonoverlap.spice
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
+EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists check-generated typical test tests signoff crossings clean
+.PHONY: all netlists check-generated typical test tests signoff logic crossings clean
 
 all: netlists
 
 # NETLISTS
-netlists: $(GENERATED)
+netlists: $(GENERATED) $(EXTRACTED)
 
 cells/capbanks.spice: scripts/capbanks.tcl
 	tclsh scripts/capbanks.tcl
 
 cells/nonoverlap.spice: rtl/nonoverlap.sv scripts/sv2spice.tcl
 	tclsh scripts/sv2spice.tcl rtl/nonoverlap.sv $@
+
+# The generator's kit cells as drawn, with junction areas and their own wiring. Built, never
+# committed.
+$(EXTRACTED): rtl/nonoverlap.sv scripts/extract_cells.tcl
+	mkdir -p $(dir $@)
+	OUT=$@ CELLS="$(KIT_CELLS)" magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract_cells.tcl \
+		> $(dir $@)magic.log 2>&1 || { tail -5 $(dir $@)magic.log; exit 1; }
 
 # The committed netlists must equal what their generators type out.
 check-generated:
@@ -28,6 +39,11 @@ typical: netlists
 # TESTS
 tests:
 	tclsh tests/run.tcl
+
+# LOGIC
+# The generator's self-checking bench and reset test, as the logic bench runs them.
+logic:
+	tclsh scripts/logic_bench.tcl build/logic
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
@@ -54,7 +70,7 @@ crossings: $(CROSS_LOGS)
 	grep -H "^row \|exit status" $(CROSS_LOGS) | sed 's|^build/crossings/||' > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
-build/crossings/%.log: $(GENERATED)
+build/crossings/%.log: $(GENERATED) $(EXTRACTED)
 	@mkdir -p build/crossings
 	( $(SIGNOFF) sim $(CROSS_CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 		--out build/crossings/$*; echo "exit status $$?" ) > $@ 2>&1

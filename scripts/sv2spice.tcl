@@ -5,6 +5,11 @@ namespace eval sv2spice {
     # VGND and VNB go to vss, and the subcircuit takes vdd vss after the module's own ports.
     variable power {VPWR vdd VPB vdd VGND vss VNB vss}
     variable kit_default {sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+
+    # Estimated wire load of an inner net, in fF: a short hop to the next cell in the row, and
+    # a longer run for every further pin, since taps reach across to the drivers.
+    variable wire_first 1
+    variable wire_further 2
 }
 
 # KIT PORTS
@@ -94,6 +99,8 @@ proc sv2spice::parse {text} {
 
 proc sv2spice::translate {source kit {origin {}}} {
     variable power
+    variable wire_first
+    variable wire_further
     set design [parse $source]
     set cells [kit_ports $kit]
 
@@ -116,6 +123,7 @@ proc sv2spice::translate {source kit {origin {}}} {
     }
     lappend lines ".subckt [dict get $design module] [dict get $design ports] vdd vss"
     set names [dict create]
+    set pins_on [dict create]
     foreach instance [dict get $design instances] {
         lassign $instance cell name pins
         if {![dict exists $cells $cell]} {
@@ -149,6 +157,17 @@ proc sv2spice::translate {source kit {origin {}}} {
         }
         lappend row $cell
         lappend lines [join $row]
+        foreach net [dict values $pins] {
+            dict incr pins_on $net
+        }
+    }
+
+    foreach net [dict get $design wires] {
+        if {![dict exists $pins_on $net] || [dict get $pins_on $net] < 2} {
+            error "net $net reaches fewer than two pins"
+        }
+        set farad [expr {$wire_first + $wire_further * ([dict get $pins_on $net] - 2)}]
+        lappend lines "cwire_$net $net vss ${farad}f"
     }
     lappend lines .ends
     return "[join $lines \n]\n"
