@@ -57,9 +57,9 @@ with the generator, whose sixteen delay cells switch four times a period. The
 standard cells are fast in these models (0.28 ns for dlygate4sd3_1 at
 ff_hot), so 8 ns of lead and gap needs about 30 cell delays for each clock
 edge. A cross-coupled NOR pair or a loop-free line carrying clk would switch
-about as many cells. The fix is not made yet. The loop-free line that replaced
-the pulse loop (below) costs about a quarter more, because ngspice evaluates
-every transistor at every iteration and the line has more of them.
+about as many cells. The loop-free line that replaced the pulse loop (below)
+costs more, because ngspice evaluates every transistor at every iteration and
+the line has more of them (see the simulation cost in the design note).
 
 Clock generator unknown from an all-X start
 -------------------------------------------
@@ -200,3 +200,52 @@ of residual on a clean sine, so f3db read 998.93 Hz. The input tones are now
 read at the source ahead of the 1 kOhm resistor, and the same bench reads
 1000.10 Hz. The mean current that G draws through the resistor (about 20 nA
 at 0.2 V) shifts the gain by only 0.01%.
+
+dlygate4sd3_1 has no valid model at ss
+--------------------------------------
+
+The first loop-free line used 34 dlygate4sd3_1 cells, and its ss_cold
+figures looked comfortable (width 491.8 ns). That cell is the only one in the
+library with a pfet_01v8_hvt of W 0.42 and L 0.5 um, and at ss this model bin
+is a fatal model error (negative Pclm and Dsub) that ngspice reports only with
+its model check on. With the check off the cell ran faster in ss_cold than at
+tt (0.287 against 0.384 ns a cell), so every ss figure of that line was
+invalid. With the kit's slow Liberty, OpenSTA gave the same line a width of
+475.3 ns (ss_100C_1v60) and 475.8 ns (ss_n40C_1v60) against 480 (design
+review, case 20). The line is now
+clkdlybuf4s50_1, whose devices (W 0.82 and 0.65 um at L 0.5 um) run at ss
+with the model check on and no error. A plain ngspice run of the whole
+generator at ss, -40 C and 1.62 V with the check on gives only warnings
+(negative Eta0 in an nfet bin of the line cells and drivers), which ngspice
+accepts.
+
+Generator cells without junction areas
+--------------------------------------
+
+The kit's SPICE netlists of the standard cells carry no ad, as, pd or ps and
+no wiring, so the bare cells ran about a third fast. At ff, -40 C and 1.98 V a
+chain of bare dlygate4sd3_1 cells took 0.246 ns a cell, and one of cells
+extracted from the kit's layout with 1 fF a net took 0.384 ns, so the line
+was longer than it needed to be. `make netlists` now extracts the used cells
+from the kit's layout in Magic (scripts/extract_cells.tcl, with junction areas
+and every coupling capacitance), and the generator's netlist carries an
+estimated wire load on every inner net. The taps were derived again on these
+netlists.
+
+Magic writing next to the kit's layout
+--------------------------------------
+
+The first extraction script changed Magic's working folder after the first
+cell, and Magic then wrote the later cells' .ext files beside the kit's .mag
+files. Those files were removed. The script now sets Magic's extraction path
+and working folder to its own build folder before every cell.
+
+AND and NAND drivers skewed at the slow corner
+----------------------------------------------
+
+Each phase comes from an and2 and its complement from a nand2 on the same
+two nets. The and2 has a second stage, and with and2_1 its rising output
+lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
+kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
+whose larger output stage brings the skew to 0.14 ns there (logic bench,
+slow corner) and 0.151 ns in ss_cold in ngspice.

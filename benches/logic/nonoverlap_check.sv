@@ -126,10 +126,12 @@ module nonoverlap_check;
     real same_since = 0.0;
     always @(watched[i] or watched[i + 1]) begin
       if (watched[i] === watched[i + 1]) same_since = $realtime;
-      else if (checking && same_since > 0.0) begin
-        if ($realtime - same_since > skew_max) skew_max = $realtime - same_since;
-        if ($realtime - same_since > SKEW_NS)
-          fail($sformatf("complement of output %0d late by %0.3f ns", i - P1, $realtime - same_since));
+      else begin
+        if (checking && same_since > 0.0) begin
+          if ($realtime - same_since > skew_max) skew_max = $realtime - same_since;
+          if ($realtime - same_since > SKEW_NS)
+            fail($sformatf("complement of output %0d late by %0.3f ns", i - P1, $realtime - same_since));
+        end
         same_since = 0.0;
       end
     end
