@@ -138,7 +138,7 @@ the OTA loop benches and the switch bench include.
      - 6-bit binary-weighted current steering, cascoded, LSB ib/20
    * - nonoverlap
      - clk, eight phases, vdd vss
-     - 45 sky130_fd_sc_hd cells, from rtl/nonoverlap.sv
+     - 44 sky130_fd_sc_hd cells, from rtl/nonoverlap.sv
 
 The eight phases are p1 p1b p1e p1eb p2 p2b p2e p2eb, in that order. The
 estimated wire loads are placed in the level above each block (S1 and S2
@@ -154,10 +154,11 @@ LSB above outb. A higher code moves vout down.
 Clock generator
 ---------------
 
-The generator is a loop-free line of 34 dlygate4sd3_1 cells that carries clk
-itself. Two taps set the timing: line13 (the early tap) and line34 (the late
-tap). Every phase is an AND of two nets and its complement the NAND of the
-same two nets, so the pair switches on the same input edge.
+The generator is a loop-free line of 33 clkdlybuf4s50_1 cells that carries clk
+itself. Four taps set the timing: line01, line13 (the early tap), line31 (the
+late tap of the p1 family) and line33 (the late tap of the p2 family). Every
+phase is an and2_2 of two nets and its complement a nand2_1 of the same two
+nets, so the pair switches on the same input edge.
 
 .. list-table:: Phase drivers
    :header-rows: 1
@@ -167,65 +168,103 @@ same two nets, so the pair switches on the same input edge.
      - Rises at
      - Falls at
    * - p1, p1b
-     - line13, line34
-     - line34 rising
+     - line13, line31
+     - line31 rising
      - line13 falling
    * - p1e, p1eb
-     - clk, line34
-     - line34 rising
-     - clk falling
+     - line01, line31
+     - line31 rising
+     - line01 falling
    * - p2, p2b
-     - not line13, not line34
-     - line34 falling
+     - not line13, not line33
+     - line33 falling
      - line13 rising
    * - p2e, p2eb
-     - not clk, not line34
-     - line34 falling
-     - clk rising
+     - not line01, not line33
+     - line33 falling
+     - line01 rising
 
-The early copies therefore open on the clk edge and the main phases one
-early-tap delay later (cells 1 to 13). The other family closes after the late
-tap, so the gap is the delay of cells 14 to 34, plus or minus one inverter
-because the p2 family takes inverted taps. Both clk edges travel the whole line
-once, so each of the 34 cells switches twice a period and the eight drivers
-and three inverters twice each, 90 cell transitions a period in all.
+The early copies close 12 cells (line02 to line13) before the main phases.
+The gap is the delay of cells 14 to 31 on a rising clk edge and of cells 14
+to 33, plus one inverter, on a falling one. The line rises about 15% slower
+than it falls, so the p1 family takes the earlier late tap, which gives back
+about 1.7 ns of p1's width at the slow corner, where the width is tightest.
+The early copies take line01 rather than clk, so every driver input comes
+from a line cell or an inverter on one, and a phase and its early copy see
+the same edge rate. The generator holds 310 transistors (264 in the line).
 
-Leaving X
-~~~~~~~~~
+Cells and netlist
+~~~~~~~~~~~~~~~~~
 
-There is no loop and no storage in the generator. Every net is clk delayed by
-a fixed number of cells, so every output is known one line delay after clk is,
-from any start and in a four-state simulator too. The first cut's pulse loop
-(see the design failures) had no such path, and the macro has no reset pin.
+The schematic of the generator is typed out from rtl/nonoverlap.sv by
+scripts/sv2spice.tcl. Its cells are not the kit's SPICE netlists, which carry
+no junction areas, but the used cells extracted from the kit's layout in Magic
+by `make netlists` (build/cells/sky130_fd_sc_hd.spice, with junction areas and
+every coupling capacitance). Every inner net carries an estimated wire load of
+1 fF, plus 2 fF for each pin beyond the second, so the tap nets carry 3 to
+9 fF.
 
-We checked this in Icarus from an all-X start with clk unknown for the first
-100 ns and then toggling at 1 MHz:
+We compared single-input delay cells in a chain of 12, each extracted as
+above with 1 fF a net, in plain ngspice with its model check on. These runs
+were made once while designing and are not a committed bench.
 
-- with the kit's functional models (zero delay), every output was known at
-  100 ns, the moment clk was;
-- with SDF delays written by OpenSTA from the ff_n40C_1v95 and ss_n40C_1v60
-  Liberty, every output was known by 112 ns and 137 ns.
+.. list-table:: Delay a cell in ns, rising and falling, extracted cells
+   :header-rows: 1
 
-These runs were made once while designing and are not yet a committed bench.
+   * - Cell
+     - Transistors
+     - ff, -40 C, 1.98 V
+     - ss, -40 C, 1.62 V
+   * - dlygate4sd1_1
+     - 8
+     - 0.142 and 0.163
+     - 0.362 and 0.435
+   * - dlygate4sd2_1
+     - 8
+     - 0.156 and 0.178
+     - 0.373 and 0.447
+   * - clkdlybuf4s25_1
+     - 8
+     - 0.183 and 0.177
+     - 0.462 and 0.445
+   * - dlymetal6s6s_1
+     - 12
+     - 0.189 and 0.262
+     - 0.438 and 0.690
+   * - clkdlybuf4s50_1
+     - 8
+     - 0.352 and 0.307
+     - 0.901 and 0.768
+   * - dlygate4sd3_1
+     - 8
+     - 0.384 and 0.385
+     - stops on a model error
+
+dlygate4sd3_1 gives the most delay per transistor, but its pfet of W 0.42
+and L 0.5 um has no valid model at ss (see the design failures), so the line
+uses clkdlybuf4s50_1. At ss, -40 C and 1.62 V with the model check on, the
+whole generator simulates with warnings only (a negative Eta0 in one nfet
+bin).
 
 Tap arithmetic
 ~~~~~~~~~~~~~~
 
-The limits are a gap of 5 ns and an early lead of 3 ns at every corner.
-Of the single-input cells we compared (dlygate4sd2_1 and 4sd3_1,
-clkdlybuf4s25_1 and 4s50_1, dlymetal6s6s_1, clkinvlp_2, inv_1),
-dlygate4sd3_1 gives the most delay per transistor, and in the kit's SPICE it
-is fastest at ff_hot. We sized the line for the fast crossing
-of the specification's ranges (ff at -40 C and 1.98 V), where a ten-cell chain
-in ngspice gave 0.246 ns a cell against 0.274 ns at ff_hot. There, 13 cells
-give a lead of about 3.2 ns and 21 cells a gap of about 5.2 ns. The crossing
-itself has not been run with the bench yet.
+The limits are a gap of 5 ns, an early lead of 3 ns, a width of 480 ns and a
+skew of 0.3 ns at every corner. The fastest case is ff at -40 C and 1.98 V
+in ngspice, and ff_n40C_1v95 in the kit's Liberty, which puts the line cell
+at 0.283 ns falling against 0.307 ns for the extracted cell in ngspice. The
+Liberty therefore sets the cell count, through the logic bench's fast corner.
+There, 12 cells give a lead of 3.40 ns and the late taps a gap of 5.69 ns,
+13% and 14% above the limits, which is left for routing. The width is
+tightest at the slow end. It is 481.6 ns in ss_cold in ngspice and 482.1 ns
+with the ss_n40C_1v60 Liberty, and every cell added to the gap would cost
+about 0.9 ns of it.
 
-Note that the kit's long-channel hvt pfet in this cell sits in a model bin
-that is flagged (negative Pclm) at ss, and the cell is faster in ss_cold than
-at tt. The slow corner therefore does not set the width of the line.
+The and2 has a second stage and lags the nand2 on its rising output. With
+and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases use
+and2_2.
 
-.. list-table:: nonoverlap bench on the schematic (``signoff sim signoff/mulberry.toml nonoverlap --corner CORNER``)
+.. list-table:: nonoverlap bench on the schematic (``signoff sim CONFIG nonoverlap --corner CORNER``)
    :header-rows: 1
 
    * - Corner
@@ -233,41 +272,116 @@ at tt. The slow corner therefore does not set the width of the line.
      - Early lead (ns)
      - Width (ns)
      - Skew (ns)
-     - Delay a cell (ns)
    * - tt
-     - 8.094
-     - 4.994
-     - 491.6
-     - 0.090
-     - 0.384
+     - 9.311
+     - 5.521
+     - 489.7
+     - 0.050
    * - ss_cold
-     - 6.109
-     - 3.735
-     - 491.8
-     - 0.231
-     - 0.287
+     - 16.077
+     - 9.491
+     - 481.6
+     - 0.151
    * - ff_hot
-     - 5.832
-     - 3.576
-     - 493.9
-     - 0.077
-     - 0.275
+     - 6.857
+     - 4.150
+     - 492.7
+     - 0.032
+   * - ff_cold (crossing)
+     - 6.386
+     - 3.769
+     - 493.1
+     - 0.045
 
-The delay a cell is the early lead divided by 13. The skew is largest in
-ss_cold, where the AND's output stage lags the NAND.
+CONFIG is signoff/mulberry.toml, and benches/crossings/corners.toml for the
+crossing. Each corner was run once.
 
-Cost
-~~~~
+Logic bench
+~~~~~~~~~~~
 
-A period of the whole biquad costs more with this generator than with the
-pulse loop. ngspice evaluates every transistor at every iteration, switching
-or not, and the line holds 272 transistors against 128 in the loop, which
-used its 16 cells twice per clk edge. The generator now has 318 transistors
-and the rest of the macro 94. Any generator that clk must force cannot reuse
-its line within an edge, because the line's input would have to be held by
-clk at one level, and then the edge into that level gets one pass only. A
-clk-forced generator therefore needs the whole lead plus gap as loop-free
-delay. The figures are in the simulation cost section below.
+The logic bench (scripts/logic_bench.tcl) simulates rtl/nonoverlap.sv, which
+is already gate level, with the kit's Verilog models in Icarus. The delays
+come from SDF files that OpenSTA writes from a Yosys netlist of the same RTL
+with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output load of
+the nonoverlap bench (36 fF) and the schematic's estimated wire loads. The
+script fixes the SDF header for Icarus, and fails on a missing tool, a failed
+run, an unexpected line of simulator output (an SDF warning among them) or a
+missing result.
+
+The self-checking testbench (benches/logic/nonoverlap_check.sv) runs 12
+checked periods after two for settling, at each SDF corner, and counts a
+failure for:
+
+- an unknown output;
+- any overlap of the p1 family (p1 or p1e high, p1b or p1eb low) with the p2
+  family, and a gap under 5 ns between them;
+- a main phase that falls less than 3 ns after its early copy, or a phase
+  narrower than 480 ns;
+- a complement that agrees with its phase for more than 0.3 ns;
+- an output edge that comes before its own source (clk delayed to line01,
+  line13, line31, or the inverted taps), or a phase and its early copy whose
+  delays from their own sources differ by more than half a line cell, which
+  the testbench measures in the same run;
+- a line cell delay under 0.05 ns, which would mean that no SDF was applied.
+
+The source check catches a driver on a neighbouring tap where the 3 ns and
+5 ns limits still hold. The reset testbench (benches/logic/nonoverlap_reset.sv)
+starts with every net unknown and clk unknown for 300 ns, then toggles clk at
+1 MHz, and counts the outputs that are unknown at any time after two periods.
+It runs at zero delay and at both SDF corners, and the script fails if any
+net was known before clk was.
+
+.. list-table:: logic bench (``signoff sim signoff/mulberry.toml logic --corner tt``), RTL with SDF delays
+   :header-rows: 1
+
+   * - Figure
+     - Slow (ss_n40C_1v60)
+     - Fast (ff_n40C_1v95)
+   * - failures
+     - 0
+     - 0
+   * - smallest gap (ns)
+     - 15.399
+     - 5.685
+   * - smallest early lead (ns)
+     - 9.210
+     - 3.402
+   * - smallest width (ns)
+     - 482.13
+     - 493.81
+   * - largest complement skew (ns)
+     - 0.141
+     - 0.034
+   * - line cell, rising and falling (ns)
+     - 0.901 and 0.767
+     - 0.323 and 0.283
+   * - unknown outputs after two periods
+     - 0
+     - 0
+
+The reset test at zero delay also gives 0 unknown outputs. One run with the
+ss_100C_1v60 and ff_100C_1v95 Liberty in their place (a scratch copy of the
+script) gave 0 failures, a width of 484.27 ns and a gap of 6.196 ns.
+
+The planted logic fault (tests/faults/early_copy_next_tap.patch) takes p1e
+and p1eb from line02. Applied to a scratch copy of the project and run with
+the same command, it gave 24 failures at each SDF corner (48 in all), while
+the fast corner's lead was still 3.125 ns, above its limit.
+
+Leaving X
+~~~~~~~~~
+
+There is no loop and no storage in the generator. Every net is clk delayed by
+a fixed number of cells, so every output is known one line delay after clk
+is, from any start and in a four-state simulator too, which the reset test
+shows. The first cut's pulse loop (see the design failures) had no such path,
+and the macro has no reset pin.
+
+The design review (case 23) showed that a generator forced by clk can still
+reuse its line within an edge, for example with a nor2 launch gate and an
+o21a flag that clk clears while high, so that 17 cells carry two passes at the
+other edge. Each edge then needs its own loop, so such a generator saves no
+cells over the plain line.
 
 Noise
 -----
@@ -424,7 +538,9 @@ Simulation cost
 
 The CPU cost of a whole-biquad clock period was measured here with the power
 bench at tt, which simulates 30 periods of the whole macro with every block as
-transistors:
+transistors. The figures below are for the first cut's pulse loop, and the
+loop-free line that replaced it costs about 1.7 to 1.9 times as much (see the
+end of this section):
 
 - 36 s of CPU on an idle machine and 49 s with all eight cores busy, so 1.2
   to 1.6 s a period at the default tolerance with a 10 ns step limit;
@@ -438,7 +554,10 @@ times below come from one `signoff sim signoff/mulberry.toml BENCH --corner
 tt --out build/signoff/BENCH_tt` run each (tr_sweep with --out
 build/signoff/tr_sweep_source_tt), timed with `time` as user time of ngspice
 and the post-processing together. Other simulations kept six to eight of the
-eight cores busy meanwhile. All are on the schematic.
+eight cores busy meanwhile. All are on the schematic. The whole-circuit
+benches were timed with the first cut's pulse loop and have not been timed
+again with the loop-free line, which makes each period about 1.7 to 1.9 times
+as dear. The nonoverlap and logic rows are for the line.
 
 .. list-table:: Bench budgets and CPU time at tt
    :header-rows: 1
@@ -478,7 +597,11 @@ eight cores busy meanwhile. All are on the schematic.
    * - nonoverlap
      - 3
      - 3 (clock generator alone, 0.1 ns steps)
-     - 38 s
+     - 55 s
+   * - logic
+     - one, with two SDF corners
+     - 14 in Icarus, no ngspice
+     - 2 s
    * - bias_startup
      - 3, three ramps
      - no clock
@@ -534,29 +657,36 @@ of its 46 minutes. Its two sines of about 1,200 periods at 1.2 s each set the
 CI time, which is above the specification's aim of 30 minutes. The clock
 generator, nine tenths of each period's cost, is where it would shrink most.
 
-The loop-free clock generator was measured against the pulse loop with the
-power bench at tt, each pair run side by side on a machine shared with other
-work (load average 5 to 9), so the two runs of a pair saw the same load:
+The clock generator of 33 clkdlybuf4s50_1 cells was measured against the
+first cut's pulse loop with the power bench at tt (``signoff sim
+signoff/mulberry.toml power --corner tt``, the pulse loop in a copy of the
+project before the change). The two runs of a pair were started together on
+a machine shared with other work, so both saw the same load.
 
-.. list-table:: power bench at tt, CPU of ``signoff sim signoff/mulberry.toml power --corner tt``
+.. list-table:: power bench at tt, user CPU time of the whole command
    :header-rows: 1
 
    * - Run
      - Pulse loop (s)
      - Loop-free line (s)
    * - first pair
-     - 27.1
+     - 21.6
      - 37.1
    * - second pair
-     - 36.2
-     - 40.3
+     - 22.8
+     - 43.5
 
-Two more pairs of the same decks run directly in ngspice read 30.6 against
-43.8 s and 33.6 against 51.2 s of analysis time. Both generators take about
-47,800 Newton iterations for the 30 periods, so the rise follows the
-transistor count (412 against 332 in the whole macro, about 24%). The loop-free
-line costs 1.2 to 1.4 s a period under that load, against 0.9 to 1.2 s for the
-pulse loop. The power figure is 240.6 uW against 240.8 uW.
+The line costs 1.24 to 1.45 s a period against 0.72 to 0.76 s for the pulse
+loop, about 1.7 to 1.9 times as much, and the power figure is 241.97 uW
+against 240.73 uW. The period is dearer for two reasons. The macro holds 404
+transistors against 332 (22% more), and ngspice evaluates every one at every
+time point. The line also gives 9,763 time points for the 30 periods against
+7,114 (37% more), because each clk edge now runs through 33 cells in turn.
+The cell count is set by clkdlybuf4s50_1, the slowest cell with a valid model
+at ss, and by the fast Liberty, which is faster than the extracted cells. The
+earlier line of 34 dlygate4sd3_1 cells on the kit's bare netlists, whose ss
+figures were invalid, had measured 37.1 and 40.3 s in two such pairs and
+43.8 and 51.2 s in two direct ngspice runs, 1.24 to 1.71 s a period.
 
 With the longest bench first, we expect CI to take about 20 to 25 minutes on
 8 cores. This is an estimate from the table, not a measured CI run. tr_sweep

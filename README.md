@@ -28,11 +28,14 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The tt
+Every figure below comes from the schematic (no block is drawn yet), except
+the logic rows, which come from the generator's gate-level RTL in Icarus. The tt
 column is from one `signoff sim signoff/mulberry.toml BENCH --corner tt` run
 each. The worst-corner column is from the first whole `signoff run` on a
 clean clone (2026-12-24), except the step drift, whose bench was fixed after
-it and re-run with `signoff sim` at tt and ff_hot only. tr_dc and
+it and re-run with `signoff sim` at tt and ff_hot only. The clock
+generator was rebuilt after that run, so its rows, and the power at tt, come
+from `signoff sim` at each corner on the new generator. tr_dc and
 integ2_coeff were shortened, and trim_step reads its input level differently,
 since that run, so their worst-corner figures come from the earlier benches.
 Every `signoff run` writes each corner's figure to
@@ -44,7 +47,7 @@ The transistor step is run, but its comparison with the model is not.
 |---|---|---|---|---|
 | -3 dB frequency, transistors | tr_sweep | 1000.1 Hz | tt only | 980 to 1020 Hz |
 | DC gain, transistors | tr_dc | +0.0044 dB | -0.0044 dB, ff_hot | -0.1 to 0.1 dB |
-| Power, whole macro | power | 240.8 uW | tt only | 360 uW at most |
+| Power, whole macro | power | 242.0 uW | tt only | 360 uW at most |
 | OTA1 phase margin, worse phase, switched load | ota1_loop | 70.4 deg | 66.8 deg, ff_hot | 55 deg at least |
 | OTA2 phase margin, worse phase, switched load | ota2_loop | 66.8 deg | 61.5 deg, ff_hot | 55 deg at least |
 | OTA2 DC gain, worst of vout 0.5 to 1.35 V | ota2_gain | 80.4 dB | 74.4 dB, ff_hot | 70 dB at least |
@@ -55,13 +58,18 @@ The transistor step is run, but its comparison with the model is not.
 | Output offset at code 32, no mismatch | trim_step | +0.93 mV | | reported |
 | vout drift over the 50 periods before the step | step_match | 0.0039% | 0.0193%, ff_hot (ss_cold not re-run) | 0.1% at most |
 | Worst switch settling constant (Ron C) | tgate | 5.8 ns | 18.7 ns, ss_cold | 30 ns at most |
-| Clock non-overlap and early lead | nonoverlap | 7.75 and 5.08 ns | 5.62 and 3.66 ns, ff_hot | 5 and 3 ns at least |
+| Clock non-overlap and early lead | nonoverlap | 9.31 and 5.52 ns | 6.86 and 4.15 ns, ff_hot | 5 and 3 ns at least |
+| Clock phase width | nonoverlap | 489.7 ns | 481.6 ns, ss_cold | 480 ns at least |
+| Generator checks failed, Icarus with slow and fast SDF delays | logic | 0 | one run, no corner | 0 |
+| Generator outputs unknown two periods after an all-X start | logic | 0 | one run, no corner | 0 |
 | In-band output noise, an estimate from .noise | noise | 65 uV | 72.8 uV, ff_hot | 50 uV stretch, unmet |
 
 ## Set-up
 
 The project needs ngspice 45, tclsh 8.6 with tcltest, GNU make, the sky130A
-kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a run whose
+kit under `PDK_ROOT`, and the sign-off command `signoff`. The clock
+generator's build and logic bench also need Magic (to extract its kit cells),
+Icarus Verilog 13, Yosys and the standalone OpenSTA (`sta`). Only a run whose
 last line is `SIGNOFF PASS` is signed off. While items stand in
 signoff/pending, `signoff run` ends with `SIGNOFF OPEN`.
 
@@ -88,9 +96,9 @@ signoff/ (this is what CI runs):
 |---|---|
 | cells/ | one subcircuit a file; capbanks.spice and nonoverlap.spice are generated |
 | rtl/ | structural SystemVerilog of the clock generator |
-| benches/ | ngspice decks, and their Tcl post-processing in benches/post/ |
+| benches/ | ngspice decks, their Tcl post-processing in benches/post/, and the generator's SystemVerilog testbenches in benches/logic/ |
 | lib/ | Tcl measurement code: sine fit, -3 dB interpolation, fits, noise terms |
-| scripts/ | netlist generators |
+| scripts/ | netlist generators, the kit-cell extraction and the logic bench |
 | signoff/ | the configuration, the project's copy of the locked limits, and pending |
 | tests/ | tcltest files (tests/run.tcl), cases, fixtures and planted faults |
 | doc/ | design note, design review, design failures |
