@@ -204,6 +204,13 @@ every coupling capacitance). Every inner net carries an estimated wire load of
 1 fF, plus 2 fF for each pin beyond the second, so the tap nets carry 3 to
 9 fF.
 
+Note that signoff also writes the kit's own netlists of these cells into each
+run's cells file, after the configuration's include. ngspice keeps the first
+definition of a subcircuit and warns about the second, so the extracted cells
+are the ones simulated. The bench figures show it: the ff_cold lead of
+3.769 ns is 12 extracted cells (0.307 ns each), where the kit's bare netlist
+gives 0.225 ns a cell.
+
 We compared single-input delay cells in a chain of 12, each extracted as
 above with 1 fF a net, in plain ngspice with its model check on. These runs
 were made once while designing and are not a committed bench.
@@ -684,6 +691,9 @@ time point. The line also gives 9,763 time points for the 30 periods against
 7,114 (37% more), because each clk edge now runs through 33 cells in turn.
 The cell count is set by clkdlybuf4s50_1, the slowest cell with a valid model
 at ss, and by the fast Liberty, which is faster than the extracted cells. The
+extraction itself adds little. A third pair, the line on the kit's bare cell
+netlists against the extracted ones (a scratch copy of the configuration),
+took 40.3 s against 44.7 s, with 9,732 time points against 9,763. The
 earlier line of 34 dlygate4sd3_1 cells on the kit's bare netlists, whose ss
 figures were invalid, had measured 37.1 and 40.3 s in two such pairs and
 43.8 and 51.2 s in two direct ngspice runs, 1.24 to 1.71 s a period.

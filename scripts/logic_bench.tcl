@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 
 # Slow and fast Liberty corners of the specification's ranges
 set corners {slow ss_n40C_1v60 fast ff_n40C_1v95}
@@ -34,11 +33,18 @@ proc write_file {path text} {
     close $channel
 }
 
-# TOOLS
+# TOOLS AND KIT
 foreach tool {iverilog vvp yosys sta} {
     if {[auto_execok $tool] eq ""} {
         fail "missing tool $tool"
     }
+}
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+if {![file isdirectory $kit]} {
+    fail "no sky130_fd_sc_hd under $env(PDK_ROOT)"
 }
 if {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
@@ -130,13 +136,13 @@ proc simulate {bench name arguments pattern} {
 
 set failures 0
 set unknowns 0
-set check_pattern {^check failures (\d+) gap ([-0-9.]+) lead ([-0-9.]+) width ([-0-9.]+) skew ([-0-9.]+) match ([-0-9.]+) cell_rise ([-0-9.]+) cell_fall ([-0-9.]+) half_periods (\d+)$}
+set check_pattern {^check failures (\d+) gap ([-0-9.]+) lead ([-0-9.]+) width ([-0-9.]+) skew ([-0-9.]+) match ([-0-9.]+) cell_rise ([-0-9.]+) cell_fall ([-0-9.]+)$}
 set reset_pattern {^reset unknowns (\d+) known_at_start (\d+)$}
 set figures {}
 
 dict for {name corner} $corners {
     lassign [simulate check $name +sdf=$name.sdf $check_pattern] \
-        count gap lead width skew match cell_rise cell_fall half_periods
+        count gap lead width skew match cell_rise cell_fall
     incr failures $count
     lappend figures failures_$name $count gap_${name}_ns $gap lead_${name}_ns $lead width_${name}_ns $width \
         skew_${name}_ns $skew source_match_${name}_ns $match cell_rise_${name}_ns $cell_rise \

@@ -62,9 +62,8 @@ module nonoverlap_check;
       half_periods++;
     end
     #(HALF_PERIOD_NS);
-    $display("check failures %0d gap %0.3f lead %0.3f width %0.3f skew %0.3f match %0.3f cell_rise %0.3f cell_fall %0.3f half_periods %0d",
-             failures, gap_min, lead_min, width_min, skew_max, match_max, cell_rise, cell_fall,
-             2 * CHECKED_PERIODS);
+    $display("check failures %0d gap %0.3f lead %0.3f width %0.3f skew %0.3f match %0.3f cell_rise %0.3f cell_fall %0.3f",
+             failures, gap_min, lead_min, width_min, skew_max, match_max, cell_rise, cell_fall);
     $finish;
   end
 
