@@ -382,7 +382,9 @@ There is no loop and no storage in the generator. Every net is clk delayed by
 a fixed number of cells, so every output is known one line delay after clk
 is, from any start and in a four-state simulator too, which the reset test
 shows. The first cut's pulse loop (see the design failures) had no such path,
-and the macro has no reset pin.
+and the macro has no reset pin. Run once at zero delay on the pulse loop's
+RTL, with a scratch copy of the reset testbench that watches the outputs
+only, the test counted all 8 outputs unknown.
 
 The design review (case 23) showed that a generator forced by clk can still
 reuse its line within an edge, for example with a nor2 launch gate and an
