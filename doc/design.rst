@@ -500,6 +500,213 @@ OTA2's limit is what the swing budget leaves for v1 (8 Vos2 within 50 mV).
 OTA1's is the plan's input sigma for a 3-sigma untrimmed output within
 +-8 mV. The load of OTA1 was lengthened to meet it (see the design failures).
 
+Crossings
+---------
+
+The three sign-off corners leave out some crossings of the specification's
+ranges, so `make crossings` runs each block's shortest bench once at each of
+them (benches/crossings/corners.toml, outside CI). The crossings are:
+
+- ss_hot_lowv: ss, 1.62 V, 85 C, high resistance and capacitance;
+- ff_hot_lowv: ff, 1.62 V, 85 C, low resistance and capacitance;
+- ff_cold: ff, 1.98 V, -40 C, low resistance and capacitance;
+- ss_cold_lowrc: ss, 1.62 V, -40 C, low resistance and capacitance;
+- ff_hot_highrc: ff, 1.98 V, 85 C, high resistance and capacitance;
+- tt_cold and tt_hot: tt, 1.8 V, -40 C and 85 C.
+
+The figures below are from one run each on 2026-12-24, on the schematic
+except for integ2, which is the extracted layout, and with the loop-free
+clock generator on extracted kit cells. The offset rows ran their 10
+mismatch samples. Every row holds except OTA2's DC gain at ff_hot_lowv,
+where the output device runs out of drain voltage at vout = 1.35 V (see the
+design failures). That case is kept as the row ota2_dc_gain_low_supply
+(ff_hot with the supply at 1.62 V) and stands unmet in the pending list.
+
+.. list-table:: Crossings, schematic (`make crossings`, 2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_lowv
+     - ff_hot_lowv
+     - ff_cold
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - tt_cold
+     - tt_hot
+   * - Worst switch Ron C, ns
+     - 11.7
+     - 7.1
+     - 2.9
+     - 18.7
+     - 3.8
+     - 5.6
+     - 5.9
+   * - OTA1 phase margin, deg
+     - 66.8
+     - 59.5
+     - 60.4
+     - 61.7
+     - 65.0
+     - 64.8
+     - 64.1
+   * - OTA1 DC gain, dB
+     - 81.9
+     - 80.4
+     - 82.5
+     - 82.2
+     - 81.0
+     - 82.3
+     - 82.1
+   * - OTA2 phase margin, deg
+     - 70.2
+     - 61.5
+     - 63.3
+     - 68.0
+     - 67.3
+     - 69.2
+     - 66.1
+   * - OTA2 DC gain, worst level, dB
+     - 72.6
+     - 62.9 (missed)
+     - 81.0
+     - 77.0
+     - 75.3
+     - 81.3
+     - 78.2
+   * - OTA1 offset sigma, mV
+     - 0.491
+     - 0.429
+     - 0.451
+     - 0.485
+     - 0.466
+     - 0.487
+     - 0.460
+   * - OTA2 offset, mean and 3 sigma, mV
+     - 1.89
+     - 1.97
+     - 1.57
+     - 1.78
+     - 1.91
+     - 1.67
+     - 1.87
+   * - Bias from zero current, against forced
+     - 0.99999
+     - 1.00000
+     - 0.99999
+     - 0.99999
+     - 0.99999
+     - 0.99998
+     - 1.00000
+   * - Bias core supply, uA
+     - 6.74
+     - 10.57
+     - 7.14
+     - 7.44
+     - 6.60
+     - 5.60
+     - 8.27
+   * - Trim DAC worst DNL, LSB
+     - 0.087
+     - 0.060
+     - 0.090
+     - 0.130
+     - 0.122
+     - 0.076
+     - 0.047
+   * - Trim DAC smallest step, LSB
+     - 0.985
+     - 0.940
+     - 0.910
+     - 0.980
+     - 0.884
+     - 0.959
+     - 0.967
+   * - Trim DAC at code 32, LSB
+     - 1.039
+     - 0.961
+     - 0.938
+     - 1.055
+     - 1.012
+     - 1.015
+     - 0.991
+   * - Non-overlap gap, ns
+     - 14.56
+     - 10.17
+     - 6.39
+     - 16.08
+     - 6.86
+     - 9.24
+     - 9.44
+   * - Early lead, ns
+     - 8.65
+     - 6.02
+     - 3.77
+     - 9.49
+     - 4.15
+     - 5.46
+     - 5.63
+   * - Phase width, ns
+     - 484.1
+     - 488.7
+     - 493.1
+     - 481.6
+     - 492.7
+     - 489.6
+     - 489.8
+   * - Complement skew, ns
+     - 0.088
+     - 0.038
+     - 0.046
+     - 0.151
+     - 0.032
+     - 0.067
+     - 0.035
+   * - Power, uW
+     - 208.7
+     - 320.9
+     - 265.2
+     - 228.6
+     - 242.5
+     - 192.0
+     - 281.4
+   * - g against G/D, %
+     - -0.053
+     - 0.003
+     - 0.015
+     - -0.038
+     - -0.039
+     - 0.021
+     - 0.008
+   * - c against C/D, %
+     - -0.072
+     - -0.021
+     - 0.035
+     - -0.059
+     - -0.022
+     - 0.046
+     - 0.030
+   * - e against E/D, %
+     - -0.035
+     - -0.020
+     - -0.016
+     - -0.017
+     - -0.041
+     - -0.028
+     - -0.028
+   * - k2 against 1/160, %
+     - 0.271
+     - 0.240
+     - 0.599
+     - 0.419
+     - 0.308
+     - 0.364
+     - 0.401
+
+The gap and the lead are smallest at ff_cold (6.39 and 3.77 ns), where the
+line was tapped, and the phase width is smallest at ss_cold_lowrc (481.6 ns,
+1.6 ns above its limit), because the same line is more than twice as slow
+there.
+
 Benches
 -------
 
