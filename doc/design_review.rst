@@ -141,8 +141,8 @@ second reading of the revised plan added cases 11 to 19.
      - serious
      - A structure in which clk forces every output within two periods,
        with every nonoverlap row kept.
-     - Row logic_unknowns (the reset test) and the nonoverlap rows, pending
-       until the reset test exists.
+     - Row logic_unknowns (the reset test in the logic bench) and the
+       nonoverlap rows.
    * - 13
      - The noise estimate is 65 uV at tt against the 50 uV stretch, 51 uV of
        it from C1b's sampled charge through the 8:1 sharing.
@@ -157,8 +157,8 @@ second reading of the revised plan added cases 11 to 19.
      - serious
      - A bench integ1_coeff fits g, c, e and the per-period offset at every
        corner, with a row on each, and the model takes them.
-     - The integ1_coeff rows, pending until the bench exists; the model,
-       pending.
+     - The rows integ1_g, integ1_c and integ1_e at every corner; the
+       model that takes them is pending.
    * - 15
      - Sine benches start at the ideal state, so the offset's ringing biases
        the fit; tr_sweep's 993.6 Hz carries about 5 Hz of it.
@@ -172,7 +172,9 @@ second reading of the revised plan added cases 11 to 19.
      - serious
      - C1b's neighbours are C1c units only, C1a sits on the diagonals, and
        the ab and x wires keep away from S2 and C1b's bottom plate.
-     - The coefficient row on the extracted core, pending with the layout.
+     - The coefficient row on the extracted core (integ2_coeff in both
+       configurations, and coefficient_extracted in the second
+       integrator's own).
    * - 17
      - The model bench as planned costs 15 to 45 CPU-minutes a run, 8 to 22
        CPU-hours for thirty runs.
@@ -196,8 +198,9 @@ second reading of the revised plan added cases 11 to 19.
      - The self-checking bench runs with SDF delays of the slow and fast
        Liberty and checks gap and lead in ns; the flow's constraints time
        the gap and the lead on the routed netlist.
-     - Row logic_failures with its planted fault, and the flow slack rows,
-       pending until they exist.
+     - Row logic_failures with its planted fault (an early copy one tap
+       late). The flow slack rows are pending until the flow script
+       exists.
 
 The loop-free clock generator that answers case 12 changes the architecture,
 so it was reviewed before anything was built on it, by reading, hand
