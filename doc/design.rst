@@ -1097,10 +1097,69 @@ earlier line of 34 dlygate4sd3_1 cells on the kit's bare netlists, whose ss
 figures were invalid, had measured 37.1 and 40.3 s in two such pairs and
 43.8 and 51.2 s in two direct ngspice runs, 1.24 to 1.71 s a period.
 
-With the longest bench first, we expect CI to take about 20 to 25 minutes on
-8 cores. This is an estimate from the table, not a measured CI run. tr_sweep
-starts first and needs 860 s of CPU at tt (1,047 periods at up to 1.6 s
-with every core busy is 28 minutes at worst). The other benches of the table
-come to about 50 minutes of CPU at three corners. The other seven cores finish them in about ten minutes,
-after which tr_sweep runs at the idle rate. The model bench, thirty runs
-when it is built, will add to this.
+The whole .ci/run on a clean clone (2026-12-24, 8 cores, the loop-free
+generator on extracted kit cells, integ2 extracted) took 39.5 minutes of wall
+time and 200 minutes of CPU, against 57 minutes before the sweep was
+rebuilt. Each run's wall time in that CI, from its run folder's files, is
+below. Eight runs share the eight cores, so wall time is close to CPU time.
+
+.. list-table:: Run times in the clean-clone CI, whole-circuit and block benches
+   :header-rows: 1
+
+   * - Bench
+     - Clock periods
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tr_sweep
+     - 41 + 1,006
+     - 1,929 s
+     -
+     -
+   * - step_match
+     - 2 x 41 + 456
+     - 1,122 s
+     - 1,202 s
+     - 1,095 s
+   * - integ2_coeff (biquad configuration)
+     - 4 x 22, reltol 1e-4
+     - 452 s
+     - 509 s
+     - 428 s
+   * - integ2_coeff (integ2 configuration)
+     - 4 x 22, reltol 1e-4
+     - 375 s
+     - 424 s
+     - 355 s
+   * - integ1_coeff
+     - 4 x 14, reltol 1e-4
+     - 375 s
+     - 424 s
+     - 365 s
+   * - trim_step, and 5 samples at tt
+     - 3 x 41
+     - 272 s (241 to 283 s a sample)
+     - 268 s
+     - 246 s
+   * - tr_dc
+     - 2 x 41
+     - 188 s
+     - 197 s
+     - 160 s
+   * - power
+     - 30
+     - 92 s
+     -
+     -
+   * - nonoverlap
+     - 3
+     - 86 s
+     - 78 s
+     - 75 s
+
+The configurations run one after the other, integ2 first (7 minutes), then
+the biquad, whose spec check took 1,930 s. tr_sweep started with the first
+eight runs and ran for 32 minutes, so it sets the CI time. The run is above
+the specification's aim of 30 minutes and far inside the 120-minute limit.
+The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
+the lever, and the model's thirty runs are still to come.

@@ -28,44 +28,47 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
 
 ## Results
 
-Every figure below comes from the schematic, except the rows marked
-extracted, which simulate the drawn second integrator's extracted netlist
-(see the layout section below and the design note), and the logic rows,
-which come from the generator's gate-level RTL in Icarus. The tt
-column is from one `signoff sim signoff/mulberry.toml BENCH --corner tt` run
-each. The worst-corner column is from the first whole `signoff run` on a
-clean clone (2026-12-24), except the step drift, whose bench was fixed after
-it and re-run with `signoff sim` at tt and ff_hot only. The clock
-generator was rebuilt after that run, so its rows, and the power at tt, come
-from `signoff sim` at each corner on the new generator. tr_dc and
-integ2_coeff were shortened, and trim_step reads its input level differently,
-since that run, so their worst-corner figures come from the earlier benches.
-Every `signoff run` writes each corner's figure to
-build/signoff/mulberry/report.json and spec/table.md. The model and layout
-rows of the specification are not built yet and stand in signoff/pending.
-The transistor step is run, but its comparison with the model is not.
+Every figure below comes from the last whole `.ci/run` on a clean clone
+(2026-12-24, 8 cores, 40 minutes of wall time), which wrote them to
+build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec. The
+second integrator is drawn, so every bench that includes it (integ2_coeff,
+step_match and the whole-circuit benches) simulates its extracted netlist,
+capacitance only. signoff's table calls those figures "on the schematic",
+but the run folders hold integ2's extracted netlist. Every other block is
+simulated from its schematic, with estimated wire loads and the clock
+generator's kit cells as extracted from the kit's layout. The logic rows come
+from the generator's gate-level RTL in Icarus. The model rows of the
+specification are not built yet and stand in signoff/pending, so the
+transistor step is run but not compared with a model.
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, transistors | tr_sweep | 1000.1 Hz | tt only | 980 to 1020 Hz |
-| DC gain, transistors | tr_dc | +0.0044 dB | -0.0044 dB, ff_hot | -0.1 to 0.1 dB |
-| Power, whole macro | power | 242.0 uW | tt only | 360 uW at most |
-| OTA1 phase margin, worse phase, switched load | ota1_loop | 70.4 deg | 66.8 deg, ff_hot | 55 deg at least |
+| -3 dB frequency, transistors | tr_sweep | 999.93 Hz | tt only | 980 to 1020 Hz |
+| DC gain, transistors | tr_dc | +0.0001 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
+| Power, whole macro | power | 242.2 uW | tt only | 360 uW at most |
+| PCT coefficient k2 against 1/160, extracted | integ2_coeff | 0.37% low | 0.37%, tt | 1.0% at most |
+| First integrator's g, c and e against G/D, C/D and E/D | integ1_coeff | +0.017, +0.040 and -0.027% | -0.058, -0.062 and -0.031%, ss_cold | 1.0% at most each |
+| vout drift over the 50 periods before the step | step_match | 0.0011% | 0.0011%, tt | 0.1% at most |
+| OTA1 phase margin, worse phase, switched load | ota1_loop | 63.8 deg | 59.8 deg, ff_hot | 55 deg at least |
 | OTA2 phase margin, worse phase, switched load | ota2_loop | 66.8 deg | 61.5 deg, ff_hot | 55 deg at least |
+| OTA1 DC gain at mid swing | ota1_gain | 82.5 dB | 81.4 dB, ff_hot | 60 dB at least |
 | OTA2 DC gain, worst of vout 0.5 to 1.35 V | ota2_gain | 80.4 dB | 74.4 dB, ff_hot | 70 dB at least |
+| OTA2 DC gain at ff_hot with the supply at 1.62 V | ota2_gain | | 62.9 dB | 70 dB at least, unmet |
+| OTA1 offset sigma, 10 samples, DAC at code 32 | ota_offset | 0.465 mV | 0.521 mV, ss_cold | 0.7 mV at most |
+| OTA2 offset, mean and 3 sigma, 10 samples | ota_offset | 1.73 mV | 1.99 mV, ff_hot | 6.25 mV at most |
 | Bias current after a 1, 10 or 100 us ramp, against the forced state | bias_startup | 0.99999 | 0.99998, ss_cold | 0.95 to 1.05 |
-| PCT coefficient k2 against 1/160, schematic | integ2_coeff | 0.24% low | 0.24%, ss_cold | 1.0% at most |
-| PCT coefficient k2 against 1/160, extracted | integ2_coeff in signoff/integ2.toml | 0.27% low | 0.52% low, ss_cold | 1.0% at most |
-| Trim step at vout | trim_step | 0.50 mV | 0.62 mV, ff_hot | 1.0 mV at most |
-| Trim reach below and above code 32 | trim_step | 15.7 and 15.9 mV | 10.5 and 14.2 mV, ss_cold | 8 mV at least |
-| Output offset at code 32, no mismatch | trim_step | +0.93 mV | | reported |
-| vout drift over the 50 periods before the step | step_match | 0.0039% | 0.0193%, ff_hot (ss_cold not re-run) | 0.1% at most |
+| Trim step at vout | trim_step | 0.53 mV | 0.67 mV, ff_hot | 1.0 mV at most |
+| Trim reach below and above code 32 | trim_step | 16.5 and 16.8 mV | 11.0 and 13.1 mV, ss_cold | 8 mV at least |
+| Trim headroom over the untrimmed offset, 5 samples | trim_step | 15.24 mV at worst | tt only | 0 mV at least |
 | Worst switch settling constant (Ron C) | tgate | 5.8 ns | 18.7 ns, ss_cold | 30 ns at most |
 | Clock non-overlap and early lead | nonoverlap | 9.31 and 5.52 ns | 6.86 and 4.15 ns, ff_hot | 5 and 3 ns at least |
-| Clock phase width | nonoverlap | 489.7 ns | 481.6 ns, ss_cold | 480 ns at least |
-| Generator checks failed, Icarus with slow and fast SDF delays | logic | 0 | one run, no corner | 0 |
-| Generator outputs unknown two periods after an all-X start | logic | 0 | one run, no corner | 0 |
-| In-band output noise, an estimate from .noise | noise | 65 uV | 72.8 uV, ff_hot | 50 uV stretch, unmet |
+| Shorter phase width and complement skew | nonoverlap | 489.7 and 0.050 ns | 481.6 and 0.151 ns, ss_cold | 480 ns at least, 0.3 ns at most |
+| Logic bench failures and unknown outputs, slow and fast SDF | logic | 0 and 0 | | 0 |
+| In-band output noise, an estimate from .noise | noise | 65.1 uV | 72.8 uV, ff_hot | 50 uV stretch, unmet |
+
+The crossings of the supply, temperature and process ranges beyond the three
+corners are in the design note (`make crossings`). Every row holds there
+except OTA2's gain at ff with 1.62 V and 85 C, which is the unmet row above.
 
 ## Layout of the second integrator
 
