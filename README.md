@@ -29,7 +29,7 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
 ## Results
 
 Every figure below comes from the last whole `.ci/run` on a clean clone
-(2026-12-24, 8 cores, 40 minutes of wall time), which wrote them to
+(2026-12-24, 8 cores, 43 minutes of wall time), which wrote them to
 build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec. The
 second integrator is drawn, so every bench that includes it (integ2_coeff,
 step_match and the whole-circuit benches) simulates its extracted netlist,
