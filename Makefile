@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings plots plot-tools clean
 
 all: netlists
 
@@ -31,7 +31,7 @@ build/layout/integ2.gds: layout/integ2.tcl
 
 # the picture in the README, a generated file
 layout-picture: build/layout/integ2.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ2.gds doc/integ2_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ2.gds $(PLOT_DIR)/integ2_layout.png
 
 # the plain integrator of the same coefficient, placed for its area
 layout-plain:
@@ -95,6 +95,19 @@ build/crossings/%.log: $(GENERATED) $(EXTRACTED)
 	@mkdir -p build/crossings
 	( $(SIGNOFF) sim $(CROSS_CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 		--out build/crossings/$*; echo "exit status $$?" ) > $@ 2>&1
+
+# PLOTS
+# The datasheet's figures, from the folders of a whole signoff run (RUN, by
+# default the last `make test`). gnuplot comes from Debian's gnuplot-nox.
+RUN ?= build/signoff/mulberry
+PLOT_DIR ?= doc/plots
+
+plot-tools:
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+
+plots: plot-tools layout-picture
+	mkdir -p $(PLOT_DIR)
+	tclsh scripts/plots/noise.tcl $(RUN) $(PLOT_DIR)/noise.png
 
 clean:
 	rm -rf build
