@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings plots plot-tools clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings plots plot-tools datasheet clean
 
 all: netlists
 
@@ -104,6 +104,13 @@ PLOT_DIR ?= doc/plots
 
 plot-tools:
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+
+# The datasheet's table of figures, from the last whole run of each configuration.
+RUN_NAME ?= the last whole signoff run of each configuration
+datasheet:
+	tclsh scripts/datasheet_figures.tcl doc/datasheet_figures.rst "$(RUN_NAME)" \
+		signoff/mulberry.toml build/signoff/mulberry/spec/values.csv \
+		signoff/integ2.toml build/signoff/integ2/spec/values.csv
 
 plots: plot-tools layout-picture
 	mkdir -p $(PLOT_DIR)

@@ -1,0 +1,177 @@
+mulberry-lowpass datasheet
+==========================
+
+mulberry-lowpass is a SKY130 hard macro that band-limits a pressure-sensor
+channel ahead of its ADC. It is a single-ended second-order switched-capacitor
+Butterworth low-pass with K = 1, Q = 1/sqrt2 and f0 = 1.00 kHz, clocked at
+1 MHz, with a 6-bit output-offset trim that is set once in production. It is
+a Fleischer-Laker biquad with E-type damping. Its second integrator uses
+charge distribution with partial charge transfer ("Capacitance Reduction
+Technique for Switched-Capacitor Circuits Based on Charge Distribution and
+Partial Charge Transfer", Sections 3.1 and 3.2), which gives its 1/160
+coefficient with no capacitor ratio above 20:1.
+
+Block diagram
+-------------
+
+::
+
+                 G (1u)                     PCT: C1a 2u, C1b 1u, C1c 13u
+    vin --1k--> --||-- S1 -[OTA1]- v1 --> C1a -x- C1b --> S2 -[OTA2]-+- vout --> ADC (2 pF)
+                D (159u) v1..S1          C1c: x..vcm     B (20u)     |
+       vout --C (1u)--> S1                                           |
+       vout --E (225u, unswitched)--> S1 <---------------------------+
+       trim[5:0] --> trim_dac --> OTA1 first-stage load (trima, trimb)
+       clk --> nonoverlap (sky130_fd_sc_hd) --> p1 p1e p2 p2e and complements
+       bias (beta multiplier, start-up) --> OTA1, OTA2, trim_dac
+
+The capacitors are cap_mim_m3_1 units of 6.92 x 6.92 um (0.100 pF), 422 in
+all. The first integrator, the bias, the trim DAC and the clock generator are
+hand-written SPICE on the kit's devices and cells. The second integrator
+(its OTA, its eight switches and its 36 capacitor units in a common-centroid
+array with dummies) is drawn in Magic and extracted.
+
+.. image:: plots/integ2_layout.png
+   :alt: Layout of the second integrator, metal and MIM layers
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 40 36
+
+   * - Pin
+     - Direction
+     - Level
+     - Load or drive
+   * - vin
+     - input
+     - vcm +- 0.4 V
+     - G (0.1 pF) sampled in p1; characterised through 1 kOhm with 1 ns edges
+   * - vout
+     - output
+     - vcm +- 0.4 V, valid during p1
+     - drives the ADC's 2 pF; OTA2 is stable with it at every corner
+   * - vcm
+     - input
+     - 0.9 V common-mode reference
+     - switched plates of G, C, C1a, C1c and the OTAs' references;
+       characterised through 100 Ohm
+   * - clk
+     - input
+     - CMOS, 0 to vdd, 1 MHz, 50% duty
+     - one kit cell input; characterised through 1 kOhm with 1 ns edges
+   * - trim0 to trim5
+     - input
+     - static CMOS, trim0 is the LSB
+     - one inverter gate each; code 32 is the untrimmed code, and a higher
+       code moves vout down
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - 242 uW at tt (1.8 V, 27 C)
+   * - vss
+     - supply
+     - 0 V
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 1 MHz from the chip, with the phases made inside the macro
+   * - Common mode vcm
+     - 0.9 V from the chip
+   * - Input swing
+     - vcm +- 0.4 V
+
+Normal operation
+----------------
+
+The clock generator makes two non-overlapping phases with early copies. In
+p1, G samples vin and the split capacitor shares v1, and in p2 both
+integrators take their charge. vout is valid during p1, when the ADC samples
+it. The output follows vin with unit gain at DC and the response of a
+second-order Butterworth low-pass with its -3 dB point at 1.00 kHz.
+
+The output offset is trimmed once at 27 C by the production procedure in
+trim/trim.tcl. It holds vin at vcm, averages vout over whole clock periods
+after settling, and binary-searches the six-bit code from its top bit,
+keeping the code with the smallest offset. The code is then held on the trim
+pins over the whole temperature range.
+
+Figures
+-------
+
+Every row of the specification and of the project follows, with its limit,
+its value at each sign-off corner and its source. The corners are tt (1.8 V,
+27 C), ss_cold (slow, 1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (fast, 1.98 V, 85 C, resistors and capacitors low). Rows with samples
+give the range over the fixed-seed mismatch samples. The second integrator
+is drawn, so every bench that holds it simulates its extracted netlist
+(capacitance only), and the source column says so. The model rows come from
+the real-number model, whose parameters come from block benches at the same
+corner, temperature and sample.
+
+.. include:: datasheet_figures.rst
+
+Main curves
+-----------
+
+.. image:: plots/response.png
+   :alt: Magnitude response of the model at each corner, transistor points at tt
+
+.. image:: plots/step.png
+   :alt: Step response of the transistors against the model at tt
+
+.. image:: plots/offset.png
+   :alt: Output offset of every mismatch sample before and after trim
+
+.. image:: plots/noise.png
+   :alt: In-band output noise estimate by source at each corner
+
+Each plot is made by `make plots` from the folders of a whole signoff run.
+
+Area
+----
+
+The capacitors of the whole biquad, counted in unit sites of 121.6 um2 with
+no dummies, take 51,302 um2 (422 units). A plain E-type Fleischer-Laker
+design of the same response needs 547 units (66,499 um2) and a plain F-type
+one 322 to 341 units (39,145 to 41,455 um2). The partial charge transfer
+saves 23% of capacitor area against the plain E-type design and needs 24 to
+31% more than the plain F-type one. The drawn second integrator is 342.1 x
+187.3 um (64,086 um2), against 407.7 x 257.6 um (105,007 um2) for a plain
+integrator of the same coefficient placed by the same script (`make layout`
+and `make layout-plain`).
+
+Noise cost of the charge sharing
+--------------------------------
+
+The in-band noise is an estimate from .noise with the sampled kT/C terms
+added, because ngspice has no periodic noise analysis. Two of its terms come
+through the charge sharing. C1a is one eighth of the split, so OTA2's input
+noise reaches v1 with a gain of 8, and the charge that C1b samples twice a
+period goes into B. At tt these terms are 34.0 uV (OTA2) and 50.8 uV (C1b)
+of the 65.1 uV in band. A plain integrator of the same coefficient would
+bring them to about 4.3 and 6.4 uV and the total to about 24 uV. These two
+figures are an estimate by scaling the simulated terms, not a simulation.
+The 50 uV stretch goal is not met at any corner.
+
+Departures
+----------
+
+The trim DAC sits across the first-stage load of OTA1, not OTA2. At DC the
+first integrator's charge balance sets vout = (G/C) vin + (1 + G/C) Vos1 +
+Qinj1/C, and OTA2's offset moves only v1, so a DAC on OTA2 could not trim the
+output.
