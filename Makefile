@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic flow flow-short crossings clean
 
 all: netlists
 
@@ -65,6 +65,22 @@ tests:
 # The generator's self-checking bench and reset test, as the logic bench runs them.
 logic:
 	tclsh scripts/logic_bench.tcl build/logic
+
+# FLOW
+# The stock OpenROAD flow on the generator, with its violations, slack and kept line cells.
+flow:
+	sh flow/nonoverlap.sh build/flow
+
+# The shortened line of tests/faults/short_line.patch, on a copy, must give a negative slack.
+flow-short:
+	rm -rf build/flow_short
+	mkdir -p build/flow_short/copy
+	cp -r rtl flow lib build/flow_short/copy/
+	patch -p1 -d build/flow_short/copy < tests/faults/short_line.patch
+	sh build/flow_short/copy/flow/nonoverlap.sh build/flow_short/run > build/flow_short/figures.txt
+	cat build/flow_short/figures.txt
+	awk '/^slack_(slow|fast)_ns = / { found++; if ($$3 < 0) negative++ } \
+		END { exit !(found == 2 && negative > 0) }' build/flow_short/figures.txt
 
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,2 @@
+set_dont_touch [get_cells *]
+set_dont_touch [get_nets *]
