@@ -1163,3 +1163,113 @@ eight runs and ran for 32 minutes, so it sets the CI time. The run is above
 the specification's aim of 30 minutes and far inside the 120-minute limit.
 The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
 the lever, and the model's thirty runs are still to come.
+
+Clock generator flow
+--------------------
+
+The generator also goes through the stock OpenROAD flow for sky130hd
+(`make flow`, which runs flow/nonoverlap.sh into build/flow). The flow takes
+rtl/nonoverlap.sv through synthesis, floorplan, placement, clock-tree
+synthesis, routing and the final reports with CORNERS = slow fast, which are
+the logic bench's ss_n40C_1v60 and ff_n40C_1v95 Liberty. The die is 80 by
+80 um with a core of 70 by 70 um, because the stock power grid needs room for
+its met5 straps. The cells take 470 um2 of it.
+
+Cells kept
+~~~~~~~~~~
+
+Left alone, the flow treats the line's cells as buffers and takes the line
+apart. We keep it as drawn in the RTL:
+
+- every instance and net is made dont_touch in a hook (flow/keep.tcl, the
+  flow's FOOTPRINT_TCL) that runs ahead of the floorplan's repair;
+- the ports get no buffers (DONT_BUFFER_PORTS);
+- the flow sees clk as a virtual clock, so clock-tree synthesis finds no
+  clock net and builds no tree.
+
+The script then compares every instance of the RTL with the routed netlist
+(6_final.v) and fails when one is missing, has another master, or when the
+flow added a logic cell. All 33 clkdlybuf4s50_1 cells and the 11 tap and
+driver cells were kept under their own names, and nothing was added.
+
+Constraints
+~~~~~~~~~~~
+
+The constraints (flow/constraint.sdc) time what the generator is for, the
+non-overlap gap and the early lead, as data checks between the driver
+outputs:
+
+- every phase of the family that ends at a clk edge must end at least 5 ns
+  before any phase of the other family starts (16 pairs at each edge);
+- p1e and p1eb must end at least 3 ns before p1 and p1b, and p2e and p2eb
+  before p2 and p2b.
+
+The slack of a check is therefore its margin over the 5 ns or 3 ns of the
+nonoverlap rows. Every cell and net delay is derated by 0.95 on the early
+side and 1.05 on the late side. The outputs carry 36 fF and clk has a 0.8 ns
+transition, as in the logic bench.
+
+The timing runs make clk a real, propagated clock, so the line is its network
+and each phase is a delayed copy of it. The two sides of a check share the
+line up to the earlier tap, and the derate must not count those cells fast on
+one side and slow on the other. With clk as a clock, OpenSTA gives that back
+as reconvergence credit. With a virtual clock it does not, and the fast
+corner read -0.23 ns in a scratch run on the Yosys netlist.
+
+STA also gives an AND gate its earliest input for its earliest output edge,
+whereas a phase starts only when its late tap (input B) arrives and ends with
+its earlier input (A). Each clk edge is therefore timed in a run of its own,
+with the arcs disabled that cannot make that edge's transitions. On the
+falling edge the p1 family ends through A and the p2 family starts through
+B, and on the rising edge the reverse.
+
+The script times the routed design (6_final.odb with the flow's OpenRCX
+SPEF) in OpenROAD with one Liberty corner loaded at a time, in four runs. It
+does not take the flow's own final report, which loads both corners in one
+session and keeps the virtual clock, and which gave -0.09 ns.
+
+Results
+~~~~~~~
+
+The violations are the detailed router's DRC violations, the nets over the
+antenna rule in check_antennas on the routed design, and the signal nets
+without a wire. Antenna pin violations are not added, because every such pin
+is on a violating net.
+
+.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with OpenRCX parasitics
+   :header-rows: 1
+
+   * - Figure
+     - Slow (ss_n40C_1v60)
+     - Fast (ff_n40C_1v95)
+   * - worst slack, clk falling (ns)
+     - 5.465
+     - 0.121
+   * - worst slack, clk rising (ns)
+     - 6.901
+     - 0.371
+   * - slack (ns)
+     - 5.465
+     - 0.121
+   * - violations
+     - 0
+     - 0
+   * - line cells kept
+     - 33 of 33
+     - 33 of 33
+
+At both corners the worst check is an early lead (p1e and p1eb against p1
+and p1b on the falling edge). The worst gap margin is 0.323 ns at the fast
+corner (p1b against the p2 family). Without the derate, a scratch run of the
+fast corner on the same layout gave a lead of 3.305 ns, against 3.40 ns in
+the logic bench on the RTL.
+
+The bench took 49.3 s of CPU (38.5 s user and 10.8 s system) and 47.1 s of
+wall time, with the flow allowed two threads.
+
+The shortened line (tests/faults/short_line.patch, a deliberate test bug)
+drops cells 14 to 16, so both late taps come three cells earlier while the
+lead stays. `make flow-short` applies it to a copy of rtl, flow and lib in
+build/flow_short and passes only if a slack figure comes out negative. It gave
+-0.523 ns at the fast corner (rising edge, -0.462 ns falling) and 5.472 ns at
+the slow one, with all 30 remaining cells kept and no violations.

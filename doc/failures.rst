@@ -306,3 +306,27 @@ lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
 kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
 whose larger output stage brings the skew to 0.14 ns there (logic bench,
 slow corner) and 0.151 ns in ss_cold in ngspice.
+
+Clock tree over the generator's line
+------------------------------------
+
+With clk as a real clock in the flow's constraints, clock-tree synthesis took
+line01, which feeds three tap cells, for a clock net to buffer, and stopped
+on the dont_touch inverter (ODB-0370). The flow now sees a virtual clock, and
+only the timing runs after routing make clk a real clock.
+
+Gap read through the early input of an AND
+------------------------------------------
+
+The first data checks on the driver outputs gave a gap near zero, because STA
+timed p2's rising edge through its early input, which only lets the AND
+switch when the late tap has arrived. Each clk edge is now timed in its own
+run, with the arcs disabled that cannot start or end a phase at that edge.
+
+Derate without reconvergence credit
+-----------------------------------
+
+With a virtual clock the 5% derate counted the shared start of the line fast
+on one side of a check and slow on the other, and the fast corner read
+-0.23 ns before placement. The timing runs now make clk a propagated clock,
+so OpenSTA removes that pessimism for the shared cells.
