@@ -1190,7 +1190,10 @@ apart. We keep it as drawn in the RTL:
 The script then compares every instance of the RTL with the routed netlist
 (6_final.v) and fails when one is missing, has another master, or when the
 flow added a logic cell. All 33 clkdlybuf4s50_1 cells and the 11 tap and
-driver cells were kept under their own names, and nothing was added.
+driver cells were kept under their own names, and nothing was added. One
+scratch run with the hook emptied (a copy of rtl, flow and lib) lost all 33
+line cells and had four drivers resized to the _4 cells. The script failed
+on the first missing cell, and the fast slacks read about -5 ns.
 
 Constraints
 ~~~~~~~~~~~

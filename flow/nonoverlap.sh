@@ -1,6 +1,4 @@
 #!/bin/sh
-# Runs the stock OpenROAD flow on the clock generator and prints its figures.
-# Usage: flow/nonoverlap.sh WORK_FOLDER, or with SIGNOFF_DIR set.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
