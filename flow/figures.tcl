@@ -41,13 +41,24 @@ if {[catch {
 }
 
 # TIMING
+# Each run must report a data check on every phase of the family that ends at its edge.
+set endpoints [dict create fall {p1 p1b p1e p1eb} rise {p2 p2b p2e p2eb}]
 set figures {}
 foreach corner {slow fast} {
     set worst {}
     foreach edge {fall rise} {
         set log [file join $work timing_${corner}_$edge.log]
-        if {[catch {flowreport::worst_slack [checked_log $log]} slack]} {
+        set text [checked_log $log]
+        if {[catch {flowreport::worst_slack $text} slack]} {
             fail "[file tail $log]: $slack"
+        }
+        set expected {}
+        foreach phase [dict get $endpoints $edge] {
+            lappend expected drive_$phase/[expr {[string match *b $phase] ? "Y" : "X"}]
+        }
+        set found [dict keys [flowreport::slacks $text setup]]
+        if {[lsort $found] ne [lsort $expected]} {
+            fail "[file tail $log]: checks end at '$found', not at '$expected'"
         }
         lappend figures slack_${corner}_${edge}_ns $slack
         if {$worst eq "" || $slack < $worst} {
