@@ -1226,10 +1226,15 @@ with the arcs disabled that cannot make that edge's transitions. On the
 falling edge the p1 family ends through A and the p2 family starts through
 B, and on the rising edge the reverse.
 
-The script times the routed design (6_final.odb with the flow's OpenRCX
-SPEF) in OpenROAD with one Liberty corner loaded at a time, in four runs. It
-does not take the flow's own final report, which loads both corners in one
-session and keeps the virtual clock, and which gave -0.09 ns.
+The script times the routed design (6_final.odb) in OpenROAD with one
+Liberty corner loaded at a time, in four runs. It extracts the wires again
+with the kit's minimum RC rules (rules.openrcx.sky130A.min.calibre), because
+every margin here grows with delay. On this small block the choice moves the
+fast slack by a few ps only: 0.118 ns with the minimum rules, 0.121 ns with
+the flow's own rules and the kit's nominal ones, and 0.124 ns with the
+maximum ones (scratch runs on the same layout). The script does not take the
+flow's own final report, which loads both corners in one session and keeps
+the virtual clock, and which gave -0.09 ns.
 
 Results
 ~~~~~~~
@@ -1239,21 +1244,21 @@ antenna rule in check_antennas on the routed design, and the signal nets
 without a wire. Antenna pin violations are not added, because every such pin
 is on a violating net.
 
-.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with OpenRCX parasitics
+.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with minimum-RC OpenRCX parasitics
    :header-rows: 1
 
    * - Figure
      - Slow (ss_n40C_1v60)
      - Fast (ff_n40C_1v95)
    * - worst slack, clk falling (ns)
-     - 5.465
-     - 0.121
+     - 5.459
+     - 0.118
    * - worst slack, clk rising (ns)
-     - 6.901
-     - 0.371
+     - 6.891
+     - 0.359
    * - slack (ns)
-     - 5.465
-     - 0.121
+     - 5.459
+     - 0.118
    * - violations
      - 0
      - 0
@@ -1262,17 +1267,18 @@ is on a violating net.
      - 33 of 33
 
 At both corners the worst check is an early lead (p1e and p1eb against p1
-and p1b on the falling edge). The worst gap margin is 0.323 ns at the fast
+and p1b on the falling edge). The worst gap margin is 0.306 ns at the fast
 corner (p1b against the p2 family). Without the derate, a scratch run of the
-fast corner on the same layout gave a lead of 3.305 ns, against 3.40 ns in
-the logic bench on the RTL.
+fast corner on the same layout (with the flow's own SPEF) gave a lead of
+3.305 ns, against 3.40 ns in the logic bench on the RTL.
 
-The bench took 49.3 s of CPU (38.5 s user and 10.8 s system) and 47.1 s of
-wall time, with the flow allowed two threads.
+The bench took 54.6 s of CPU (45.1 s user and 9.5 s system) and 63.9 s of
+wall time on the shared machine, with the flow allowed two threads. Alone,
+`make flow` took 53 s of CPU and 51 s of wall time.
 
 The shortened line (tests/faults/short_line.patch, a deliberate test bug)
 drops cells 14 to 16, so both late taps come three cells earlier while the
 lead stays. `make flow-short` applies it to a copy of rtl, flow and lib in
 build/flow_short and passes only if a slack figure comes out negative. It gave
--0.523 ns at the fast corner (rising edge, -0.462 ns falling) and 5.472 ns at
+-0.532 ns at the fast corner (rising edge, -0.477 ns falling) and 5.461 ns at
 the slow one, with all 30 remaining cells kept and no violations.

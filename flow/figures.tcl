@@ -33,7 +33,7 @@ proc checked_log {path} {
 # ROUTING
 if {[catch {
     set drc [flowreport::drc_count [read_file [file join $reports 5_route_drc.rpt]]]
-    set checks [checked_log [file join $work route_checks.log]]
+    set checks [checked_log [file join $work routed.log]]
     set antennas [flowreport::antenna_count $checks]
     set unrouted [flowreport::unrouted_count $checks]
 } message]} {

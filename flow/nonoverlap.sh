@@ -34,15 +34,17 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
 
 results="$work/results/sky130hd/nonoverlap/base"
 
-# ROUTING CHECKS
-RESULTS="$results" openroad -no_init -no_splash -exit "$root/flow/route_checks.tcl" > route_checks.log 2>&1 ||
-    fail "the routing checks failed, see $work/route_checks.log"
+# ROUTING CHECKS AND EXTRACTION
+spef="$work/min_rc.spef"
+rm -f "$spef"
+RESULTS="$results" SPEF="$spef" openroad -no_init -no_splash -exit "$root/flow/routed.tcl" > routed.log 2>&1 ||
+    fail "the routing checks or the extraction failed, see $work/routed.log"
 
 # TIMING
 # Each corner is timed alone, and each clk edge in a run of its own.
 for corner in slow fast; do
     for edge in fall rise; do
-        CORNER=$corner EDGE=$edge ROOT="$root" RESULTS="$results" \
+        CORNER=$corner EDGE=$edge ROOT="$root" RESULTS="$results" SPEF="$spef" \
             openroad -no_init -no_splash -exit "$root/flow/timing.tcl" > "timing_${corner}_$edge.log" 2>&1 ||
             fail "timing at $corner, clk $edge, failed, see $work/timing_${corner}_$edge.log"
     done

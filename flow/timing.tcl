@@ -4,7 +4,7 @@ set results $env(RESULTS)
 
 read_db $results/6_final.odb
 read_liberty $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__[dict get $liberty $corner].lib
-read_spef $results/6_final.spef
+read_spef $env(SPEF)
 set clk_edge $env(EDGE)
 set clk_network 1
 read_sdc $env(ROOT)/flow/constraint.sdc

@@ -16,3 +16,10 @@ foreach net [[ord::get_db_block] getNets] {
     }
 }
 puts "unrouted_nets = $unrouted"
+
+# PARASITICS
+# Every margin here grows with delay, so the timing runs take the kit's minimum RC rules rather
+# than the flow's typical ones. STA reads extracted parasitics only from a SPEF.
+define_process_corner -ext_model_index 0 min
+extract_parasitics -ext_model_file $env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre
+write_spef $env(SPEF)
