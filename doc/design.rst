@@ -1163,3 +1163,122 @@ eight runs and ran for 32 minutes, so it sets the CI time. The run is above
 the specification's aim of 30 minutes and far inside the 120-minute limit.
 The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
 the lever, and the model's thirty runs are still to come.
+
+Clock generator flow
+--------------------
+
+The generator also goes through the stock OpenROAD flow for sky130hd
+(`make flow`, which runs flow/nonoverlap.sh into build/flow). The flow takes
+rtl/nonoverlap.sv through synthesis, floorplan, placement, clock-tree
+synthesis, routing and the final reports with CORNERS = slow fast, which are
+the logic bench's ss_n40C_1v60 and ff_n40C_1v95 Liberty. The die is 80 by
+80 um with a core of 70 by 70 um, because the stock power grid needs room for
+its met5 straps. The cells take 470 um2 of it.
+
+Cells kept
+~~~~~~~~~~
+
+Left alone, the flow treats the line's cells as buffers and takes the line
+apart. We keep it as drawn in the RTL:
+
+- every instance and net is made dont_touch in a hook (flow/keep.tcl, the
+  flow's FOOTPRINT_TCL) that runs ahead of the floorplan's repair;
+- the ports get no buffers (DONT_BUFFER_PORTS);
+- the flow sees clk as a virtual clock, so clock-tree synthesis finds no
+  clock net and builds no tree.
+
+The script then compares every instance of the RTL with the routed netlist
+(6_final.v) and fails when one is missing, has another master, or when the
+flow added a logic cell. All 33 clkdlybuf4s50_1 cells and the 11 tap and
+driver cells were kept under their own names, and nothing was added. One
+scratch run with the hook emptied (a copy of rtl, flow and lib) lost all 33
+line cells and had four drivers resized to the _4 cells. The script failed
+on the first missing cell, and the fast slacks read about -5 ns.
+
+Constraints
+~~~~~~~~~~~
+
+The constraints (flow/constraint.sdc) time what the generator is for, the
+non-overlap gap and the early lead, as data checks between the driver
+outputs:
+
+- every phase of the family that ends at a clk edge must end at least 5 ns
+  before any phase of the other family starts (16 pairs at each edge);
+- p1e and p1eb must end at least 3 ns before p1 and p1b, and p2e and p2eb
+  before p2 and p2b.
+
+The slack of a check is therefore its margin over the 5 ns or 3 ns of the
+nonoverlap rows. Every cell and net delay is derated by 0.95 on the early
+side and 1.05 on the late side. The outputs carry 36 fF and clk has a 0.8 ns
+transition, as in the logic bench.
+
+The timing runs make clk a real, propagated clock, so the line is its network
+and each phase is a delayed copy of it. The two sides of a check share the
+line up to the earlier tap, and the derate must not count those cells fast on
+one side and slow on the other. With clk as a clock, OpenSTA gives that back
+as reconvergence credit. With a virtual clock it does not, and the fast
+corner read -0.23 ns in a scratch run on the Yosys netlist.
+
+STA also gives an AND gate its earliest input for its earliest output edge,
+whereas a phase starts only when its late tap (input B) arrives and ends with
+its earlier input (A). Each clk edge is therefore timed in a run of its own,
+with the arcs disabled that cannot make that edge's transitions. On the
+falling edge the p1 family ends through A and the p2 family starts through
+B, and on the rising edge the reverse.
+
+The script times the routed design (6_final.odb) in OpenROAD with one
+Liberty corner loaded at a time, in four runs. It extracts the wires again
+with the kit's minimum RC rules (rules.openrcx.sky130A.min.calibre), because
+every margin here grows with delay. On this small block the choice moves the
+fast slack by a few ps only: 0.118 ns with the minimum rules, 0.121 ns with
+the flow's own rules and the kit's nominal ones, and 0.124 ns with the
+maximum ones (scratch runs on the same layout). The script does not take the
+flow's own final report, which loads both corners in one session and keeps
+the virtual clock, and which gave -0.09 ns.
+
+Results
+~~~~~~~
+
+The violations are the detailed router's DRC violations, the nets over the
+antenna rule in check_antennas on the routed design, and the signal nets
+without a wire. Antenna pin violations are not added, because every such pin
+is on a violating net.
+
+.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with minimum-RC OpenRCX parasitics
+   :header-rows: 1
+
+   * - Figure
+     - Slow (ss_n40C_1v60)
+     - Fast (ff_n40C_1v95)
+   * - worst slack, clk falling (ns)
+     - 5.459
+     - 0.118
+   * - worst slack, clk rising (ns)
+     - 6.891
+     - 0.359
+   * - slack (ns)
+     - 5.459
+     - 0.118
+   * - violations
+     - 0
+     - 0
+   * - line cells kept
+     - 33 of 33
+     - 33 of 33
+
+At both corners the worst check is an early lead (p1e and p1eb against p1
+and p1b on the falling edge). The worst gap margin is 0.306 ns at the fast
+corner (p1b against the p2 family). Without the derate, a scratch run of the
+fast corner on the same layout (with the flow's own SPEF) gave a lead of
+3.305 ns, against 3.40 ns in the logic bench on the RTL.
+
+The bench took 54.6 s of CPU (45.1 s user and 9.5 s system) and 63.9 s of
+wall time on the shared machine, with the flow allowed two threads. Alone,
+`make flow` took 53 s of CPU and 51 s of wall time.
+
+The shortened line (tests/faults/short_line.patch, a deliberate test bug)
+drops cells 14 to 16, so both late taps come three cells earlier while the
+lead stays. `make flow-short` applies it to a copy of rtl, flow and lib in
+build/flow_short and passes only if a slack figure comes out negative. It gave
+-0.532 ns at the fast corner (rising edge, -0.477 ns falling) and 5.461 ns at
+the slow one, with all 30 remaining cells kept and no violations.
