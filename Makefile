@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings trim-record clean
 
 all: netlists
 
@@ -95,6 +95,16 @@ build/crossings/%.log: $(GENERATED) $(EXTRACTED)
 	@mkdir -p build/crossings
 	( $(SIGNOFF) sim $(CROSS_CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 		--out build/crossings/$*; echo "exit status $$?" ) > $@ 2>&1
+
+# TRIM RECORD
+# The trim search on the transistor biquad for three mismatch samples at tt,
+# outside CI. doc/trim_record.rst is written from the run folders, misses and
+# failed runs too, and the target fails when there is a miss.
+TRIM_RECORD := $(SIGNOFF) sim records/trim.toml trim_record --corner tt --samples 3 --out build/trim_record
+
+trim-record: $(GENERATED) $(EXTRACTED) build/layout/integ2.gds
+	$(TRIM_RECORD); echo "signoff sim exit status $$?"
+	tclsh trim/record_doc.tcl build/trim_record doc/trim_record.rst "$(TRIM_RECORD)"
 
 clean:
 	rm -rf build

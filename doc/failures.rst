@@ -306,3 +306,20 @@ lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
 kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
 whose larger output stage brings the skew to 0.14 ns there (logic bench,
 slow corner) and 0.151 ns in ss_cold in ngspice.
+
+Trim device started from one shooting step
+------------------------------------------
+
+The first transistor device of the trim search restarted the biquad from the
+start that one shooting step gives (benches/shooting.ngspice) and averaged
+eight periods after five. At code 32 on mismatch sample 1 at tt, vout then
+fell by 5.4 uV a period and its average read 1.22 mV, against 0.71 mV at
+rest. The step moves the start by the whole error found at period 10, which
+takes the ideal equation's first ten periods as unity. Over ten periods that
+matrix turns the state by 0.06 rad and shrinks v1 by 9%, so about a tenth of
+the 8.4 mV error on v1 was left. The device now divides the correction by
+the matrix to the tenth power. From that start, vout sampled in p1 stayed
+within 7 uV of its rest value over 60 periods, and the whole-period averages
+agreed within 25 uV with a run started after two shooting steps, at about
+half the cost. The other benches keep the file's own step, because they
+either read the extrapolated rest state or take a second step.
