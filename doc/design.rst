@@ -1163,3 +1163,142 @@ eight runs and ran for 32 minutes, so it sets the CI time. The run is above
 the specification's aim of 30 minutes and far inside the 120-minute limit.
 The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
 the lever, and the model's thirty runs are still to come.
+
+Trim procedure
+--------------
+
+The production trim is a Tcl package (trimsearch, trim/trim.tcl) that talks
+to the part only through a device command, so the same search serves the
+model bench and the transistor biquad. A device holds vin
+at vcm, sets a code, runs for a settling time and then returns vout averaged
+over each of a number of whole clock periods.
+
+The search measures codes 32, 0 and 63 first. The offset at code 32 is the
+untrimmed offset, and the ends must fall with the code (a higher code moves
+vout down). Ends that rise are refused as a reversed trim sign and no code is
+returned. From code 0 the bits are then tried from bit 5 down, and a bit is
+kept while the offset at the trial code is still positive. Every code that
+was measured is remembered, and the kept code is the one with the smallest
+offset in magnitude, ties going to the lower code. That picks the better of the two
+codes on either side of zero, which the plain binary search does not. Codes
+32 and 63 are not measured twice, so a search takes at most 8 device calls.
+The defaults are 40 periods of settling and 8 averaged periods.
+
+.. list-table:: Device call and log
+   :header-rows: 1
+
+   * - Item
+     - Form
+   * - Call
+     - ``{*}$device CODE SETTLE AVERAGE``
+   * - First records
+     - code CODE, then settle N (periods run before averaging, at least SETTLE)
+   * - Periods
+     - period k V for k = 1 to AVERAGE in order, V the mean of vout over period k
+   * - Last records
+     - vcm V (the reference), then end
+
+A line out of order or of another kind, a missing record, a code other than
+the one asked, a settle below SETTLE or a value that is not a plain number
+fails the search. The offset is the mean of the period values less vcm.
+
+.. list-table:: Result of trimsearch::run
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - code
+     - kept code
+   * - offset_before_mv, offset_after_mv
+     - offset at code 32 and at the kept code
+   * - offset_low_mv, offset_high_mv
+     - offset at codes 0 and 63
+   * - in_range
+     - 1 when the offsets at codes 0 and 63 lie on either side of zero
+   * - steps, periods
+     - device calls, and clock periods simulated in all (settle plus average)
+
+tests/trim_search.test drives the search with a test device that types out
+logs from a file of 64 offsets a case (tests/cases), with a ramp of 0.3 mV a
+period on top so that only the mean reads right. The cases are a known
+offset (2.70 mV at code 32 and 0.53 mV a code, trimmed to code 37), the same
+line reversed (refused, and trimmed to 37 with -slope positive), both orders
+of the two codes around zero with the best code above and below the last
+trial, and ranges that miss zero at either end. Truncated, garbled,
+out-of-order and wrong-code logs must fail in read_log.
+
+Transistor device
+~~~~~~~~~~~~~~~~~
+
+trim/transistors.tcl writes one ngspice deck a call: the whole macro from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, the code on trim0 to trim5, vin at vcm
+through 1 kOhm, the clock through 1 kOhm with 1 ns edges and vout loaded with
+2 pF. It starts in p2 with .ic on every floating node, as the other
+whole-circuit benches do. The biquad rings for some 225 periods, so the
+device settles by one shooting step over 41 periods (benches/shooting.ngspice)
+and starts again at t = 0 from the corrected state. The correction is
+divided by the ideal equation's ten-period matrix, because the file's own
+step leaves about a tenth of the error (see the design failures). The run
+from there gives 5 periods to the clock generator and then averages 8, each
+over the whole period from one rising clock edge to the next. A call is 54
+periods, so the log reports a settle of 46.
+
+Each call of a sample uses the same deck but for the code, so every run
+draws the same mismatch from the sample's seed. For sample 1 at code 32 the
+shooting step's rest output (0.294 mV) equals what trim_step reads for that
+sample.
+
+The whole-period average is not the value that the ADC samples in p1. At
+codes 0, 32 and 63 on the three samples below, the average read 0.39 to
+0.46 mV above the rest output in p1 that trim_step gives for the same
+samples (`signoff sim signoff/mulberry.toml trim_step --corner tt --samples
+3`, schematic with extracted integ2). After trim the output in p1 therefore
+sits about 0.4 mV below zero. This is inferred from those codes and was not
+run at the kept codes.
+
+Recorded run
+~~~~~~~~~~~~
+
+`make trim-record` runs the search on three mismatch samples at tt with
+every block as transistors, on the schematics except integ2, which is its
+extracted layout (records/trim.toml, a command bench outside signoff/, so CI
+never runs it). trim/record_doc.tcl writes doc/trim_record.rst from the run
+folders, with every device call, and counts an offset after trim above the
+specification's 1.0 mV, or a failed run, as a miss.
+
+A call took 108 to 140 s of CPU, 2.0 to 2.6 s a period with other runs on the
+machine. Each search took 8 calls and 432 periods, 941 to 976 s of CPU, and
+the three samples ran in parallel in 17 minutes.
+
+.. list-table:: Trim on transistors, tt, whole-period averages (`make trim-record`, 2026-12-24)
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Before trim
+     - After trim
+     - Step at the kept code
+     - Codes 0 and 63
+   * - 1
+     - 33
+     - +0.708 mV
+     - +0.178 mV
+     - 0.540 mV
+     - +17.18 and -16.04 mV
+   * - 2
+     - 31
+     - -0.509 mV
+     - +0.038 mV
+     - 0.557 mV
+     - +16.62 and -17.83 mV
+   * - 3
+     - 34
+     - +0.983 mV
+     - -0.035 mV
+     - 0.507 mV
+     - +16.65 and -14.81 mV
+
+Every sample meets the 1.0 mV limit and the 0.5 mV stretch. The step is the
+offset difference between the kept code and its neighbour on the other side
+of zero. These are three samples at one corner. The held code over
+temperature and the rows on every sample belong to the model.
