@@ -1,5 +1,7 @@
 package require Tcl 8.6
 package provide trimtransistors 1.0
+lappend auto_path [file dirname [file normalize [info script]]]
+package require trimsearch
 
 namespace eval trimtransistors {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -80,6 +82,26 @@ proc trimtransistors::deck {code lead average} {
     join $lines \n
 }
 
+# LOG
+# The trim log of one call, from the ngspice log of its deck.
+proc trimtransistors::trim_log {text code settle average vcm} {
+    if {![regexp -line {^Note: Simulation executed from \.control section} $text]} {
+        error "ngspice log ends early"
+    }
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        error "ngspice error: $line"
+    }
+    set log [list "code $code" "settle $settle"]
+    for {set period 1} {$period <= $average} {incr period} {
+        if {![regexp -line "^(?:\\S+\\.)?period$period = (\\S+)\\s*\$" $text -> value]} {
+            error "period $period was not printed"
+        }
+        lappend log "period $period $value"
+    }
+    lappend log "vcm $vcm" end
+    join $log \n
+}
+
 # DEVICE
 # The device command of the trim search: {*}$device CODE SETTLE AVERAGE.
 # Each call leaves its deck, its ngspice log and its trim log in folder, and a
@@ -105,22 +127,9 @@ proc trimtransistors::device {folder code settle average} {
     set channel [open $logPath r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^Note: Simulation executed from \.control section} $text]} {
-        error "ngspice log of code $code ends early (see $logPath)"
+    if {[catch {trim_log $text $code [expr {$shooting + $lead}] $average $::env(SIGNOFF_VCM)} log]} {
+        error "code $code: $log (see $logPath)"
     }
-    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
-        error "ngspice error for code $code: $line"
-    }
-
-    set log [list "code $code" "settle [expr {$shooting + $lead}]"]
-    for {set period 1} {$period <= $average} {incr period} {
-        if {![regexp -line "^(?:\\S+\\.)?period$period = (\\S+)\\s*\$" $text -> value]} {
-            error "period $period of code $code was not printed (see $logPath)"
-        }
-        lappend log "period $period $value"
-    }
-    lappend log "vcm $::env(SIGNOFF_VCM)" end
-    set log [join $log \n]
     set channel [open [file join $folder $name.trim] w]
     puts $channel $log
     close $channel
