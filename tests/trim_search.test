@@ -161,6 +161,10 @@ test positive-slope-reversed {a falling offset is refused against -slope positiv
     search trim_known -slope positive
 } -returnCodes error -match glob -result {trim sign is reversed*}
 
+test flat {a trim that does not move the offset is refused} -body {
+    search trim_flat
+} -returnCodes error -match glob -result {*trim has no slope*}
+
 # FAULTY DEVICES
 test device-truncated {a device that cuts its log fails in read_log} -body {
     searchFault trim_known truncated

@@ -11,6 +11,7 @@ set cases {
     trim_pick_below_swapped {0.40 -0.50 36}
     trim_short_high     {25.00 -0.30 0}
     trim_short_low      {-6.00 -0.30 0}
+    trim_flat           {1.00 0.00 32}
 }
 
 foreach {name line} $cases {
