@@ -1169,9 +1169,9 @@ Trim procedure
 
 The production trim is a Tcl package (trimsearch, trim/trim.tcl) that talks
 to the part only through a device command, so the same search serves the
-model bench and the transistor biquad. A device holds vin
-at vcm, sets a code, runs for a settling time and then returns vout averaged
-over each of a number of whole clock periods.
+model bench and the transistor biquad. A device holds vin at vcm, sets a
+code, runs for a settling time and then returns vout averaged over each of a
+number of whole clock periods.
 
 The search measures codes 32, 0 and 63 first. The offset at code 32 is the
 untrimmed offset, and the ends must fall with the code (a higher code moves
@@ -1179,9 +1179,10 @@ vout down). Ends that rise are refused as a reversed trim sign and no code is
 returned. From code 0 the bits are then tried from bit 5 down, and a bit is
 kept while the offset at the trial code is still positive. Every code that
 was measured is remembered, and the kept code is the one with the smallest
-offset in magnitude, ties going to the lower code. That picks the better of the two
-codes on either side of zero, which the plain binary search does not. Codes
-32 and 63 are not measured twice, so a search takes at most 8 device calls.
+offset in magnitude, ties going to the lower code. That picks the better of
+the two codes on either side of zero, which the plain binary search does not.
+Codes 32 and 63 are not measured twice, so a search takes at most 8 device
+calls.
 The defaults are 40 periods of settling and 8 averaged periods.
 
 .. list-table:: Device call and log
@@ -1240,8 +1241,8 @@ and starts again at t = 0 from the corrected state. The correction is
 divided by the ideal equation's ten-period matrix, because the file's own
 step leaves about a tenth of the error (see the design failures). The run
 from there gives 5 periods to the clock generator and then averages 8, each
-over the whole period from one rising clock edge to the next. A call is 54
-periods, so the log reports a settle of 46.
+over the whole period from one rising clock edge to the next. A call runs
+54 periods, and its log reports the 46 before the averaged ones as settle.
 
 Each call of a sample uses the same deck but for the code, so every run
 draws the same mismatch from the sample's seed. For sample 1 at code 32 the
