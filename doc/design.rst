@@ -1267,9 +1267,11 @@ never runs it). trim/record_doc.tcl writes doc/trim_record.rst from the run
 folders, with every device call, and counts an offset after trim above the
 specification's 1.0 mV, or a failed run, as a miss.
 
-A call took 108 to 140 s of CPU, 2.0 to 2.6 s a period with other runs on the
-machine. Each search took 8 calls and 432 periods, 941 to 976 s of CPU, and
-the three samples ran in parallel in 17 minutes.
+A call took 110 to 139 s of CPU, 2.0 to 2.6 s a period with other runs on the
+machine. Each search took 8 calls and 432 periods, 986 to 1,022 s of CPU,
+and the three samples ran in parallel in 17 minutes of wall time. An earlier
+run of the same command, before the device's log reading moved into its own
+procedure, gave the same codes and offsets to the last digit in 941 to 976 s.
 
 .. list-table:: Trim on transistors, tt, whole-period averages (`make trim-record`, 2026-12-24)
    :header-rows: 1
