@@ -330,3 +330,20 @@ With a virtual clock the 5% derate counted the shared start of the line fast
 on one side of a check and slow on the other, and the fast corner read
 -0.23 ns before placement. The timing runs now make clk a propagated clock,
 so OpenSTA removes that pessimism for the shared cells.
+
+Trim device started from one shooting step
+------------------------------------------
+
+The first transistor device of the trim search restarted the biquad from the
+start that one shooting step gives (benches/shooting.ngspice) and averaged
+eight periods after five. At code 32 on mismatch sample 1 at tt, vout then
+fell by 5.4 uV a period and its average read 1.22 mV, against 0.71 mV at
+rest. The step moves the start by the whole error found at period 10, which
+takes the ideal equation's first ten periods as unity. Over ten periods that
+matrix turns the state by 0.06 rad and shrinks v1 by 9%, so about a tenth of
+the 8.4 mV error on v1 was left. The device now divides the correction by
+the matrix to the tenth power. From that start, vout sampled in p1 stayed
+within 7 uV of its rest value over 60 periods, and the whole-period averages
+agreed within 25 uV with a run started after two shooting steps, at about
+half the cost. The other benches keep the file's own step, because they
+either read the extrapolated rest state or take a second step.
