@@ -47,9 +47,10 @@ reset
 * 5 periods for the clock generator to settle from its start, 50 at rest,
 * then 400 after the step
 tran 1u 455.5u 5.45u 10n
-linearize v(vout) v(vin)
+linearize v(vout) v(vin) v(xdut.v1)
 wrdata step_vout.txt v(vout)
 wrdata step_vin.txt v(vin)
+wrdata step_v1.txt v(xdut.v1)
 echo "periods = 450"
 .endc
 .end

@@ -140,3 +140,24 @@ proc model::worst_offset {offsets} {
     }
     return $worst
 }
+
+# STEP ERROR
+# Largest difference of two runs of equal length, as a share of the step.
+proc model::step_error_pct {transistor model height} {
+    if {[llength $transistor] != [llength $model] || [llength $model] == 0} {
+        error "runs of [llength $transistor] and [llength $model] periods do not pair"
+    }
+    if {![string is double -strict $height] || $height == 0} {
+        error "step height '$height' is not a non-zero number"
+    }
+    set worst 0.0
+    foreach a $transistor b $model {
+        foreach value [list $a $b] {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "'$value' is not a number"
+            }
+        }
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    expr {$worst / abs($height) * 100.0}
+}

@@ -197,6 +197,27 @@ test worst-offset-garbled {a value that is not a number fails} -body {
     model::worst_offset {0.1 nan}
 } -returnCodes error -result {'nan' is not a number}
 
+# STEP ERROR
+test step-error-late {the largest difference wins when it comes last} -body {
+    format %.4f [model::step_error_pct {0.5 0.7 0.9} {0.5 0.701 0.896} 0.4]
+} -result 1.0000
+
+test step-error-early {and when it comes first, with the other sign} -body {
+    format %.4f [model::step_error_pct {0.9 0.7 0.5} {0.904 0.701 0.5} 0.4]
+} -result 1.0000
+
+test step-error-height {a negative step is judged by its size} -body {
+    format %.4f [model::step_error_pct {0.5} {0.502} -0.2]
+} -result 1.0000
+
+test step-error-garbled {a sample that is not a number fails} -body {
+    model::step_error_pct {0.5 0.6x} {0.5 0.6} 0.4
+} -returnCodes error -result {'0.6x' is not a number}
+
+test step-error-unpaired {runs of different length fail} -body {
+    model::step_error_pct {0.5 0.6} {0.5} 0.4
+} -returnCodes error -result {runs of 2 and 1 periods do not pair}
+
 # IMPULSE RESPONSE
 test response-known {taps of a one-period delay at half height give -6.02 dB at every frequency} -body {
     set taps [response::impulse {0.9 0.95 0.9} {0.9 0.9 0.9} 0.1]

@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] integrators.tcl]
 source [file join [file dirname [info script]] .. .. lib model.tcl]
 
-namespace eval blocks {
-    variable project {cells/capbanks.spice cells/switch_sizes.spice cells/integ1.spice}
-}
+namespace eval blocks {}
 
 proc blocks::figure {name value {format %.4f}} {
     puts "$name = [format $format $value]"
@@ -18,8 +16,7 @@ proc blocks::label {temperature} {
 # COEFFICIENTS
 # Ramps of both integrators at the corner's own temperature.
 proc blocks::coefficients {folder vcm} {
-    variable project
-    set deck [spice::deck benches/model/integrators.sp [file join $folder integrators] {} $project]
+    set deck [spice::deck benches/model/integrators.sp [file join $folder integrators] {}]
     spice::run $deck "ramps = 4"
     set fit [integrators::fit [integrators::read_ramps [file join $folder integrators]] $vcm]
     foreach name {g c e l1 k2 l2} {
@@ -36,9 +33,8 @@ proc blocks::coefficients {folder vcm} {
 # Offsets from a flat run and the trim's code shape from OTA1 at DC, at the
 # corner's process and supply. Empty temperature keeps the corner's own.
 proc blocks::parameters {folder vcm fit temperature} {
-    variable project
     set name [expr {$temperature eq "" ? "corner" : [label $temperature]}]
-    set deck [spice::deck benches/model/offsets.sp [file join $folder offsets_$name] $temperature $project]
+    set deck [spice::deck benches/model/offsets.sp [file join $folder offsets_$name] $temperature]
     set log [spice::run $deck "steps = 2"]
     puts "offsets, $name: devices at [spice::printed $log temp_c] C,\
         OTA1 input threshold [format %.1f [spice::printed $log vth_mv]] mV"

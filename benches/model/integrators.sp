@@ -1,6 +1,7 @@
 mulberry-lowpass model block bench, both integrators behind one clock generator
-* The bench script puts the corner's header, the cells and the project's
-* subcircuits ahead of this deck.
+.include cells/capbanks.spice
+.include cells/switch_sizes.spice
+.include cells/integ1.spice
 
 * Four short runs. The first integrator sees a known vin and a known vout
 * (a level and a step a period), and feeds its v1 to the second integrator,

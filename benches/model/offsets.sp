@@ -1,6 +1,7 @@
 mulberry-lowpass model block bench, integrator offsets at code 32
-* The bench script puts the corner's header with its own temperature, the
-* cells and the project's subcircuits ahead of this deck.
+.include cells/capbanks.spice
+.include cells/switch_sizes.spice
+.include cells/integ1.spice
 
 * vin, the first integrator's vout and the start of v1 and of the second
 * output all sit at vcm, so each integrator moves by its own offset a period.

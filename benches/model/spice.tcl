@@ -4,17 +4,27 @@ namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
+proc spice::subcircuits {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {string tolower $name}
+}
+
 # DECK
-# The corner's header and cells go ahead of a deck of the project. The
-# header's .temp stands unless a temperature is given, in which case a later
-# .temp replaces it at the same process and supply.
-proc spice::deck {template folder {temperature {}} {includes {}}} {
+# The corner's header and cells go ahead of a deck of the project, as signoff
+# puts them ahead of a plain deck. An include of the deck whose subcircuits
+# the cells already hold is dropped, so that a drawn cell is simulated from
+# its extraction. The header's .temp stands unless a temperature is given, in
+# which case a later .temp replaces it at the same process and supply.
+proc spice::deck {template folder {temperature {}}} {
     variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || ![file readable $::env($name)]} {
             error "$name is not set or not readable"
         }
     }
+    set cells [subcircuits $::env(SIGNOFF_NETLIST)]
     set channel [open [file join $root $template] r]
     set lines [split [read $channel] \n]
     close $channel
@@ -23,10 +33,17 @@ proc spice::deck {template folder {temperature {}} {includes {}}} {
         lappend deck ".temp $temperature"
     }
     lappend deck ".include \"$::env(SIGNOFF_NETLIST)\""
-    foreach include $includes {
-        lappend deck ".include \"[file join $root $include]\""
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line - include]} {
+            set path [file join $root $include]
+            set defined [subcircuits $path]
+            if {[llength $defined] && [llength [lmap name $defined {expr {$name in $cells ? $name : [continue]}}]] == [llength $defined]} {
+                continue
+            }
+            set line ".include \"$path\""
+        }
+        lappend deck [string map [list {$ROOT} $root] $line]
     }
-    lappend deck {*}[lrange $lines 1 end]
     file mkdir $folder
     set path [file join $folder deck.sp]
     set channel [open $path w]

@@ -1,6 +1,4 @@
 mulberry-lowpass model block bench, OTA1 offset over every trim code
-* The bench script puts the corner's header with its own temperature and the
-* cells ahead of this deck.
 
 * OTA1 as a follower at vcm with the bias and the trim DAC, at DC and with no
 * clock. Its output less vcm is the offset at S1, which each period adds
