@@ -40,18 +40,18 @@ proc writeRamps {coefficients} {
 
 # FITS
 test fit-known {ramps made from known coefficients fit back to them} -body {
-    writeRamps $known
+    writeRamps [dict replace $known l1 0.0]
     set fit [integrators::fit [integrators::read_ramps $folder] $vcm]
     set result {}
-    foreach name {g c e l1 b1 k2 l2 b2} {
+    foreach name {g c e b1 k2 l2 b2} {
         lappend result $name [near [dict get $fit $name] [dict get $known $name] \
             [expr {1e-6 * abs([dict get $known $name]) + 1e-12}]]
     }
     return $result
-} -result {g 1 c 1 e 1 l1 1 b1 1 k2 1 l2 1 b2 1}
+} -result {g 1 c 1 e 1 b1 1 k2 1 l2 1 b2 1}
 
 test fit-signs {offsets of the other sign fit back with their sign} -body {
-    set flipped [dict replace $known b1 -3.0e-6 b2 2.0e-6]
+    set flipped [dict replace $known b1 -3.0e-6 b2 2.0e-6 l1 0.0]
     writeRamps $flipped
     set fit [integrators::fit [integrators::read_ramps $folder] $vcm]
     list [format %.2f [expr {[dict get $fit b1] * 1e6}]] [format %.2f [expr {[dict get $fit b2] * 1e6}]]
@@ -74,6 +74,14 @@ test fit-missing {a missing ramp fails} -body {
     file delete [file join $folder ramp_4.txt]
     integrators::read_ramps $folder
 } -returnCodes error -match glob -result {no data file*ramp_4.txt}
+
+test leak-known {the leak is (g + c) / A1} -body {
+    format %.4g [integrators::leak 0.006 0.004 1e4]
+} -result 1e-06
+
+test leak-garbled {a gain that is not a number fails} -body {
+    integrators::leak 0.006 0.004 nan
+} -returnCodes error -result {OTA1 gain 'nan' is not a gain}
 
 # FLAT RUN
 test offsets-known {steps of a flat run give b1 and b2 with the leaks taken out} -body {

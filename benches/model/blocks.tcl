@@ -19,7 +19,7 @@ proc blocks::coefficients {folder vcm} {
     set deck [spice::deck benches/model/integrators.sp [file join $folder integrators] {}]
     spice::run $deck "ramps = 4"
     set fit [integrators::fit [integrators::read_ramps [file join $folder integrators]] $vcm]
-    foreach name {g c e l1 k2 l2} {
+    foreach name {g c e k2 l2} {
         figure $name [dict get $fit $name] %.7g
     }
     figure ramp_b1_uv [expr {[dict get $fit b1] * 1e6}] %.4g
@@ -34,18 +34,22 @@ proc blocks::coefficients {folder vcm} {
 # corner's process and supply. Empty temperature keeps the corner's own.
 proc blocks::parameters {folder vcm fit temperature} {
     set name [expr {$temperature eq "" ? "corner" : [label $temperature]}]
-    set deck [spice::deck benches/model/offsets.sp [file join $folder offsets_$name] $temperature]
-    set log [spice::run $deck "steps = 2"]
-    puts "offsets, $name: devices at [spice::printed $log temp_c] C,\
-        OTA1 input threshold [format %.1f [spice::printed $log vth_mv]] mV"
-    set offsets [integrators::offsets [file join $folder offsets_$name flat.txt] $vcm $fit]
-
     set deck [spice::deck benches/model/trim.sp [file join $folder trim_$name] $temperature]
     set log [spice::run $deck "codes = 64"]
     puts "trim, $name: devices at [spice::printed $log temp_c] C,\
         OTA1 input threshold [format %.1f [spice::printed $log vth_mv]] mV"
     set trim [integrators::trim_offsets $log]
+    set gain [spice::printed $log ota1_gain]
+    dict set fit l1 [integrators::leak [dict get $fit g] [dict get $fit c] $gain]
 
+    set deck [spice::deck benches/model/offsets.sp [file join $folder offsets_$name] $temperature]
+    set log [spice::run $deck "steps = 1"]
+    puts "offsets, $name: devices at [spice::printed $log temp_c] C,\
+        OTA1 input threshold [format %.1f [spice::printed $log vth_mv]] mV"
+    set offsets [integrators::offsets [file join $folder offsets_$name flat.txt] $vcm $fit]
+
+    figure ota1_gain_${name}_db [expr {20.0 * log10($gain)}] %.2f
+    figure l1_${name} [dict get $fit l1] %.4g
     figure b1_${name}_uv [expr {[dict get $offsets b1] * 1e6}] %.4g
     figure b2_${name}_uv [expr {[dict get $offsets b2] * 1e6}] %.4g
     figure ota1_trim_step_${name}_uv [expr {([lindex $trim 63] - [lindex $trim 0]) / 63.0 * 1e6}] %.4g

@@ -64,9 +64,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(vout) v(vin) v(out2)
-* six steps a run after two periods for the start
+* five steps a run after two periods for the start
 let tfirst = 2.45u
-let tlast = 8.45u
+let tlast = 7.45u
 
 tran 1u $&tlast $&tfirst 10n
 linearize v(v1) v(vout) v(vin) v(out2)

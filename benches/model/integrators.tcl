@@ -19,9 +19,11 @@ proc integrators::read_ramps {folder} {
 }
 
 # FITS
-# dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) - l1 (v1 - vcm) + b1
+# dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + b1
 # dout2 = k2 (v1 - vcm) - l2 (out2 - vcm) + b2
-# where vout' is the level that vout reaches in p2 of the same period.
+# where vout' is the level that vout reaches in p2 of the same period. The
+# first integrator's leak is (g + c) / A1, about 1e-6, which ramps of this
+# length cannot resolve, so it comes from OTA1's gain at DC instead.
 proc integrators::fit {ramps vcm} {
     set first {}
     set second {}
@@ -34,7 +36,6 @@ proc integrators::fit {ramps vcm} {
                 [expr {[lindex $vin $n] - $vcm}] \
                 [expr {$vcm - [lindex $vout $next]}] \
                 [expr {[lindex $vout $n] - [lindex $vout $next]}] \
-                [expr {$vcm - [lindex $v1 $n]}] \
                 1.0]
             lappend second [list \
                 [expr {[lindex $out2 $next] - [lindex $out2 $n]}] \
@@ -45,10 +46,20 @@ proc integrators::fit {ramps vcm} {
     }
     set fit1 [measure::linfit $first]
     set fit2 [measure::linfit $second]
-    lassign $fit1 g c e l1 b1
+    lassign $fit1 g c e b1
     lassign $fit2 k2 l2 b2
-    dict create g $g c $c e $e l1 $l1 b1 $b1 k2 $k2 l2 $l2 b2 $b2 \
+    dict create g $g c $c e $e b1 $b1 k2 $k2 l2 $l2 b2 $b2 \
         rms1 [measure::fit_rms $first $fit1] rms2 [measure::fit_rms $second $fit2]
+}
+
+# FIRST INTEGRATOR LEAK
+# S1 sits at vcm - (v1 - vcm) / A1, and G and C carry that into D once a
+# period, so l1 = (g + c) / A1.
+proc integrators::leak {g c gain} {
+    if {![string is double -strict $gain] || [string match -nocase *n* $gain] || $gain <= 1} {
+        error "OTA1 gain '$gain' is not a gain"
+    }
+    expr {($g + $c) / $gain}
 }
 
 # FLAT RUN

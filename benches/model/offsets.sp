@@ -50,9 +50,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(out2) v(temp_c)
-* two steps after two periods for the start
+* one step after two periods for the start
 let tfirst = 2.45u
-let tlast = 4.45u
+let tlast = 3.45u
 tran 1u $&tlast $&tfirst 10n
 
 * The OTA1 input device's threshold shows that the devices, not only the
@@ -63,6 +63,6 @@ print temp_c vth_mv
 
 linearize v(v1) v(out2)
 wrdata flat.txt v(v1) v(out2)
-echo "steps = 2"
+echo "steps = 1"
 .endc
 .end
