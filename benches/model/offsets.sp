@@ -51,8 +51,10 @@ cwp2eb p2eb 0 30f
 set noaskquit
 save v(v1) v(out2) v(temp_c)
 * one step after two periods for the start
+* The stop lies 10 ns past the second sample, because ngspice refuses a run
+* no longer than its print step.
 let tfirst = 2.45u
-let tlast = 3.45u
+let tlast = 3.46u
 tran 1u $&tlast $&tfirst 10n
 
 * The OTA1 input device's threshold shows that the devices, not only the
