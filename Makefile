@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic crossings model-offset-codes clean
 
 all: netlists
 
@@ -95,6 +95,18 @@ build/crossings/%.log: $(GENERATED) $(EXTRACTED)
 	@mkdir -p build/crossings
 	( $(SIGNOFF) sim $(CROSS_CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 		--out build/crossings/$*; echo "exit status $$?" ) > $@ 2>&1
+
+# MODEL RECORDS
+# The model's output offset at every trim code, at each corner and at -40, 27
+# and 85 C, from one nominal model bench run a corner. Outside CI; run with -j3.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-offset-codes: $(foreach corner,$(MODEL_CORNERS),build/model-codes/$(corner).log)
+	tclsh scripts/model_offset_codes.tcl build/model-codes "$(MODEL_CORNERS)"
+
+build/model-codes/%.log: $(GENERATED) $(EXTRACTED) build/layout/integ2.gds
+	@mkdir -p build/model-codes
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --samples 0 --out build/model-codes/$* > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -1163,3 +1163,114 @@ eight runs and ran for 32 minutes, so it sets the CI time. The run is above
 the specification's aim of 30 minutes and far inside the 120-minute limit.
 The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
 the lever, and the model's thirty runs are still to come.
+
+Model
+-----
+
+model/mulberry_lowpass.sv is the cycle-level real-number model of the
+biquad. It runs in Icarus, one clock edge a period, and holds the equations
+of the filter synthesis with each integrator's finite-gain leak and offset
+added. Voltages are taken from vcm:
+
+::
+
+    vout[n] = vout[n-1] + k2 v1[n-1] - l2 vout[n-1] + b2
+    v1[n]   = v1[n-1] + g vin[n] - c vout[n] - e (vout[n] - vout[n-1])
+              - l1 v1[n-1] + b1(code)
+
+The edge stands for the end of p2. vin[n] is the level that G holds at the
+end of p1 of period n, and vout moves first in p2, so v1 sees the new vout
+of the same period. The transistor benches sample at 0.45 us into each
+period, in p1, so sample k holds vout and v1 after period k - 1 and the vin
+of period k. The step bench compares sample k + 1 with the model's period k,
+which is the alignment to the period that the held-out step of the design
+review needed.
+
+Every coefficient comes from a parameter file that the block benches write.
+It holds one `name value` line for vcm, g, c, e, l1, k2, l2 and b2, one
+`b1 code value` line for each of the 64 codes, and a last line `end`. The
+model stops with $fatal, and vvp exits non-zero, on a missing file, a name
+that is missing, unknown or given twice, a value that does not read as a
+number, or a file without `end`.
+
+Block benches
+~~~~~~~~~~~~~
+
+The model bench (benches/model/run.tcl, a command bench) runs three decks
+at the corner's process and supply and the sample's mismatch seed, each
+behind the corner's header and cells:
+
+- benches/model/integrators.sp holds both integrators behind one clock
+  generator, with the bias and the trim DAC at code 32. The first integrator
+  sees a known vin and a known vout (a level and a step a period) and feeds
+  its v1 to the second integrator, whose output integrates freely into E and
+  the 2 pF ADC load. Four runs of two steps after two start periods, with v1
+  and the second output started on either side of vcm, at reltol 1e-4 and
+  the corner's own temperature.
+- benches/model/offsets.sp is the same circuit with vin, the first
+  integrator's vout and both starts at vcm, so each integrator steps by its
+  own offset. One step after two start periods, at -40, 27 and 85 C.
+- benches/model/trim.sp holds OTA1 as a follower at vcm with the bias and
+  the DAC, through a servo at 1e-10 Hz. At DC it gives OTA1's offset at each
+  of the 64 codes, and at 1 Hz its open-loop gain A1, at -40, 27 and 85 C.
+
+The offset and trim decks set their temperature with a `.temp` after the
+corner's header, so process and supply never count as drift. Each prints the
+temperature at the devices and the threshold of OTA1's input device, which
+the bench copies into its log (at tt, sample 1: 662.7, 602.6 and 550.4 mV at
+-40, 27 and 85 C).
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Taken as
+   * - g, c, e
+     - integrators, corner temperature
+     - least squares of dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + b1 over 8 steps
+   * - k2, l2
+     - integrators, corner temperature
+     - least squares of dvout = k2 (v1 - vcm) - l2 (vout - vcm) + b2 over 8 steps
+   * - l1
+     - trim, each temperature
+     - (g + c) / A1, because S1 sits at -v1 / A1 and G and C carry it into D once a period
+   * - b1 at code 32, b2
+     - offsets, each temperature
+     - one step of the flat run, less the leaks
+   * - b1 at the other codes
+     - trim, each temperature
+     - b1 at code 32 plus (g + c) times OTA1's change of offset from code 32
+
+The ramps' own offsets are printed (ramp_b1_uv, ramp_b2_uv) and not used, so
+that every temperature's offsets come from the same flat run. The code shape
+was checked once against transient runs at codes 32 and 63 (tt, sample 1,
+reltol 1e-4): b1 moved by -94.3 uV there and by -95.7 uV from the DC offsets.
+
+Model figures
+~~~~~~~~~~~~~
+
+The bench compiles the model once a run and drives it through
+model/model_tb.sv, which reads vin a period from a file and logs v1 and vout
+after each period (lib/model.tcl).
+
+- f3db_hz, dc_gain_db and atten_10k_db come from the model's impulse
+  response at the corner's temperature: 12,000 periods with vin raised by
+  0.1 V in the first period, less the same run at rest, which takes out the
+  offset and the start. H at a frequency is the sum of the taps against the
+  clock's phase (lib/response.tcl), and f3db is found by bisection against
+  the DC gain. The pole pair has died by exp(-53) at the end.
+- The trim runs trimsearch::run on a model device at the 27 C parameter
+  file. The device sets the code, holds vin at vcm for 6,000 periods (the
+  pole pair dies by exp(-27)), reports that as its settle count, and logs
+  each averaged period's vout. offset_untrimmed_mv is the offset at code 32,
+  offset_trimmed_mv the magnitude at the kept code, and trim_headroom_mv
+  comes from trim::headroom with codes 0, 32 and 63.
+- offset_held_mv is the largest magnitude of the offset at the kept code
+  with the -40, 27 and 85 C parameter files.
+
+tests/model.test holds the model against H(z). The ideal capacitor ratios as
+a parameter file give 1000.4 Hz, 0.000 dB and -40.0 dB at 10 kHz, and k2, e,
+g or c doubled give what H(z) gives for them, so a dropped or swapped
+coefficient shows. tests/integrators.test fits ramps made from known
+coefficients. Both hold garbled, short and missing inputs, which must fail.

@@ -306,3 +306,39 @@ lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
 kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
 whose larger output stage brings the skew to 0.14 ns there (logic bench,
 slow corner) and 0.151 ns in ss_cold in ngspice.
+
+First integrator's leak from the ramps
+--------------------------------------
+
+The model bench first fitted the first integrator's finite-gain leak l1 from
+the ramps together with g, c, e and the offset, with v1 started 0.1 V on
+either side of vcm. At tt it read l1 = -9.1e-6, where (g + c) / A1 with
+OTA1's gain of 83 dB is +0.9e-6, and the term moved g and c by -0.08% and
+-0.18%, so the model's DC gain read +0.0088 dB against +0.0001 dB on the
+transistors. Over four short runs the leak's column follows the levels of
+vout and vin, and a leak of 1e-6 moves v1 by 0.1 uV a period, close to the
+fit's residual. The fit now leaves l1 out (g, c and e then read +0.017,
++0.012 and -0.021% from the same ramps), and l1 = (g + c) / A1 comes from
+OTA1's open-loop gain at 1 Hz in the trim bench, at the run's temperature.
+
+OTA1's gain read from a follower
+--------------------------------
+
+The trim bench first took OTA1's gain from the follower's error at vcm -50 mV
+and +50 mV. It read -48,000, because the input's common mode moved with the
+input and the offset's dependence on it was larger than the 8 uV of the gain
+error. The bench now closes the loop through a servo at 1e-10 Hz, as the
+OTA gain benches do, and reads the gain at 1 Hz at a fixed common mode.
+
+Trim offsets from transient runs at each code
+---------------------------------------------
+
+The offset bench first ran the two integrators at codes 0, 32 and 63, one
+transient of five periods each. At code 0 the first integrator's steps read
+-1239, -730 and -431 uV, still settling from the operating point, where
+about +100 uV was expected from the trim step, while codes 32 and 63 were
+steady from the first step. Three codes at each of three temperatures would
+also have cost 45 periods at reltol 1e-4. The code shape now comes from
+OTA1 as a follower at DC over all 64 codes, and b1 moves by (g + c) times
+the change of OTA1's offset. At tt on sample 1 that gives -95.7 uV from
+code 32 to 63, against -94.3 uV from the transient runs.

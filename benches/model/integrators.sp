@@ -26,9 +26,7 @@ vcode5 code5 0 {vdd}
 * FIRST INTEGRATOR OUTPUT
 * vout takes one step a period in the first 100 ns of p2, as OTA2 moves it
 vstair stair 0 pwl(0 0 0.55u 0 0.65u 1 1.55u 1 1.65u 2 2.55u 2 2.65u 3 3.55u 3 3.65u 4
-+ 4.55u 4 4.65u 5 5.55u 5 5.65u 6 6.55u 6 6.65u 7 7.55u 7 7.65u 8 8.55u 8 8.65u 9
-+ 9.55u 9 9.65u 10 10.55u 10 10.65u 11 11.55u 11 11.65u 12 12.55u 12 12.65u 13
-+ 13.55u 13 13.65u 14 14.55u 14 14.65u 15)
++ 4.55u 4 4.65u 5)
 evout vout 0 vol='vcm + outlevel + outrate * v(stair)'
 
 * BLOCKS
@@ -64,9 +62,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(vout) v(vin) v(out2)
-* five steps a run after two periods for the start
+* two steps a run after two periods for the start
 let tfirst = 2.45u
-let tlast = 7.45u
+let tlast = 4.45u
 
 tran 1u $&tlast $&tfirst 10n
 linearize v(v1) v(vout) v(vin) v(out2)

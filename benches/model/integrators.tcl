@@ -10,7 +10,7 @@ proc integrators::read_ramps {folder} {
     set ramps {}
     foreach ramp {1 2 3 4} {
         lassign [measure::read_columns [file join $folder ramp_$ramp.txt] 8] - v1 - vout - vin - out2
-        if {[llength $v1] < 4} {
+        if {[llength $v1] < 3} {
             error "ramp $ramp holds [llength $v1] samples"
         }
         lappend ramps [list $v1 $vout $vin $out2]
