@@ -32,7 +32,7 @@ foreach corner $corners {
         }
         set steps {}
         for {set code 1} {$code < 64} {incr code} {
-            lappend steps [expr {[lindex $offsets $code - 1] - [lindex $offsets $code]}]
+            lappend steps [expr {[lindex $offsets [expr {$code - 1}]] - [lindex $offsets $code]}]
         }
         puts [format "%-8s %4s C  code 0 %+7.3f mV  code 32 %+7.3f mV  code 63 %+7.3f mV  step %.3f to %.3f mV" \
             $corner [string map {m -} $temperature] [lindex $offsets 0] [lindex $offsets 32] \
