@@ -1274,3 +1274,258 @@ a parameter file give 1000.4 Hz, 0.000 dB and -40.0 dB at 10 kHz, and k2, e,
 g or c doubled give what H(z) gives for them, so a dropped or swapped
 coefficient shows. tests/integrators.test fits ramps made from known
 coefficients. Both hold garbled, short and missing inputs, which must fail.
+
+Cost of a model run
+~~~~~~~~~~~~~~~~~~~
+
+A clock period of the integrators deck costs about 7.5 s of CPU at reltol
+1e-4 with both integrators and the loop-free clock generator (225 s for 29.8
+periods in `signoff sim signoff/mulberry.toml model --corner tt --samples 0`,
+build/signoff/model_tt), about twice the 3.5 s that the plan assumed, so the
+bench is cut to about 18 periods of ramps and 10 of offsets.
+
+.. list-table:: Model bench budget, one run
+   :header-rows: 1
+
+   * - Deck
+     - Runs
+     - Clock periods
+     - Tolerance
+   * - integrators
+     - 4, corner temperature
+     - 4 x 4.45
+     - reltol 1e-4
+   * - offsets
+     - 3, one a temperature
+     - 3 x 3.46
+     - reltol 1e-4
+   * - trim
+     - 3, one a temperature
+     - none (64 operating points and one AC point)
+     - default
+   * - model in Icarus
+     - 2 response runs, 8 trim search runs and 3 held-code runs
+     - 24,000 and 11 x 6,008 model periods
+     -
+
+The ramps were cut from five steps a run to two after a check on the same
+runs. Refitting the five-step ramps of build/signoff/model_tt (nominal tt)
+and of both samples of a two-sample run with only their first two steps moved
+g by at most 0.003%, c by 0.011%, e by 0.001% and k2 by 0.004%, and l2 from
+2.11e-6 to 2.34e-6, which leaves the model's figures where they were.
+
+One nominal run of the final bench took 218 s of CPU at tt, 239 s at ss_cold
+and 214 s at ff_hot (`make model-offset-codes`, three runs side by side,
+user time of each `signoff sim`). Earlier cuts took 312 s with 4 x 8.45 and
+3 x 4.45 periods and 331 s with 4 x 7.45 and 3 x 3.46 periods (nominal tt),
+on a machine that other runs kept six to eight cores busy. The thirty CI
+runs come to about 115 CPU-minutes.
+
+The step bench now runs its own block benches (the integrators deck at the
+corner's temperature, then the offsets and trim decks at the same
+temperature) after the transistor step, and the model from the step's first
+sample.
+
+Offset over every code
+~~~~~~~~~~~~~~~~~~~~~~
+
+`make model-offset-codes` (outside CI) runs the model bench once a corner
+without mismatch and then the model at every code with each temperature's
+parameter file (scripts/model_offset_codes.tcl, table in
+build/model-codes/offsets.txt). From the run of 2026-12-24, model figures:
+
+.. list-table:: Model output offset by code, nominal, mV
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Code 0
+     - Code 32
+     - Code 63
+     - Step between codes
+   * - tt
+     - -40 C
+     - +12.344
+     - -0.193
+     - -12.354
+     - 0.391 to 0.394
+   * - tt
+     - 27 C
+     - +15.219
+     - -0.152
+     - -15.063
+     - 0.480 to 0.483
+   * - tt
+     - 85 C
+     - +17.791
+     - -0.110
+     - -17.480
+     - 0.559 to 0.563
+   * - ss_cold
+     - -40 C
+     - +11.773
+     - -0.274
+     - -11.937
+     - 0.371 to 0.397
+   * - ss_cold
+     - 27 C
+     - +14.552
+     - -0.235
+     - -14.561
+     - 0.457 to 0.483
+   * - ss_cold
+     - 85 C
+     - +17.057
+     - -0.162
+     - -16.850
+     - 0.533 to 0.558
+   * - ff_hot
+     - -40 C
+     - +13.078
+     - -0.079
+     - -12.864
+     - 0.387 to 0.419
+   * - ff_hot
+     - 27 C
+     - +16.212
+     - +0.056
+     - -15.641
+     - 0.481 to 0.513
+   * - ff_hot
+     - 85 C
+     - +18.994
+     - +0.136
+     - -18.185
+     - 0.566 to 0.598
+
+Every step is positive, so the model's trim is monotonic everywhere. The
+step grows by about 43% from -40 to 85 C at every corner, because the DAC's
+current follows the bias. A code held far from 32 therefore drifts with
+temperature even where the offset does not: a sample that needs 8 mV of
+trim at 27 C (about 17 codes) would move by about 1.3 mV at 85 C and 1.5 mV
+at -40 C from the step alone, half of the held-offset row's 3 mV. The nominal runs
+sit within one code of 32, so they do not show it.
+
+The long spectrum with the OTAs' gain over the output swing
+(`make model-spectrum`) was not built.
+
+Model figures at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two mismatch samples at each corner, from `signoff sim signoff/mulberry.toml
+model --corner CORNER --samples 2` (2026-12-24, build/signoff/model_tt2,
+model_ss_cold2 and model_ff_hot2), and the nominal runs of `make
+model-offset-codes`. All are model figures, from parameters that the block
+benches took with integ2 as extracted and every other block as schematic.
+signoff's table calls them "on the schematic".
+
+.. list-table:: Model figures
+   :header-rows: 1
+
+   * - Figure
+     - tt nominal
+     - tt, 2 samples
+     - ss_cold, 2 samples
+     - ff_hot, 2 samples
+     - Limit
+   * - f3db
+     - 1000.250 Hz
+     - 1000.842, 1001.484 Hz
+     - 999.982, 1000.250 Hz
+     - 1000.338, 1000.773 Hz
+     - 980 to 1020 Hz
+   * - DC gain
+     - +0.00110 dB
+     - -0.00488, -0.01476 dB
+     - -0.00260, -0.01051 dB
+     - -0.00593, -0.01423 dB
+     - -0.1 to 0.1 dB
+   * - Attenuation at 10 kHz
+     - 40.025 dB
+     - 40.027, 40.028 dB
+     - 40.044, 40.045 dB
+     - 40.035, 40.037 dB
+     - 38 dB at least
+   * - Offset at code 32
+     - -0.152 mV
+     - -0.863, -0.338 mV
+     - -0.743, -0.335 mV
+     - -1.001, -0.002 mV
+     - reported
+   * - Offset after trim at 27 C
+     - 0.152 mV
+     - 0.154, 0.160 mV
+     - 0.167, 0.207 mV
+     - 0.048, 0.002 mV
+     - 1.0 mV at most
+   * - Trim headroom
+     - 15.22 mV
+     - 14.78, 15.34 mV
+     - 14.33, 14.79 mV
+     - 15.40, 16.43 mV
+     - 0 mV at least
+   * - Offset with the code held, -40 to 85 C
+     - 0.193 mV
+     - 0.261, 0.334 mV
+     - 0.212, 0.278 mV
+     - 0.358, 0.228 mV
+     - 3.0 mV at most
+
+At tt without mismatch the model's f3db of 1000.250 Hz lies 0.32 Hz (0.03%)
+above the transistors' 999.93 Hz (tr_sweep at tt with integ2 extracted, the
+clean-clone CI run of 2026-12-24). The ideal equation gives 1000.36 Hz. The
+samples' f3db moves with their capacitor mismatch, because g, c, e and k2
+are each taken from the sample's own ramps.
+
+Transistor step against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+step_match is a command bench (benches/model/step_match.tcl). It runs the
+transistor step of benches/step_match.sp (two shooting steps, 5 periods for
+the generator, 50 at rest and 400 after a 0.4 V step, integ2 extracted),
+then its own integrators, offsets and trim decks at the corner, and then the
+model from the step's first sample (its v1 and vout), fed the vin of each
+sample. It prints:
+
+- error_pct, the largest |vout of the transistors - vout of the model| over
+  the 400 periods after the step, as a share of the step height;
+- rest_error_pct, the same over the 50 periods before the step;
+- drift_pct and rise_400_pct, as before.
+
+From `signoff sim signoff/mulberry.toml step_match --corner tt`
+(build/signoff/step_tt, 2026-12-24), transistors with integ2 extracted
+against the model:
+
+.. list-table:: step_match at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - error_pct
+     - 0.233%
+     - 1% at most
+   * - rest_error_pct
+     - 0.004%
+     -
+   * - drift_pct
+     - 0.0011%
+     - 0.1% at most
+   * - rise_400_pct
+     - 86.50%
+     -
+
+The run took 1,371 s of CPU, against 1,122 s for the transistor step alone
+in the clean-clone CI run. The step is budgeted at 2 x 41 + 455 periods at
+the default tolerance and the block benches at about 28 periods at reltol
+1e-4.
+
+The difference grows steadily after the step, from 0.001% at 5 periods to
+0.233% at period 400, with the model ahead. The alignment holds: the
+transistors' vout first moves two samples after the step, as the model's
+does. A scratch sweep of the model's parameters against an earlier tt run of
+the same bench (five-step ramps, error 0.235%) showed that most of it is not
+in the fitted coefficients, because the ideal ratios in their place gave
+0.244%. e raised by 0.5% brought the difference to 0.045%, and no leak up to
+twenty times the fitted one did, so the transistors damp this 0.4 V step
+slightly more than the 0.1 V ramps show.

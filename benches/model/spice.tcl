@@ -37,7 +37,13 @@ proc spice::deck {template folder {temperature {}}} {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line - include]} {
             set path [file join $root $include]
             set defined [subcircuits $path]
-            if {[llength $defined] && [llength [lmap name $defined {expr {$name in $cells ? $name : [continue]}}]] == [llength $defined]} {
+            set known 0
+            foreach name $defined {
+                if {$name in $cells} {
+                    incr known
+                }
+            }
+            if {$known > 0 && $known == [llength $defined]} {
                 continue
             }
             set line ".include \"$path\""
