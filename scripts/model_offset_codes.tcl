@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Output offset of the model over every trim code, from the parameter files
-# that model bench runs left in FOLDER/CORNER/spec/model/CORNER.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib model.tcl]
 

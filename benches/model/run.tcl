@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Model bench: block benches at the corner, then the model in Icarus.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here blocks.tcl]

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Step bench: the transistor step and the model fed the same vin per period.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here blocks.tcl]
