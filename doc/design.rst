@@ -1487,8 +1487,9 @@ then its own integrators, offsets and trim decks at the corner, and then the
 model from the step's first sample (its v1 and vout), fed the vin of each
 sample. It prints:
 
-- error_pct, the largest |vout of the transistors - vout of the model| over
-  the 400 periods after the step, as a share of the step height;
+- error_pct, the largest magnitude of the transistors' vout less the
+  model's over the 400 periods after the step, as a share of the step
+  height;
 - rest_error_pct, the same over the 50 periods before the step;
 - drift_pct and rise_400_pct, as before.
 
