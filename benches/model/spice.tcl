@@ -1,0 +1,96 @@
+package require Tcl 8.6
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc spice::subcircuits {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {string tolower $name}
+}
+
+# DECK
+# The corner's header and cells go ahead of a deck of the project, as signoff
+# puts them ahead of a plain deck. An include of the deck whose subcircuits
+# the cells already hold is dropped, so that a drawn cell is simulated from
+# its extraction. The header's .temp stands unless a temperature is given, in
+# which case a later .temp replaces it at the same process and supply.
+proc spice::deck {template folder {temperature {}}} {
+    variable root
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+            error "$name is not set or not readable"
+        }
+    }
+    set cells [subcircuits $::env(SIGNOFF_NETLIST)]
+    set channel [open [file join $root $template] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\""]
+    if {$temperature ne ""} {
+        lappend deck ".temp $temperature"
+    }
+    lappend deck ".include \"$::env(SIGNOFF_NETLIST)\""
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line - include]} {
+            set path [file join $root $include]
+            set defined [subcircuits $path]
+            set known 0
+            foreach name $defined {
+                if {$name in $cells} {
+                    incr known
+                }
+            }
+            if {$known > 0 && $known == [llength $defined]} {
+                continue
+            }
+            set line ".include \"$path\""
+        }
+        lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    return $path
+}
+
+# RUN
+# ngspice in batch in the deck's folder. Any error line, or a missing last
+# echo, fails the run. Returns the log.
+proc spice::run {path done} {
+    set folder [file dirname $path]
+    set log [file join $folder run.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small} $line]} {
+            error "ngspice in $folder: $line"
+        }
+    }
+    if {![regexp -line "^$done\$" $text]} {
+        error "ngspice in $folder stopped before '$done'"
+    }
+    return $text
+}
+
+# PRINTED VALUE
+# A value that ngspice printed as 'name = value' or 'name   value'.
+proc spice::printed {text name} {
+    if {![regexp -line "^$name\\s+=?\\s*(\\S+)\\s*\$" $text - value]
+            || ![string is double -strict $value]} {
+        error "ngspice printed no $name"
+    }
+    return $value
+}
