@@ -130,6 +130,9 @@ datasheet:
 
 plots: plot-tools layout-picture
 	mkdir -p $(PLOT_DIR)
+	tclsh scripts/plots/response.tcl $(RUN) $(PLOT_DIR)/response.png
+	tclsh scripts/plots/step.tcl $(RUN) $(PLOT_DIR)/step.png
+	tclsh scripts/plots/offset.tcl $(RUN) $(PLOT_DIR)/offset.png
 	tclsh scripts/plots/noise.tcl $(RUN) $(PLOT_DIR)/noise.png
 
 # TRIM RECORD
