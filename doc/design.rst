@@ -1493,36 +1493,51 @@ sample. It prints:
 - rest_error_pct, the same over the 50 periods before the step;
 - drift_pct and rise_400_pct, as before.
 
-From `signoff sim signoff/mulberry.toml step_match --corner tt`
-(build/signoff/step_tt, 2026-12-24), transistors with integ2 extracted
-against the model:
+From `signoff sim signoff/mulberry.toml step_match --corner CORNER`
+(build/signoff/step_tt, step_ss_cold and step_ff_hot, 2026-12-24),
+transistors with integ2 extracted against the model:
 
-.. list-table:: step_match at tt
+.. list-table:: step_match
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_cold
+     - ff_hot
      - Limit
    * - error_pct
      - 0.233%
+     - 0.066%
+     - 0.140%
      - 1% at most
    * - rest_error_pct
      - 0.004%
+     - 0.014%
+     - 0.048%
      -
    * - drift_pct
      - 0.0011%
+     - 0.0022%
+     - 0.0014%
      - 0.1% at most
    * - rise_400_pct
      - 86.50%
+     - 86.82%
+     - 86.58%
+     -
+   * - CPU time
+     - 1,371 s
+     - 1,555 s
+     - 1,325 s
      -
 
-The run took 1,371 s of CPU, against 1,122 s for the transistor step alone
-in the clean-clone CI run. The step is budgeted at 2 x 41 + 455 periods at
-the default tolerance and the block benches at about 28 periods at reltol
-1e-4.
+The tt run compares with 1,122 s for the transistor step alone in the
+clean-clone CI run. The step is budgeted at 2 x 41 + 455 periods at the
+default tolerance and the block benches at about 28 periods at reltol 1e-4.
+The ss_cold and ff_hot runs ran side by side.
 
-The difference grows steadily after the step, from 0.001% at 5 periods to
-0.233% at period 400, with the model ahead. The alignment holds: the
+At tt the difference grows steadily after the step, from about 0.001% at 5
+periods to 0.233% at period 400, with the model ahead. The alignment holds: the
 transistors' vout first moves two samples after the step, as the model's
 does. A scratch sweep of the model's parameters against an earlier tt run of
 the same bench (five-step ramps, error 0.235%) showed that most of it is not
