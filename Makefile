@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic flow flow-short crossings trim-record model-offset-codes plots plot-tools datasheet clean
+.PHONY: all netlists layout layout-plain layout-picture check-generated typical test tests signoff logic flow flow-short crossings trim-record model-offset-codes model-spectrum plots plot-tools datasheet clean
 
 all: netlists
 
@@ -156,6 +156,17 @@ model-offset-codes: $(foreach corner,$(MODEL_CORNERS),build/model-codes/$(corner
 build/model-codes/%.log: $(GENERATED) $(EXTRACTED) build/layout/integ2.gds
 	@mkdir -p build/model-codes
 	$(SIGNOFF) sim $(CONFIG) model --corner $* --samples 0 --out build/model-codes/$* > $@ 2>&1
+
+# A long output spectrum of the model at each corner's own temperature, with
+# OTA2's gain over the output swing from its ota2_gain run, against the same
+# model with the gain held at its vcm value.
+model-spectrum: $(foreach corner,$(MODEL_CORNERS),build/model-codes/$(corner).log build/model-spectrum/ota2_$(corner).log)
+	tclsh scripts/model_spectrum.tcl build/model-spectrum "$(MODEL_CORNERS)"
+
+build/model-spectrum/ota2_%.log: $(GENERATED) $(EXTRACTED)
+	@mkdir -p build/model-spectrum
+	( $(SIGNOFF) sim $(CONFIG) ota2_gain --corner $* --out build/model-spectrum/ota2_$*; \
+		echo "exit status $$?" ) > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -1667,8 +1667,84 @@ trim at 27 C (about 17 codes) would move by about 1.3 mV at 85 C and 1.5 mV
 at -40 C from the step alone, half of the held-offset row's 3 mV. The nominal runs
 sit within one code of 32, so they do not show it.
 
-The long spectrum with the OTAs' gain over the output swing
-(`make model-spectrum`) was not built.
+Output spectrum with the gain over the swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An OTA's virtual ground sits at -v/A, so an integrator holds the charge of
+v (1 + load/A(v)), where load is the capacitance on the virtual ground over
+the integrating capacitor. The block benches fit the coefficients with the
+gain at vcm. The model can also take a table of an OTA's gain over its
+output level (lines swing2 LEVEL GAIN_DB with load2), and then adds only the
+change of the held charge over the swing. With no table it is unchanged.
+
+`make model-spectrum` (outside CI, scripts/model_spectrum.tcl) takes each
+corner's nominal parameter file at the corner's own temperature from `make
+model-offset-codes`, adds OTA2's gain at vout 0.5, 0.7, 0.9, 1.1 and 1.35 V
+from an ota2_gain run at the corner (schematic) with a load of 1.05 (B, C1b
+and the wiring on S2), and runs the model for 20,000 periods to settle and
+65,536 periods of record with a 0.4 V tone at vin. The harmonics 2 to 5 are
+read at their own bins (lib/spectrum.tcl). The same runs without the table
+give the floor of the arithmetic. From the run of 2026-12-24, model figures:
+
+.. list-table:: Model output harmonics with OTA2's gain over the swing
+   :header-rows: 1
+
+   * - Corner
+     - Tone
+     - vout peak
+     - HD2
+     - HD3
+     - THD (2 to 5)
+     - THD, gain held
+   * - tt
+     - 198.4 Hz
+     - 0.400 V
+     - -130.1 dB
+     - -120.1 dB
+     - -119.7 dB
+     - -283.6 dB
+   * - tt
+     - 930.8 Hz
+     - 0.303 V
+     - -115.4 dB
+     - -115.3 dB
+     - -112.3 dB
+     - -277.0 dB
+   * - ss_cold
+     - 198.4 Hz
+     - 0.400 V
+     - -120.6 dB
+     - -113.9 dB
+     - -112.2 dB
+     - -284.7 dB
+   * - ss_cold
+     - 930.8 Hz
+     - 0.302 V
+     - -113.7 dB
+     - -110.2 dB
+     - -108.2 dB
+     - -279.2 dB
+   * - ff_hot
+     - 198.4 Hz
+     - 0.400 V
+     - -113.9 dB
+     - -114.9 dB
+     - -111.3 dB
+     - -284.6 dB
+   * - ff_hot
+     - 930.8 Hz
+     - 0.302 V
+     - -101.3 dB
+     - -110.2 dB
+     - -100.8 dB
+     - -285.4 dB
+
+OTA2's gain over the swing keeps the distortion near -100 dB or below at
+every corner, far under what the sensor's ADC resolves. This record leaves
+out OTA1's gain over its own swing (the ota1_gain bench reads it at mid
+swing only), the switches' charge injection against level, and the voltage
+coefficient of the MIM capacitors, none of which the model holds. The whole
+target took 85 s of CPU with the ota2_gain runs.
 
 Model figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -19,6 +19,16 @@ module mulberry_lowpass_model (
   real b2;                        // second integrator's offset a period
   real b1_code [0:63];            // first integrator's offset a period, by trim code
 
+  // GAIN OVER THE SWING
+  // Optional. An OTA's virtual ground sits at -v/A, so the charge that an
+  // integrator holds is v (1 + load / A(v)). The benches' coefficients hold
+  // the gain at vcm, so only its change over the swing is added here.
+  localparam int SWING_POINTS = 16;
+  real swing_level [1:2][0:SWING_POINTS-1];
+  real swing_gain [1:2][0:SWING_POINTS-1];   // linear, from dB in the file
+  integer swing_count [1:2] = '{0, 0};
+  real swing_load [1:2] = '{0.0, 0.0};
+
   // STATE, FROM VCM
   real v1_dev = 0.0;
   real vout_dev = 0.0;
@@ -67,6 +77,25 @@ module mulberry_lowpass_model (
           $fatal(1, "%s:%0d: b1 of code %0d out of range", path, line_number, code);
         seen_code[code] = 1;
         b1_code[code] = value;
+      end else if (name == "swing1" || name == "swing2") begin
+        real level;
+        integer side;
+        side = (name == "swing1") ? 1 : 2;
+        count = $sscanf(line, "%s %f %f %s", name, level, value, extra);
+        if (count != 3 || value != value || level != level || value < 0.0 || value > 200.0)
+          $fatal(1, "%s:%0d: expected '%s LEVEL GAIN_DB': %s", path, line_number, name, line);
+        if (swing_count[side] == SWING_POINTS)
+          $fatal(1, "%s:%0d: more than %0d %s points", path, line_number, SWING_POINTS, name);
+        if (swing_count[side] > 0 && level <= swing_level[side][swing_count[side] - 1])
+          $fatal(1, "%s:%0d: %s levels must rise", path, line_number, name);
+        swing_level[side][swing_count[side]] = level;
+        swing_gain[side][swing_count[side]] = 10.0 ** (value / 20.0);
+        swing_count[side] = swing_count[side] + 1;
+      end else if (name == "load1" || name == "load2") begin
+        count = $sscanf(line, "%s %f %s", name, value, extra);
+        if (count != 2 || value != value || value <= 0.0 || value > 100.0)
+          $fatal(1, "%s:%0d: expected '%s VALUE': %s", path, line_number, name, line);
+        swing_load[(name == "load1") ? 1 : 2] = value;
       end else begin
         count = $sscanf(line, "%s %f %s", name, value, extra);
         if (count != 2)
@@ -95,7 +124,45 @@ module mulberry_lowpass_model (
         $fatal(1, "%s: no b1 for code %0d", path, index);
     if (seen != 8'hff)
       $fatal(1, "%s: vcm, g, c, e, l1, k2, l2 and b2 must all be given", path);
+    for (int side = 1; side <= 2; side++)
+      if ((swing_count[side] == 1) || ((swing_count[side] > 1) != (swing_load[side] > 0.0)))
+        $fatal(1, "%s: swing%0d needs two or more levels and load%0d", path, side, side);
   end
+
+  // OTA gain at an output level, linear between the table's levels
+  function automatic real gain_at(int side, real level);
+    int last;
+    real share;
+    last = swing_count[side] - 1;
+    if (level <= swing_level[side][0])
+      return swing_gain[side][0];
+    if (level >= swing_level[side][last])
+      return swing_gain[side][last];
+    for (int index = 0; index < last; index++)
+      if (level < swing_level[side][index + 1]) begin
+        share = (level - swing_level[side][index])
+                / (swing_level[side][index + 1] - swing_level[side][index]);
+        return swing_gain[side][index] + share * (swing_gain[side][index + 1] - swing_gain[side][index]);
+      end
+    return swing_gain[side][last];
+  endfunction
+
+  // held charge over output, 1 at vcm; deviation in, ratio out
+  function automatic real charge_ratio(int side, real deviation);
+    if (swing_count[side] == 0)
+      return 1.0;
+    return (1.0 + swing_load[side] / gain_at(side, vcm + deviation))
+           / (1.0 + swing_load[side] / gain_at(side, vcm));
+  endfunction
+
+  // output deviation that holds a charge, by fixed-point steps
+  function automatic real output_for(int side, real charge);
+    real deviation;
+    deviation = charge;
+    for (int step = 0; step < 4; step++)
+      deviation = charge / charge_ratio(side, deviation);
+    return deviation;
+  endfunction
 
   // DIFFERENCE EQUATION
   // vout moves first in p2 and v1 follows through C and E, so v1 sees the
@@ -104,9 +171,11 @@ module mulberry_lowpass_model (
     real vout_next;
     real v1_next;
 
-    vout_next = vout_dev + k2 * v1_dev - l2 * vout_dev + b2;
-    v1_next = v1_dev + g * (vin - vcm) - c * vout_next - e * (vout_next - vout_dev)
-              - l1 * v1_dev + b1_code[trim];
+    vout_next = output_for(2, vout_dev * charge_ratio(2, vout_dev)
+                              + k2 * v1_dev - l2 * vout_dev + b2);
+    v1_next = output_for(1, v1_dev * charge_ratio(1, v1_dev)
+                            + g * (vin - vcm) - c * vout_next - e * (vout_next - vout_dev)
+                            - l1 * v1_dev + b1_code[trim]);
     if (load) begin
       v1_dev <= v1_start - vcm;
       vout_dev <= vout_start - vcm;

@@ -233,4 +233,55 @@ test response-unpaired {runs of different length fail} -body {
     response::impulse {0.9 0.9 0.9} {0.9 0.9} 0.1
 } -returnCodes error -match glob -result {runs of 3 and 2 periods do not pair}
 
+# GAIN OVER THE SWING
+# Only the second integrator with k2 = 1 and v1 started 0.1 V above vcm, so one
+# period moves vout by about 0.1 V from vcm to 1.0 V.
+proc swingFile {name lines} {
+    set path [parameters $name {g 0 c 0 e 0 k2 1.0}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    writeText $name.params [regsub -line {^end$} $text "[join $lines \n]\nend"]
+}
+
+proc swingPeriod {path} {
+    lindex [model::run $::image $path [list $::vcm] 32 [list [expr {$::vcm + 0.1}] $::vcm]] 0 1
+}
+
+test swing-flat {a flat gain table leaves the period exactly as without one} -body {
+    set path [swingFile swing_flat {"swing2 0.5 70" "swing2 1.3 70" "load2 1.05"}]
+    near [expr {[swingPeriod $path] - $vcm}] 0.1 1e-13
+} -result 1
+
+test swing-falling {a gain that falls above vcm shrinks the step by the held charge} -body {
+    # A2 is 10,000 at vcm and 1,000 at 1.3 V, so 7,750 at 1.0 V, and with a load
+    # of 1 the step is 0.1 (1 + 1/10,000) / (1 + 1/7,750) = 0.099997097 V, within
+    # a few nV for the level being a little under 1.0 V.
+    set path [swingFile swing_falling {"swing2 0.9 80" "swing2 1.3 60" "load2 1.0"}]
+    set expected [expr {0.1 * (1 + 1e-4) / (1 + 1 / (10000.0 - 0.25 * 9000.0))}]
+    list [near [expr {[swingPeriod $path] - $vcm}] $expected 5e-9] \
+        [expr {[swingPeriod $path] - $vcm < 0.1 - 2e-6}]
+} -result {1 1}
+
+test swing-rising {a gain that rises above vcm grows the step} -body {
+    set path [swingFile swing_rising {"swing2 0.9 60" "swing2 1.3 80" "load2 1.0"}]
+    expr {[swingPeriod $path] - $vcm > 0.1 + 2e-6}
+} -result 1
+
+test swing-no-load {a gain table without its load stops the model} -body {
+    runFile [swingFile swing_no_load {"swing2 0.5 70" "swing2 1.3 60"}]
+} -returnCodes error -match glob -result {*needs two or more levels and load2*}
+
+test swing-one-level {a gain table of one level stops the model} -body {
+    runFile [swingFile swing_one {"swing1 0.9 80" "load1 2.4"}]
+} -returnCodes error -match glob -result {*swing1 needs two or more levels*}
+
+test swing-garbled {a gain that is not a number stops the model} -body {
+    runFile [swingFile swing_garbled {"swing2 0.5 7O" "swing2 1.3 60" "load2 1.0"}]
+} -returnCodes error -match glob -result {*expected 'swing2 LEVEL GAIN_DB'*}
+
+test swing-order {levels that do not rise stop the model} -body {
+    runFile [swingFile swing_order {"swing2 1.3 60" "swing2 0.5 70" "load2 1.0"}]
+} -returnCodes error -match glob -result {*levels must rise*}
+
 cleanupTests
