@@ -958,7 +958,9 @@ and the post-processing together. Other simulations kept six to eight of the
 eight cores busy meanwhile. All are on the schematic. The whole-circuit
 benches were timed with the first cut's pulse loop and have not been timed
 again with the loop-free line, which makes each period about 1.7 to 1.9 times
-as dear. The nonoverlap and logic rows are for the line.
+as dear. The nonoverlap and logic rows are for the line. The step_match,
+model and flow rows are later runs with the line and the extracted integ2,
+given with their commands in the Model and Clock generator flow sections.
 
 .. list-table:: Bench budgets and CPU time at tt
    :header-rows: 1
@@ -973,8 +975,16 @@ as dear. The nonoverlap and logic rows are for the line.
      - 860 s
    * - step_match
      - 3
-     - 2 x 41 + 456
-     - 467 s
+     - 2 x 41 + 455 for the step, and about 28 at reltol 1e-4 for its block benches
+     - 1,371 s
+   * - model
+     - 3, ten samples each
+     - about 28 at reltol 1e-4 for the block benches at three temperatures, then the model in Icarus
+     - 218 s (no mismatch)
+   * - flow
+     - none, the flow's own slow and fast corners
+     - none, OpenROAD and OpenSTA
+     - 55 s
    * - integ2_coeff
      - 3
      - 4 x 22 (second integrator alone, reltol 1e-4)

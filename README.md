@@ -90,8 +90,10 @@ KLayout in batch) from the GDS of `make layout`.
 The project needs ngspice 45, tclsh 8.6 with tcltest, GNU make, Magic 8.3,
 the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. The
 clock generator's build and logic bench also need Icarus Verilog 13, Yosys
-and the standalone OpenSTA (`sta`), and the layout picture needs the
-klayout Python module under `PYTHON_EXE`. Only a run whose
+and the standalone OpenSTA (`sta`), and its flow needs OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`. The model runs in Icarus. The
+layout picture needs the klayout Python module under `PYTHON_EXE`, and the
+plots need gnuplot (`make plot-tools` installs Debian's gnuplot-nox). Only a run whose
 last line is `SIGNOFF PASS` is signed off. While items stand in
 signoff/pending, `signoff run` ends with `SIGNOFF OPEN`.
 
@@ -104,6 +106,22 @@ Run the tests, the Tcl tests and `signoff run` on every configuration in
 signoff/ (this is what CI runs):
 
     make test
+
+A test known to fail is listed in tests/misses with its reason. tests/run.tcl
+reports it as a listed miss, and fails when a listed test passes or does not
+exist.
+
+Records too long for CI are make targets, run by hand, whose results are in
+the design note or in their own generated file:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make trim-record` | the trim search on the transistor biquad, three mismatch samples at tt (about 17 minutes on three cores) | doc/trim_record.rst |
+| `make model-offset-codes` | the model's output offset at all 64 codes at each corner and at -40, 27 and 85 C | design note, Model |
+| `make model-spectrum` | the model's long output spectrum with OTA2's gain over the swing | design note, Model |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | design note, Crossings |
+| `make flow`, `make flow-short` | the clock generator through the stock OpenROAD flow, and a line three cells short that must give negative slack | design note, Clock generator flow |
+| `make plots RUN=...`, `make datasheet` | the datasheet's curves and its table of figures from the folders of a whole signoff run | doc/plots, doc/datasheet_figures.rst |
 
 ## Departures from the specification
 
@@ -118,10 +136,14 @@ signoff/ (this is what CI runs):
 |---|---|
 | cells/ | one subcircuit a file; capbanks.spice and nonoverlap.spice are generated |
 | rtl/ | structural SystemVerilog of the clock generator |
-| benches/ | ngspice decks, their Tcl post-processing in benches/post/, and the generator's SystemVerilog testbenches in benches/logic/ |
-| lib/ | Tcl measurement code: sine fit, -3 dB interpolation, fits, noise terms |
+| benches/ | ngspice decks, their Tcl post-processing in benches/post/, the model and step_match benches with their block decks in benches/model/, and the generator's SystemVerilog testbenches in benches/logic/ |
+| lib/ | Tcl measurement code: sine fit, -3 dB interpolation, fits, noise terms, the model's runs, response and spectrum |
 | layout/ | the Magic script that draws the second integrator |
 | scripts/ | netlist generators, the kit-cell extraction, the logic bench and the layout picture |
 | signoff/ | the configuration, the project's copy of the locked limits, and pending |
 | tests/ | tcltest files (tests/run.tcl), cases, fixtures and planted faults |
-| doc/ | design note, design review, design failures |
+| model/ | the real-number SystemVerilog model and its testbench |
+| trim/ | the trim search package, its transistor device and the record writer |
+| records/ | configurations of recorded runs outside CI |
+| flow/ | the clock generator's OpenROAD flow: script, configuration, constraints, hooks and timing runs |
+| doc/ | datasheet, design note, design review, design failures, trim record, plots |
