@@ -70,7 +70,7 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - 242 uW at tt (1.8 V, 27 C)
+     - the whole macro, power in the table of figures (row power)
    * - vss
      - supply
      - 0 V
@@ -108,7 +108,16 @@ The output offset is trimmed once at 27 C by the production procedure in
 trim/trim.tcl. It holds vin at vcm, averages vout over whole clock periods
 after settling, and binary-searches the six-bit code from its top bit,
 keeping the code with the smallest offset. The code is then held on the trim
-pins over the whole temperature range.
+pins over the whole temperature range. A higher code moves vout down by
+about 0.5 mV a code at tt, and the codes reach about 15 mV either side of
+the untrimmed output.
+
+Note that the whole-period average that the procedure takes is not the
+level that the ADC samples in p1. On the transistors at tt the average read
+0.39 to 0.46 mV above the output in p1 at codes 0, 32 and 63 of three
+mismatch samples (trim record and trim_step, schematic with extracted
+integ2), so after trim the sampled output sits about 0.4 mV below zero. The
+trim record in doc/trim_record.rst gives the search on those three samples.
 
 Figures
 -------
@@ -124,6 +133,17 @@ the real-number model, whose parameters come from block benches at the same
 corner, temperature and sample.
 
 .. include:: datasheet_figures.rst
+
+The model's offset does not yet follow the transistors closely. Without
+mismatch at tt it reads -0.15 mV at code 32 against -1.18 mV in p1 on the
+transistors (trim_step in the same run), and its trim reaches -15.1 mV at
+code 63 against -18.0 mV. The offset rows keep a wide margin, and the gap
+stands as an open item of the design note (Model, Model offset against the
+transistors).
+
+The 50 uV noise stretch is missed at every corner, and OTA2's gain at ff_hot
+with the supply at 1.62 V (ota2_dc_gain_low_supply) is unmet at 62.9 dB
+after three recorded attempts, with 64.8 dB the best.
 
 Main curves
 -----------

@@ -1174,6 +1174,18 @@ the specification's aim of 30 minutes and far inside the 120-minute limit.
 The clock generator's cost per period (1.7 to 1.9 times the pulse loop's) is
 the lever, and the model's thirty runs are still to come.
 
+With the model, the new step_match and the flow in, the whole .ci/run on a
+clean clone (2026-12-24, commit bf4e3d3, 8 cores) took 82 minutes of wall
+time: 11 minutes for the integ2 configuration, 3,179 s for the biquad's spec
+check and 1,044 s for its faults check, which reruns integ1_e at every
+corner under the swapped damping digits, startup under its planted fault and
+the logic bench. The thirty model runs took 264 to 349 s of wall time each
+(282 s on average), step_match 1,652, 1,782 and 1,580 s at tt, ss_cold and
+ff_hot, and tr_sweep 2,886 s, from their run folders' files with every core
+busy. The run is still inside the 120-minute limit and well over the 30-minute
+aim. The model's thirty runs are about 140 CPU-minutes of it, and the clock
+generator's cost per period in the model's block decks is the next lever.
+
 Clock generator flow
 --------------------
 
@@ -1823,6 +1835,32 @@ above the transistors' 999.93 Hz (tr_sweep at tt with integ2 extracted, the
 clean-clone CI run of 2026-12-24). The ideal equation gives 1000.36 Hz. The
 samples' f3db moves with their capacitor mismatch, because g, c, e and k2
 are each taken from the sample's own ramps.
+
+Model offset against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset rows judge the model, and the model's offset does not yet follow
+the transistor biquad closely. Without mismatch at tt, trim_step (schematic
+with integ2 extracted, the rest output in p1, clean-clone CI run of
+2026-12-24) reads -1.18 mV at code 32, +15.34 mV at code 0 and -17.95 mV at
+code 63, with a step of 0.528 mV. The model reads -0.15, +15.22 and -15.06 mV
+there, with steps of 0.480 to 0.483 mV (`make model-offset-codes`). The
+whole-period average that the trim search takes sits about 0.4 mV above the
+p1 value on the transistors (see Trim procedure), which still leaves the
+model about 0.6 mV above them at code 32.
+
+Sample by sample the two do not line up either. The three samples of `make
+trim-record` read +0.71, -0.51 and +0.98 mV at code 32 (whole-period
+averages), and the model's samples 1 to 3 at tt in the same CI run read
+-0.34, -0.86 and -0.84 mV. Whether signoff gives a device the same draw in
+the model's block decks as in the whole-biquad deck was not checked.
+
+The model's rows keep a wide margin (0.22 mV at most after trim against
+1.0 mV, and 0.55 mV held against 3 mV, over the 30 samples of that run), so the gap does not change their
+verdict. It does limit what the model's offsets say about the transistors,
+and it stands in signoff/pending until the offset and trim-step extraction
+(b1 from the integrators deck with vout forced, the trim step from OTA1's
+DC offset) is brought within a trim step of the transistors.
 
 Transistor step against the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -113,10 +113,10 @@ proc limit_text {row} {
 
 proc cell_text {samples} {
     if {[llength $samples] == 1} {
-        return [format %.4g [lindex $samples 0]]
+        return [format %.5g [lindex $samples 0]]
     }
     set sorted [lsort -real $samples]
-    return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $samples] values)"
+    return "[format %.5g [lindex $sorted 0]] to [format %.5g [lindex $sorted end]] ([llength $samples] values)"
 }
 
 # TABLE

@@ -29,21 +29,32 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
 ## Results
 
 Every figure below comes from the last whole `.ci/run` on a clean clone
-(2026-12-24, 8 cores, 43 minutes of wall time), which wrote them to
-build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec. The
-second integrator is drawn, so every bench that includes it (integ2_coeff,
-step_match and the whole-circuit benches) simulates its extracted netlist,
-capacitance only. signoff's table calls those figures "on the schematic",
-but the run folders hold integ2's extracted netlist. Every other block is
-simulated from its schematic, with estimated wire loads and the clock
-generator's kit cells as extracted from the kit's layout. The logic rows come
-from the generator's gate-level RTL in Icarus. The model rows of the
-specification are not built yet and stand in signoff/pending, so the
-transistor step is run but not compared with a model.
+(2026-12-24, commit bf4e3d3, 8 cores, 82 minutes of wall time), which wrote
+them to build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec.
+The second integrator is drawn, so every bench that includes it
+(integ2_coeff, step_match, the model's block benches and the whole-circuit
+benches) simulates its extracted netlist, capacitance only. signoff's table
+calls those figures "on the schematic", but the run folders hold integ2's
+extracted netlist. Every other block is simulated from its schematic, with
+estimated wire loads and the clock generator's kit cells as extracted from
+the kit's layout. The logic rows come from the generator's gate-level RTL in
+Icarus, and the flow rows from its routed layout. The model rows come from
+the real-number SystemVerilog model (model/), whose coefficients, leaks,
+offsets and trim step come from block benches that the model bench runs at
+each corner and mismatch sample, the offsets at -40, 27 and 85 C. The
+datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
 | -3 dB frequency, transistors | tr_sweep | 999.93 Hz | tt only | 980 to 1020 Hz |
+| -3 dB frequency, model, 10 samples a corner | model | 999.26 to 1001.48 Hz | 998.29 Hz, ss_cold | 980 to 1020 Hz |
+| DC gain, model | model | -0.015 to +0.013 dB | +0.015 dB, ss_cold | -0.1 to 0.1 dB |
+| Attenuation at 10 kHz, model | model | 40.02 dB at least | 40.02 dB, tt | 38 dB at least |
+| Transistor step against the model, 400 periods | step_match | 0.233% | 0.233%, tt | 1% at most |
+| Trim headroom over the untrimmed offset, model | model | 13.82 mV at least | 13.38 mV, ss_cold | 0 mV at least |
+| Output offset before trim, model, 27 C | model | -1.19 to +0.52 mV | -1.48 mV, ff_hot | reported |
+| Output offset after trim at 27 C, model | model | 0.217 mV at most | 0.217 mV, tt | 1.0 mV at most (0.5 stretch, met) |
+| Output offset with the code held, -40 to 85 C, model | model | 0.338 mV at most | 0.554 mV, ff_hot | 3.0 mV at most |
 | DC gain, transistors | tr_dc | +0.0001 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
 | Power, whole macro | power | 242.2 uW | tt only | 360 uW at most |
 | PCT coefficient k2 against 1/160, extracted | integ2_coeff | 0.37% low | 0.37%, tt | 1.0% at most |
@@ -64,7 +75,15 @@ transistor step is run but not compared with a model.
 | Clock non-overlap and early lead | nonoverlap | 9.31 and 5.52 ns | 6.86 and 4.15 ns, ff_hot | 5 and 3 ns at least |
 | Shorter phase width and complement skew | nonoverlap | 489.7 and 0.050 ns | 481.6 and 0.151 ns, ss_cold | 480 ns at least, 0.3 ns at most |
 | Logic bench failures and unknown outputs, slow and fast SDF | logic | 0 and 0 | | 0 |
+| Clock generator after the stock OpenROAD flow: violations, and gap and lead slack with a 5% derate | flow | 0, 5.459 ns slow and 0.118 ns fast | | 0, and 0 ns at least |
 | In-band output noise, an estimate from .noise | noise | 65.1 uV | 72.8 uV, ff_hot | 50 uV stretch, unmet |
+
+The trim search on the transistor biquad (`make trim-record`, three
+mismatch samples at tt, outside CI) kept codes 33, 31 and 34 and left
++0.178, +0.038 and -0.035 mV as whole-period averages (doc/trim_record.rst).
+The model's offset does not yet follow the transistors' closely (about
+0.6 mV apart at code 32 at tt without mismatch), which stands in
+signoff/pending and is set out in the design note.
 
 The crossings of the supply, temperature and process ranges beyond the three
 corners are in the design note (`make crossings`). Every row holds there
