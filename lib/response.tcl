@@ -23,19 +23,24 @@ proc response::impulse {kicked rest height} {
     return $taps
 }
 
-# GAIN IN DB
-# |sum h[n] exp(-j w n)| at frequency, with the clock in the same unit.
-proc response::gain_db {taps frequency clock} {
-    set theta [expr {2.0 * acos(-1) * $frequency / $clock}]
+# ONE FREQUENCY
+# |sum x[n] exp(-j theta n)|, theta in radians a sample.
+proc response::magnitude {samples theta} {
     set real 0.0
     set imag 0.0
     set n 0
-    foreach tap $taps {
-        set real [expr {$real + $tap * cos($theta * $n)}]
-        set imag [expr {$imag - $tap * sin($theta * $n)}]
+    foreach sample $samples {
+        set real [expr {$real + $sample * cos($theta * $n)}]
+        set imag [expr {$imag - $sample * sin($theta * $n)}]
         incr n
     }
-    set magnitude [expr {hypot($real, $imag)}]
+    expr {hypot($real, $imag)}
+}
+
+# GAIN IN DB
+# |sum h[n] exp(-j w n)| at frequency, with the clock in the same unit.
+proc response::gain_db {taps frequency clock} {
+    set magnitude [magnitude $taps [expr {2.0 * acos(-1) * $frequency / $clock}]]
     if {$magnitude == 0} {
         error "no response at $frequency"
     }

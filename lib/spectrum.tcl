@@ -1,22 +1,15 @@
 package require Tcl 8.6
 package provide spectrum 1.0
 
+source [file join [file dirname [info script]] response.tcl]
+
 namespace eval spectrum {}
 
 # ONE BIN
 # Amplitude of the component at a whole number of cycles over the record.
 proc spectrum::bin {samples cycles} {
     set count [llength $samples]
-    set theta [expr {2.0 * acos(-1) * $cycles / $count}]
-    set real 0.0
-    set imag 0.0
-    set n 0
-    foreach sample $samples {
-        set real [expr {$real + $sample * cos($theta * $n)}]
-        set imag [expr {$imag - $sample * sin($theta * $n)}]
-        incr n
-    }
-    expr {2.0 * hypot($real, $imag) / $count}
+    expr {2.0 * [response::magnitude $samples [expr {2.0 * acos(-1) * $cycles / $count}]] / $count}
 }
 
 # HARMONICS

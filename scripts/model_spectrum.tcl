@@ -26,8 +26,9 @@ proc slurp {path} {
 # OTA2 GAIN OVER THE SWING
 # The ota2_gain run prints each output level and then the gain there.
 proc swing_lines {log} {
-    set levels [regexp -all -inline -line {^level = (\S+)$} [slurp $log]]
-    set gains [regexp -all -inline -line {^gain_db = (\S+)$} [slurp $log]]
+    set text [slurp $log]
+    set levels [regexp -all -inline -line {^level = (\S+)$} $text]
+    set gains [regexp -all -inline -line {^gain_db = (\S+)$} $text]
     if {[llength $levels] != [llength $gains] || [llength $levels] < 4} {
         error "$log: expected pairs of level and gain_db"
     }
