@@ -110,7 +110,8 @@ after settling, and binary-searches the six-bit code from its top bit,
 keeping the code with the smallest offset. The code is then held on the trim
 pins over the whole temperature range. A higher code moves vout down by
 about 0.5 mV a code at tt, and the codes reach about 15 mV either side of
-the untrimmed output.
+the untrimmed output (trim_step at tt, schematic with extracted integ2, in
+the clean-clone CI run of 2026-12-24).
 
 Note that the whole-period average that the procedure takes is not the
 level that the ADC samples in p1. On the transistors at tt the average read
@@ -135,9 +136,10 @@ corner, temperature and sample.
 .. include:: datasheet_figures.rst
 
 The model's offset does not yet follow the transistors closely. Without
-mismatch at tt it reads -0.15 mV at code 32 against -1.18 mV in p1 on the
-transistors (trim_step in the same run), and its trim reaches -15.1 mV at
-code 63 against -18.0 mV. The offset rows keep a wide margin, and the gap
+mismatch at tt it reads -0.15 mV at code 32 (`make model-offset-codes`,
+model) against -1.18 mV in p1 on the transistors (trim_step in the
+clean-clone CI run of 2026-12-24, schematic with extracted integ2), and its
+trim reaches -15.1 mV at code 63 against -18.0 mV. The offset rows keep a wide margin, and the gap
 stands as an open item of the design note (Model, Model offset against the
 transistors).
 
@@ -173,7 +175,8 @@ saves 23% of capacitor area against the plain E-type design and needs 24 to
 31% more than the plain F-type one. The drawn second integrator is 342.1 x
 187.3 um (64,086 um2), against 407.7 x 257.6 um (105,007 um2) for a plain
 integrator of the same coefficient placed by the same script (`make layout`
-and `make layout-plain`).
+and `make layout-plain`, drawn layout, as recorded in the design note's
+Area section).
 
 Noise cost of the charge sharing
 --------------------------------
@@ -183,7 +186,8 @@ added, because ngspice has no periodic noise analysis. Two of its terms come
 through the charge sharing. C1a is one eighth of the split, so OTA2's input
 noise reaches v1 with a gain of 8, and the charge that C1b samples twice a
 period goes into B. At tt these terms are 34.0 uV (OTA2) and 50.8 uV (C1b)
-of the 65.1 uV in band. A plain integrator of the same coefficient would
+of the 65.1 uV in band (noise bench at tt, schematic, clean-clone CI run of
+2026-12-24). A plain integrator of the same coefficient would
 bring them to about 4.3 and 6.4 uV and the total to about 24 uV. These two
 figures are an estimate by scaling the simulated terms, not a simulation.
 The 50 uV stretch goal is not met at any corner.
