@@ -1,7 +1,10 @@
 package require Tcl 8.6
 package provide biquad 1.0
 
-namespace eval biquad {}
+namespace eval biquad {
+    # cap_mim_m3_1 units of each capacitor, the one place that sets them
+    variable units {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}
+}
 
 # COEFFICIENTS FROM UNIT COUNTS
 # g = G/D, c = C/D, e = E/D and k2 = C1a C1b / ((C1a + C1b + C1c) B)

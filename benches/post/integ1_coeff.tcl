@@ -10,7 +10,7 @@ if {![info exists env(SIGNOFF_VCM)]} {
     error "SIGNOFF_VCM is not set"
 }
 set vcm $env(SIGNOFF_VCM)
-set design [biquad::coefficients {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}]
+set design [biquad::coefficients $biquad::units]
 
 set rows {}
 foreach run {1 2 3 4} {

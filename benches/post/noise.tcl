@@ -10,7 +10,7 @@ if {![info exists env(SIGNOFF_TEMP)]} {
 set clock 1e6
 set band 1e3
 set unit 1e-13
-set counts {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}
+set counts $biquad::units
 set coefficients [biquad::coefficients $counts]
 set split [dict filter $counts key C1?]
 
