@@ -264,3 +264,113 @@ copies from clk and line13 and the late taps from line34.
      - minor
      - The reason names the missing reset test until it exists.
      - signoff/pending.
+
+Review of the landed specification
+----------------------------------
+
+The landed macro was read as netlists, benches, layout script and waveforms,
+run as a new user would on a clean clone with an empty HOME, and probed with
+short runs of its own benches. One reviewer who had no part in the design
+read it as well. Cases 30 to 34 come from a second reading of the revisions
+that answer cases 25 to 29, by hand calculation and two operating points of
+single kit devices, before any of them was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The trim search settles 40 periods and averages 8, while the pole
+       pair decays with a time constant of 225 periods. A part on a tester
+       carries its state from code to code, so after 48 periods about 3% of
+       a code change has reached vout. A state-carrying device made the
+       search refuse every part tried as a reversed trim sign.
+     - serious
+     - The settle comes from the pole pair (about 1,400 periods for a
+       full-range change), and the model device carries its state from call
+       to call and runs exactly the periods asked.
+     - Pending as trim-tester-settle, with the state-carrying trim tests.
+   * - 26
+     - In the drawn core p1 and p2eb each couple about 0.53 fF into S2, so
+       vout steps by about 0.48 mV at every phase edge. At rest, vout in p1
+       (where the ADC samples) read 0.83 mV under its p2 level, and the
+       whole-period average 0.41 mV above the p1 value. k2 does not see it.
+     - serious
+     - The phase tracks keep away from S2, x and C1b's plates behind a vcm
+       or vss shield, with 0.05 fF a phase into each. The datasheet's offset
+       is the value at the ADC's sampling instant.
+     - Rows phase_coupling_s2 and phase_coupling_x on the extracted integ2,
+       and the excursion row at every corner on the extracted core.
+   * - 27
+     - The model's offset deck drives the first integrator's vout from a
+       source, so it cannot see the level that C samples at the end of p2.
+       The model read -0.15 mV at code 32 at tt against the transistors'
+       -1.18 mV in p1.
+     - serious
+     - The model's block decks close the loop as the macro does, and the
+       model carries the level that the ADC samples.
+     - Pending as model-offset-agreement, with the agreement rows of
+       step_match.
+   * - 28
+     - ngspice draws the kit's mismatch in device order, and the model's
+       block decks build their devices in another order than the macro, so a
+       model sample is not the transistors' sample of the same seed.
+     - moderate
+     - Every block deck instantiates the macro's devices in the macro's
+       order, with a test that compares drawn parameters between decks.
+     - Pending as model-sample-order.
+   * - 29
+     - The nonoverlap bench loads each phase with about half of what the
+       macro hangs on it, and the OTA1 loop bench holds vout on an ideal
+       source, where OTA2's output of about 0.35 kOhm drives E near OTA1's
+       crossover.
+     - moderate
+     - The generator bench carries the macro's own switch gates and the
+       extracted phase tracks, and OTA1's loop closes through OTA2.
+     - The nonoverlap rows and ota1_loop's phase margin, with the figures
+       before and after in the design note.
+   * - 30
+     - At ss, -40 C and 1.62 V a PMOS pair for OTA2 of 20/4 or 50/8 at
+       5 uA a side needs Vsg = 0.83 V, which puts the tail's drain above the
+       supply.
+     - serious
+     - The input stage must fit vcm + Vsg + Vsd,sat(tail) within 1.57 V at
+       ss_cold and its low-res crossing, shown by an operating point before
+       the OTA2 review.
+     - The operating points in the design note's OTA2 section, and the
+       ota2_gain rows at every corner and crossing.
+   * - 31
+     - A first plan mended and measured the present integ2 and then replaced
+       its OTA2 and split, which would redo every record. Its split rule
+       also admitted B:C1a of 40:1.
+     - moderate
+     - OTA2 and the split are settled first with their review, and integ2 is
+       drawn once. The rule is C1a >= C1b, C1a + C1b + C1c = 8 C1a and
+       B = 20 C1b.
+     - The order of the work, and cases 35 onwards below.
+   * - 32
+     - A 45-minute CI bar needs every lever at its best: the last clean run
+       used 431 CPU-minutes at 70% use.
+     - moderate
+     - A CPU budget a bench of about 300 CPU-minutes, each lever with a
+       paired run, and the wall time recorded against the 30-minute aim.
+     - Pending as ci-cpu-budget.
+   * - 33
+     - A code change keeps 0.19% of itself after 1,400 periods, and 8
+       averaged periods leave 0.13 to 0.17 of a step of noise in a reading.
+     - moderate
+     - The carried check runs 2,000 periods, the averaging window is set
+       from the output noise, and the model device adds seeded noise.
+     - Pending as trim-tester-settle.
+   * - 34
+     - A drawn integ1 holding the trim DAC would not match a schematic in
+       which the DAC is its own instance.
+     - minor
+     - The DAC moves into integ1's schematic with its drawing, or stays a
+       drawn cell of its own.
+     - The drawing of integ1, which is not started.
