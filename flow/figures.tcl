@@ -1,6 +1,7 @@
 set root [lindex $argv 0]
 set work [lindex $argv 1]
 source [file join $root lib flowreport.tcl]
+source [file join $root lib files.tcl]
 
 set results [file join $work results sky130hd nonoverlap base]
 set reports [file join $work reports sky130hd nonoverlap base]
@@ -15,10 +16,7 @@ proc read_file {path} {
     if {![file readable $path]} {
         fail "missing $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    files::slurp $path
 }
 
 # Every message of the timing and check runs is expected, so a warning fails.

@@ -7,6 +7,8 @@ namespace eval model {
     # The pole pair dies by exp(-27) over this many periods, so a device run
     # from vcm is at rest when it starts to average.
     variable restPeriods 6000
+    # temperature label of each sign-off corner's parameter file
+    variable corner_labels {tt 27 ss_cold m40 ff_hot 85}
 }
 
 # PARAMETER FILE

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib files.tcl]
 
 # Slow and fast Liberty corners of the specification's ranges
 set corners {slow ss_n40C_1v60 fast ff_n40C_1v95}
@@ -18,13 +19,6 @@ proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {
         fail "[lindex $args 0] failed, see $log"
     }
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc write_file {path text} {
@@ -65,7 +59,7 @@ run yosys.log yosys -q -p "read_liberty -lib $tt_liberty; read_verilog -sv $rtl;
 # Wire loads of the inner nets, as the schematic carries them
 set wire_loads {}
 foreach {- net farad} [regexp -all -inline -line {^cwire_\S+ (\S+) vss ([0-9.]+)f$} \
-        [read_file [file join $root cells nonoverlap.spice]]] {
+        [files::slurp [file join $root cells nonoverlap.spice]]] {
     append wire_loads "set_load [expr {$farad / 1000.0}] \[get_nets $net\]\n"
 }
 if {$wire_loads eq ""} {
@@ -86,10 +80,10 @@ write_sdf -include_typ -no_timestamp sta_$name.sdf
 exit
 "
     run sta_$name.log sta -no_splash -exit sta_$name.tcl
-    if {[regexp -line {^.*(Warning|Error).*$} [read_file sta_$name.log] line]} {
+    if {[regexp -line {^.*(Warning|Error).*$} [files::slurp sta_$name.log] line]} {
         fail "OpenSTA at $name: $line"
     }
-    set sdf [read_file sta_$name.sdf]
+    set sdf [files::slurp sta_$name.sdf]
     set edits 0
     incr edits [regsub {\(VOLTAGE ([-0-9.]+)::([-0-9.]+)\)} $sdf {(VOLTAGE \1:\1:\2)} sdf]
     incr edits [regsub {\(TEMPERATURE ([-0-9.]+)::([-0-9.]+)\)} $sdf {(TEMPERATURE \1:\1:\2)} sdf]
@@ -119,7 +113,7 @@ proc simulate {bench name arguments pattern} {
         fail "vvp failed on $bench at $name, see $log"
     }
     set result {}
-    foreach line [split [string trimright [read_file $log]] \n] {
+    foreach line [split [string trimright [files::slurp $log]] \n] {
         if {[regexp $pattern $line]} {
             set result [lrange [regexp -inline $pattern $line] 1 end]
         } elseif {[string match "FAIL *" $line]} {

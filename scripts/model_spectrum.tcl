@@ -2,6 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib model.tcl]
 source [file join $root lib spectrum.tcl]
+source [file join $root lib files.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: model_spectrum.tcl FOLDER CORNERS"
@@ -16,17 +17,10 @@ set tones {13 61}
 # OTA2's virtual ground carries B, C1b and the wiring on S2
 set load2 1.05
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # OTA2 GAIN OVER THE SWING
 # The ota2_gain run prints each output level and then the gain there.
 proc swing_lines {log} {
-    set text [slurp $log]
+    set text [files::slurp $log]
     set levels [regexp -all -inline -line {^level = (\S+)$} $text]
     set gains [regexp -all -inline -line {^gain_db = (\S+)$} $text]
     if {[llength $levels] != [llength $gains] || [llength $levels] < 4} {
@@ -43,7 +37,7 @@ proc swing_lines {log} {
 }
 
 proc with_swing {source target lines} {
-    set text [slurp $source]
+    set text [files::slurp $source]
     if {![regsub -line {^end$} $text "[join $lines \n]\nend" text]} {
         error "$source has no end line"
     }
@@ -57,7 +51,7 @@ set image [model::compile $folder]
 set table [open [file join $folder spectrum.txt] w]
 puts $table "corner tone_hz swing vout_peak_v hd2_db hd3_db thd_db"
 foreach corner $corners {
-    set label [dict get {tt 27 ss_cold m40 ff_hot 85} $corner]
+    set label [dict get $model::corner_labels $corner]
     set parameters [file join $folder .. model-codes $corner spec model $corner model_$label.params]
     if {![file readable $parameters]} {
         error "no parameter file $parameters; run make model-offset-codes first"
@@ -82,4 +76,4 @@ foreach corner $corners {
     }
 }
 close $table
-puts [slurp [file join $folder spectrum.txt]]
+puts [files::slurp [file join $folder spectrum.txt]]

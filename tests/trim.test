@@ -1,5 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join $::projectRoot lib files.tcl]
 source [file join $::projectRoot lib trim.tcl]
 source [file join $::projectRoot lib logscan.tcl]
 
@@ -8,10 +9,7 @@ proc near {value expected tolerance} {
 }
 
 proc readCase {name} {
-    set channel [open [file join $::projectRoot tests cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
+    files::slurp [file join $::projectRoot tests cases $name]
 }
 
 # HEADROOM

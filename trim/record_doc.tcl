@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] .. lib files.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh trim/record_doc.tcl RUN_FOLDER OUTPUT.rst COMMAND"
@@ -7,12 +8,6 @@ if {[llength $argv] != 3} {
 lassign $argv runFolder output command
 set limit 1.0 ;# mV, the specification's offset after trim
 
-proc readFile {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc number {value format} {
     if {![string is double -strict $value]} {
@@ -40,7 +35,7 @@ foreach folder $folders {
     set calls {}
     set cpu 0.0
     if {[file exists $callsPath]} {
-        foreach line [split [string trim [readFile $callsPath]] \n] {
+        foreach line [split [string trim [files::slurp $callsPath]] \n] {
             set fields [dict create {*}$line]
             lappend calls $fields
             set cpu [expr {$cpu + [dict get $fields cpu_s]}]
@@ -49,7 +44,7 @@ foreach folder $folders {
     if {![file exists $resultPath]} {
         set result [list error "the run left no result"]
     } else {
-        set result [string trim [readFile $resultPath]]
+        set result [string trim [files::slurp $resultPath]]
         lappend dates [clock format [file mtime $resultPath] -format %Y-%m-%d -gmt 1]
     }
 

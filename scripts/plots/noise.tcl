@@ -12,7 +12,7 @@ foreach corner {tt ss_cold ff_hot} {
     if {![file readable $log]} {
         error "no noise run at $corner: $log"
     }
-    set figures [plot::figures [plot::slurp $log] $sources]
+    set figures [plot::figures [files::slurp $log] $sources]
     set row [list $corner]
     foreach name $sources {
         lappend row [dict get $figures $name]

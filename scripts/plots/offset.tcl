@@ -16,7 +16,7 @@ foreach corner $corners {
     }
     set index 0
     foreach log $logs {
-        set figures [plot::figures [plot::slurp $log] {offset_untrimmed_mv held_27_mv}]
+        set figures [plot::figures [files::slurp $log] {offset_untrimmed_mv held_27_mv}]
         set x [expr {$position + 0.6 * ($index + 0.5) / [llength $logs] - 0.3}]
         lappend rows [list $x [dict get $figures offset_untrimmed_mv] [dict get $figures held_27_mv]]
         incr index

@@ -1,14 +1,10 @@
 # PLOT HELPERS
+source [file join [file dirname [info script]] .. .. lib files.tcl]
+
 namespace eval plot {
     variable folder [file join [file dirname [info script]] .. .. build plots]
 }
 
-proc plot::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Writes rows of numbers as a whitespace table under build/plots and returns its path.
 proc plot::write_data {name rows} {

@@ -8,7 +8,7 @@ source [file join $root lib model.tcl]
 source [file join $root lib response.tcl]
 
 lassign $argv run png
-set corners {tt 27 ss_cold m40 ff_hot 85}
+set corners $model::corner_labels
 set clock 1e6
 set vcm 0.9
 set periods 12000
@@ -48,7 +48,7 @@ set log [file join $run spec tr_sweep tt post.log]
 if {![file readable $log]} {
     error "no tr_sweep run at tt: $log"
 }
-set figures [plot::figures [plot::slurp $log] {gain_1k_db gain_2k_db f3db_hz}]
+set figures [plot::figures [files::slurp $log] {gain_1k_db gain_2k_db f3db_hz}]
 set points [plot::write_data response_tt.dat [list \
     [list 1000 [dict get $figures gain_1k_db]] \
     [list 2000 [dict get $figures gain_2k_db]] \
