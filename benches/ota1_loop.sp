@@ -1,16 +1,14 @@
 ota1 loop gain in integrator 1, both clock phases
+.include cells/capbanks.spice
 .include cells/switch_sizes.spice
 .param phase1=1
 
 * SUPPLY, BIAS AND HELD NODES
-* vout is the low-impedance output of OTA2 and s2 its virtual ground, so both sit at vcm with vin
+* vin sits at vcm, and vout is OTA2's output in its own integrator, as in the macro
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
 vvin vin 0 {vcm}
-vvout vout 0 {vcm}
-vs2 s2 0 {vcm}
-xbias ib ibother ibdac vdd 0 bias
-xother ibother ibother 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias ib ib2 ibdac vdd 0 bias
 
 * TRIM DAC AT THE UNTRIMMED CODE
 xdac 0 0 0 0 0 vdd trima trimb ibdac vdd 0 trim_dac
@@ -32,16 +30,23 @@ xdut cm s1 out ib trima trimb vdd 0 ota1
 vinj v1 out dc 0 ac 1
 iinj 0 v1 dc 0 ac 0
 
+* OTA2 AND B
+* E's far end is OTA2's output rather than a held node, because near OTA1's crossover that output
+* is inductive and about a third of E's impedance, which moves the feedback factor through D.
+xota2 cm s2 vout ib2 vdd 0 ota2
+xb s2 vout cap_b
+
 * DC PATHS
-* The 1e12 H choke makes OTA1 a follower at DC, so switch leakage at 85 C cannot push the operating
-* point off, and it is open from 1 Hz up. The bleed gives the plates floating in p1 a level.
+* The 1e12 H chokes make each OTA a follower at DC, so switch leakage at 85 C cannot push the
+* operating point off, and they are open from 1 Hz up. The bleed gives the plates floating in p1 a
+* level.
 ldc v1 s1 1e12
+ldc2 vout s2 1e12
 rbleed x cm 1e10
 
 * INTEGRATOR 1
-* m copies of the unit share one mismatch draw, which the loop gain does not see
-xd s1 v1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=159
-xe s1 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
+xd s1 v1 cap_d
+xe s1 vout cap_e
 xg gb ga sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xsgin ga vin p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsgcm ga cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
@@ -54,8 +59,8 @@ xsct cb cm p1 p1b vdd 0 tgate wn={side_wn} wp={side_wp}
 xscs cb s1 p2 p2b vdd 0 tgate wn={side_wn} wp={side_wp}
 
 * CHARGE DISTRIBUTION OF INTEGRATOR 2
-xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=2
-xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=13
+xc1a x ab cap_c1a
+xc1c x cm cap_c1c
 xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
@@ -65,8 +70,13 @@ xsbtr bt cm p2 p2b vdd 0 tgate wn={split_wn} wp={split_wp}
 xsbbr bb cm p1 p1b vdd 0 tgate wn={split_wn} wp={split_wp}
 xsbs bb s2 p2 p2b vdd 0 tgate wn={split_wn} wp={split_wp}
 
+* OUTPUT LOAD
+cadc vout 0 2p
+
 * WIRE ESTIMATES
 cws1 s1 0 20f
+cws2 s2 0 20f
+cwout vout 0 20f
 cwv1 v1 0 20f
 cwga ga 0 3f
 cwgb gb 0 3f

@@ -273,7 +273,22 @@ The and2 has a second stage and lags the nand2 on its rising output. With
 and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases use
 and2_2.
 
-.. list-table:: nonoverlap bench on the schematic (``signoff sim CONFIG nonoverlap --corner CORNER``)
+The nonoverlap bench runs the generator inside the whole macro at rest, with
+vin and vcm at 0.9 V and every floating node started at vcm. Each phase then
+carries exactly what it drives in the macro: the switch gates of both
+integrators, the top level's 30 fF wire estimates and, because integ2 is drawn,
+its extracted phase tracks with their coupling. The heaviest line is p2b, with
+8.42 um of PMOS gate (p1b carries 6.42 um and p2 4.42 um of NMOS). The bench
+reads the edge time (10 to 90%) on p2b.
+
+An earlier version of the bench loaded each phase with four 1/1 um
+transmission gates and 20 fF, about half of p2b's load in the macro. Both are
+given below, the earlier one from its last committed deck. Every figure is
+from one run on 2026-12-25 (``signoff sim CONFIG nonoverlap --corner
+CORNER``), with the generator's schematic on extracted kit cells. CONFIG is signoff/mulberry.toml, and benches/crossings/corners.toml for
+the crossings.
+
+.. list-table:: nonoverlap bench in the macro, integ2 extracted, integ1 schematic
    :header-rows: 1
 
    * - Corner
@@ -281,29 +296,79 @@ and2_2.
      - Early lead (ns)
      - Width (ns)
      - Skew (ns)
+     - p2b edge (ns)
+   * - tt
+     - 9.315
+     - 5.546
+     - 489.68
+     - 0.172
+     - 0.81
+   * - ss_cold
+     - 16.100
+     - 9.537
+     - 481.51
+     - 0.340 (missed)
+     - 1.35
+   * - ff_hot
+     - 6.852
+     - 4.170
+     - 492.61
+     - 0.196
+     - 0.69
+   * - ff_cold (crossing)
+     - 6.400
+     - 3.784
+     - 493.00
+     - 0.193
+     - 0.70
+
+At the seven crossings the skew is 0.342 ns at worst, at ss_cold_lowrc (see
+Crossings).
+
+.. list-table:: Earlier nonoverlap bench, four gates and 20 fF a phase (schematic load)
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ns)
+     - Early lead (ns)
+     - Width (ns)
+     - Skew (ns)
+     - p1b edge (ns)
    * - tt
      - 9.311
      - 5.521
-     - 489.7
+     - 489.72
      - 0.050
+     - 0.40
    * - ss_cold
      - 16.077
      - 9.491
-     - 481.6
+     - 481.59
      - 0.151
+     - 0.66
    * - ff_hot
      - 6.857
      - 4.150
-     - 492.7
+     - 492.65
      - 0.032
-   * - ff_cold (crossing)
-     - 6.386
-     - 3.769
-     - 493.1
-     - 0.045
+     - 0.34
 
-CONFIG is signoff/mulberry.toml, and benches/crossings/corners.toml for the
-crossing. Each corner was run once.
+The macro's load moves the gap, the lead and the width by less than 0.05 ns,
+but the edge of the heaviest complement is about twice the earlier bench's,
+and the skew grows by 0.12 to 0.19 ns.
+At ss_cold p2b rises 0.340 ns after p2 falls, and p1b 0.334 ns after p1,
+against the limit of 0.3 ns. A complement rises through one 1 um PMOS of its
+nand2_1, because the other input is still high, while its phase falls through
+the two NMOS of an and2_2, and the complement carries the plates' 2 um PMOS
+gates. nonoverlap_skew is therefore missed at ss_cold and stands in the
+pending list. A stronger complement driver is the fix, and it has not been
+tried. Note that the logic bench and the flow still
+load every output with 36 fF, the earlier bench's load.
+
+The whole macro costs little more than the earlier load, because the
+generator's line still sets the time step. At tt the loaded deck took 126 s of
+CPU and the earlier one 112 s, run side by side on 2026-12-25 with six of the
+eight cores busy (user time of ngspice on the decks that signoff wrote).
 
 Logic bench
 ~~~~~~~~~~~
@@ -312,10 +377,10 @@ The logic bench (scripts/logic_bench.tcl) simulates rtl/nonoverlap.sv, which
 is already gate level, with the kit's Verilog models in Icarus. The delays
 come from SDF files that OpenSTA writes from a Yosys netlist of the same RTL
 with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output load of
-the nonoverlap bench (36 fF) and the schematic's estimated wire loads. The
-script fixes the SDF header for Icarus, and fails on a missing tool, a failed
-run, an unexpected line of simulator output (an SDF warning among them) or a
-missing result.
+the earlier nonoverlap bench (36 fF) and the schematic's estimated wire
+loads. The script fixes the SDF header for Icarus, and fails on a missing
+tool, a failed run, an unexpected line of simulator output (an SDF warning
+among them) or a missing result.
 
 The self-checking testbench (benches/logic/nonoverlap_check.sv) runs 12
 checked periods after two for settling, at each SDF corner, and counts a
@@ -517,10 +582,14 @@ them (benches/crossings/corners.toml, outside CI). The crossings are:
 The figures below are from one run each on 2026-12-24, on the schematic
 except for integ2, which is the extracted layout, and with the loop-free
 clock generator on extracted kit cells. The offset rows ran their 10
-mismatch samples. Every row holds except OTA2's DC gain at ff_hot_lowv,
-where the output device runs out of drain voltage at vout = 1.35 V (see the
-design failures). That case is kept as the row ota2_dc_gain_low_supply
-(ff_hot with the supply at 1.62 V) and stands unmet in the pending list.
+mismatch samples. The OTA1 phase margin and the clock generator rows were run
+again on 2026-12-25 with the loaded benches (see Loop benches and Clock
+generator), which put integ2's extracted layout in the generator's load.
+Every row holds except two. OTA2's DC gain misses at ff_hot_lowv, where the
+output device runs out of drain voltage at vout = 1.35 V (see the design
+failures). That case is kept as the row ota2_dc_gain_low_supply (ff_hot with
+the supply at 1.62 V) and stands unmet in the pending list. The complement
+skew misses at ss_cold_lowrc, as it does at ss_cold.
 
 .. list-table:: Crossings, schematic (`make crossings`, 2026-12-24)
    :header-rows: 1
@@ -542,13 +611,13 @@ design failures). That case is kept as the row ota2_dc_gain_low_supply
      - 5.6
      - 5.9
    * - OTA1 phase margin, deg
-     - 66.8
-     - 59.5
-     - 60.4
-     - 61.7
-     - 65.0
-     - 64.8
-     - 64.1
+     - 77.1
+     - 72.8
+     - 72.2
+     - 73.0
+     - 75.6
+     - 75.1
+     - 75.6
    * - OTA1 DC gain, dB
      - 81.9
      - 80.4
@@ -631,36 +700,36 @@ design failures). That case is kept as the row ota2_dc_gain_low_supply
      - 0.991
    * - Non-overlap gap, ns
      - 14.56
-     - 10.17
-     - 6.39
-     - 16.08
-     - 6.86
+     - 10.18
+     - 6.40
+     - 16.10
+     - 6.85
      - 9.24
-     - 9.44
+     - 9.42
    * - Early lead, ns
-     - 8.65
-     - 6.02
-     - 3.77
-     - 9.49
-     - 4.15
-     - 5.46
-     - 5.63
+     - 8.68
+     - 6.05
+     - 3.78
+     - 9.54
+     - 4.17
+     - 5.48
+     - 5.66
    * - Phase width, ns
      - 484.1
      - 488.7
-     - 493.1
-     - 481.6
-     - 492.7
-     - 489.6
+     - 493.0
+     - 481.5
+     - 492.6
+     - 489.5
      - 489.8
    * - Complement skew, ns
-     - 0.088
-     - 0.038
-     - 0.046
-     - 0.151
-     - 0.032
-     - 0.067
-     - 0.035
+     - 0.209
+     - 0.261
+     - 0.193
+     - 0.342 (missed)
+     - 0.196
+     - 0.206
+     - 0.152
    * - Power, uW
      - 208.7
      - 320.9
@@ -702,9 +771,9 @@ design failures). That case is kept as the row ota2_dc_gain_low_supply
      - 0.364
      - 0.401
 
-The gap and the lead are smallest at ff_cold (6.39 and 3.77 ns), where the
-line was tapped, and the phase width is smallest at ss_cold_lowrc (481.6 ns,
-1.6 ns above its limit), because the same line is more than twice as slow
+The gap and the lead are smallest at ff_cold (6.40 and 3.78 ns), where the
+line was tapped, and the phase width is smallest at ss_cold_lowrc (481.5 ns,
+1.5 ns above its limit), because the same line is more than twice as slow
 there.
 
 Benches
@@ -750,6 +819,59 @@ averaged over the 30 periods.
   v1. The part above the band is folded flat into 0 to fs/2. The sampled terms
   of G and C (4 kT u a period at S1) and of C1b (2 kT u a period into B) are
   added.
+
+Loop benches
+~~~~~~~~~~~~
+
+The loop benches hold the clock phases at DC, one phase at a time, and break
+the OTA's loop at its output by double injection. A 1e12 H choke from the
+output to the inverting input sets the operating point and is open from 1 Hz
+up.
+
+ota1_loop closes OTA1's loop through OTA2 in its own integrator, with B, C1b's
+switch into S2, C's switch and the 2 pF ADC load on vout. An earlier version
+held vout on an ideal source. The banks D, E, B, C1a and C1c are the cells of
+cells/capbanks.spice, so a new split reaches the bench without edits. The
+figures below are from one run of each at each corner on 2026-12-25
+(``signoff sim signoff/mulberry.toml ota1_loop --corner CORNER``), on the
+schematic.
+
+.. list-table:: OTA1 loop, worse phase, schematic
+   :header-rows: 1
+
+   * - Corner
+     - vout from OTA2, margin (deg)
+     - vout from OTA2, crossover (MHz)
+     - vout on a source, margin (deg)
+     - vout on a source, crossover (MHz)
+   * - tt
+     - 75.08
+     - 1.88
+     - 63.75
+     - 2.19
+   * - ss_cold
+     - 77.14
+     - 1.47
+     - 67.73
+     - 1.68
+   * - ff_hot
+     - 73.20
+     - 2.45
+     - 59.82
+     - 2.92
+
+The margin grows by 9 to 13 degrees. We measured the impedance at vout once
+in the loaded deck at tt, phase 1, with an AC current into vout (a scratch
+copy of the deck, not a committed bench). It is 0.84 kOhm at +58 degrees at
+1 MHz and 1.22 kOhm at +31 degrees at 2 MHz, so OTA2's closed-loop output is
+inductive near OTA1's crossover, and about a third of E's 3.5 kOhm at 2 MHz.
+E in series with it draws more current from S1 than E alone and is partly
+resistive. The feedback factor through D falls and gains a phase lead, so the
+crossover moves down by about 15% and OTA1's higher poles cost less phase.
+In the same scratch copy no second unity crossing was found up to 1 GHz, and
+the gain margin was about 16 dB at tt and ff_hot. At the seven crossings
+(benches/crossings/corners.toml, same date) the loaded margin is 72.2 degrees
+at worst, at ff_cold.
 
 Layout of the second integrator
 -------------------------------
@@ -1007,8 +1129,8 @@ given with their commands in the Model and Clock generator flow sections.
      - 44 s
    * - nonoverlap
      - 3
-     - 3 (clock generator alone, 0.1 ns steps)
-     - 55 s
+     - 3 (whole macro at rest, 0.1 ns steps)
+     - 126 s (2026-12-25, see Clock generator)
    * - logic
      - one, with two SDF corners
      - 14 in Icarus, no ngspice

@@ -383,3 +383,24 @@ also have cost 45 periods at reltol 1e-4. The code shape now comes from
 OTA1 as a follower at DC over all 64 codes, and b1 moves by (g + c) times
 the change of OTA1's offset. At tt on sample 1 that gives -95.7 uV from
 code 32 to 63, against -94.3 uV from the transient runs.
+
+Complement skew under the macro's own switch load
+-------------------------------------------------
+
+The nonoverlap bench first loaded each phase with four 1/1 um gates and
+20 fF, and read a skew of 0.151 ns in ss_cold. In the macro p2b carries
+8.42 um of PMOS gate, the top level's 30 fF and integ2's extracted tracks,
+about twice that load. With the bench moved into the whole macro at rest, the
+skew is 0.340 ns in ss_cold (p2b rising after p2 falls), against 0.3 ns. A
+complement rises through one 1 um PMOS of its nand2_1. The bench keeps the
+macro's load, and the row stands in the pending list until the complement
+drivers are made stronger.
+
+OTA1's loop with vout on a source
+---------------------------------
+
+ota1_loop held vout on an ideal source. Closing the loop through OTA2 in its
+own integrator raised the worst margin from 59.8 to 73.2 degrees at ff_hot,
+because OTA2's output is inductive near OTA1's crossover (1.22 kOhm at +31
+degrees at 2 MHz, tt) and lowers the feedback factor through D. The bench now
+keeps OTA2, B and the ADC load on vout.

@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # Slow and fast Liberty corners of the specification's ranges
 set corners {slow ss_n40C_1v60 fast ff_n40C_1v95}
 
-# Output load for the timing: four switch gates and 20 fF of wire, as in the nonoverlap bench
+# Output load for the timing: four switch gates and 20 fF of wire, lighter than the macro puts on
+# p1b and p2b
 set output_load_pf 0.036
 set clk_transition_ns 0.8
 
