@@ -860,18 +860,18 @@ schematic.
      - 59.82
      - 2.92
 
-The margin grows by 9 to 13 degrees. We measured the impedance at vout once
-in the loaded deck at tt, phase 1, with an AC current into vout (a scratch
-copy of the deck, not a committed bench). It is 0.84 kOhm at +58 degrees at
-1 MHz and 1.22 kOhm at +31 degrees at 2 MHz, so OTA2's closed-loop output is
-inductive near OTA1's crossover, and about a third of E's 3.5 kOhm at 2 MHz.
-E in series with it draws more current from S1 than E alone and is partly
-resistive. The feedback factor through D falls and gains a phase lead, so the
-crossover moves down by about 15% and OTA1's higher poles cost less phase.
-In the same scratch copy no second unity crossing was found up to 1 GHz, and
-the gain margin was about 16 dB at tt and ff_hot. At the seven crossings
-(benches/crossings/corners.toml, same date) the loaded margin is 72.2 degrees
-at worst, at ff_cold.
+The margin grows by 9 to 13 degrees. We measured the impedance at vout once in
+the loaded deck at tt, phase 1, with an AC current into vout (a scratch copy
+of the deck run with signoff's settings, not a committed bench). It is 0.89
+kOhm at +57 degrees at 1 MHz and 1.26 kOhm at +29 degrees at 2 MHz, so OTA2's
+closed-loop output is inductive near OTA1's crossover, and about a third of
+E's 3.5 kOhm at 2 MHz. E in series with it draws more current from S1 than E
+alone and is partly resistive. The feedback factor through D falls and gains a
+phase lead, so the crossover moves down by about 15% and OTA1's higher poles
+cost less phase. In the same scratch copy no second unity crossing was found
+up to 1 GHz, and the gain margin was 16.9 dB at tt and 16.0 dB at ff_hot. At
+the seven crossings (benches/crossings/corners.toml, same date) the loaded
+margin is 72.2 degrees at worst, at ff_cold.
 
 Layout of the second integrator
 -------------------------------

@@ -401,6 +401,6 @@ OTA1's loop with vout on a source
 
 ota1_loop held vout on an ideal source. Closing the loop through OTA2 in its
 own integrator raised the worst margin from 59.8 to 73.2 degrees at ff_hot,
-because OTA2's output is inductive near OTA1's crossover (1.22 kOhm at +31
+because OTA2's output is inductive near OTA1's crossover (1.26 kOhm at +29
 degrees at 2 MHz, tt) and lowers the feedback factor through D. The bench now
 keeps OTA2, B and the ADC load on vout.
