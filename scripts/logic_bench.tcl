@@ -6,7 +6,8 @@ source [file join $root lib files.tcl]
 # Slow and fast Liberty corners of the specification's ranges
 set corners {slow ss_n40C_1v60 fast ff_n40C_1v95}
 
-# Output load for the timing: four switch gates and 20 fF of wire, as in the nonoverlap bench
+# Output load for the timing: four switch gates and 20 fF of wire, lighter than the macro puts on
+# p1b and p2b
 set output_load_pf 0.036
 set clk_transition_ns 0.8
 
