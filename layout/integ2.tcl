@@ -1,8 +1,27 @@
 # UNIT COUNTS
-set count_c1a 2
-set count_c1b 1
-set count_c1c 13
-set count_b 20
+source [file join [file dirname [file normalize [info script]]] .. lib biquad.tcl]
+foreach {name key} {count_c1a C1a count_c1b C1b count_c1c C1c count_b B} {
+    set $name [dict get $biquad::units $key]
+}
+
+# OTA2 DEVICES
+# OTA2 stands left of the array, next to the s2 exit. The input pair is one
+# four-finger device in ABBA order with a dummy on each side, and so is the
+# mirror. Dummies have every terminal on their bulk. A well of "own" gives a
+# PMOS whose bulk is not vdd its own n-well, spaced from its neighbours'.
+# columns: name, kit device, w, l, nf, strip nets, gate nets, bulk, well
+set ota2_devices {
+    ota_mref              nfet_01v8     4  1 1  {ib2 vss}                              ib2         vss shared
+    ota_tail              nfet_01v8     4  1 2  {vss tail vss}                         ib2         vss shared
+    ota_sink              nfet_01v8     4  1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss shared
+    ota_pair_dummy_left   nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
+    ota_pair              nfet_01v8     7  8 4  {d1 tail d2 tail d1}                   {s2 vcm vcm s2} vss shared
+    ota_pair_dummy_right  nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
+    ota_mirror_dummy_left pfet_01v8_lvt 10 4 1  {vdd vdd}                              vdd         vdd shared
+    ota_mirror            pfet_01v8_lvt 10 4 4  {d1 vdd d2 vdd d1}                     d1          vdd shared
+    ota_mirror_dummy_right pfet_01v8_lvt 10 4 1 {vdd vdd}                              vdd         vdd shared
+    ota_m5                pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd shared
+}
 
 # The plain variant is placed for its area only and is neither wired nor checked.
 set variant [expr {[info exists env(INTEG2_VARIANT)] ? $env(INTEG2_VARIANT) : "pct"}]
@@ -26,6 +45,7 @@ set pitch_y [expr {2 * $plate_y + $gap}]
 set track_pitch 2.0
 set track_w 0.4
 set device_gap 1.6
+set well_gap 1.4           ;# each side of an own n-well, which reaches 0.27 um past the box
 
 proc grid_snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -233,11 +253,16 @@ proc cy {row} {
 # ab lies right of bb and s2, so no ab riser crosses them, because a
 # femtofarad from ab to bb or S2 moves k2 by 8%. The switches stand between
 # the bands, and the lower band feeds them and OTA2, which stands below it.
-set upper_band {bb vcm_guard bt x vss_guard ab}
-set lower_band {
-    vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
-    vdd vss s2 vcm
+set upper_band {s2 bb vcm_guard bt x vss_guard ab}
+set lower_band {vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2}
+
+# every net of OTA2 that has no track yet gets one, ahead of the supplies
+foreach {name device w l nf strip_nets gate_nets bulk well} $ota2_devices {
+    foreach net [concat $strip_nets $gate_nets $bulk] {
+        if {$net ni [concat $upper_band $lower_band {rc vdd vss vcm}]} {lappend lower_band $net}
+    }
 }
+lappend lower_band rc vdd vss vcm
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
 set y $track_top
@@ -298,14 +323,20 @@ proc draw_drops {} {
 
 # Sorts the metal1 groups of a MOS device into source and drain strips,
 # gate pads and the guard ring's right side.
-proc mos_terminals {groups} {
+proc mos_terminals {groups gate_side} {
     set ring [lindex [lsort -real -index 2 $groups] end]
     set others [lsearch -all -inline -not -exact $groups $ring]
-    set top_y [tcl::mathfunc::max {*}[lmap group $others {lindex $group 3}]]
     set pads {}
     set strips {}
+    if {$gate_side eq "top"} {
+        set edge [tcl::mathfunc::max {*}[lmap group $others {lindex $group 3}]]
+        set index 3
+    } else {
+        set edge [tcl::mathfunc::min {*}[lmap group $others {lindex $group 1}]]
+        set index 1
+    }
     foreach group $others {
-        if {abs([lindex $group 3] - $top_y) < 0.01} {lappend pads $group} else {lappend strips $group}
+        if {abs([lindex $group $index] - $edge) < 0.01} {lappend pads $group} else {lappend strips $group}
     }
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $pads] $ring]
 }
@@ -317,12 +348,13 @@ proc centre {group} {
 
 # strip_nets has nf + 1 entries, gate_nets one for every finger or a single net.
 set cursor 0.0
-proc mos {name generator w l nf strip_nets gate_nets bulk} {
+proc mos {name generator w l nf strip_nets gate_nets bulk {gate_side top} {cover 100}} {
     global cursor device_bottom row_top device_gap risers
     set shift 0.0
     while 1 {
         set x [expr {$cursor + 2.5 + $shift}]
-        set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf topc 1 botc 0 viagr 100]
+        set contacts [expr {$gate_side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf {*}$contacts diffcov $cover viasrc $cover viadrn $cover viagr 100]
         lassign $geometry width height groups
         # lift the device under the tracks to keep its risers short
         set lift [grid_snap [expr {$row_top - $device_bottom - $height}]]
@@ -332,8 +364,9 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
             lassign $group a b c d
             list $a [expr {$b + $lift}] $c [expr {$d + $lift}]
         }]
-        lassign [mos_terminals $groups] strips pads ring
+        lassign [mos_terminals $groups $gate_side] strips pads ring
         set planned {}
+        set bars {}
         set pitch [expr {[lindex [centre [lindex $strips 1]] 0] - [lindex [centre [lindex $strips 0]] 0]}]
 
         # source and drain
@@ -352,9 +385,18 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
         if {[llength $gate_nets] == 1} {
             lassign [centre [lindex $pads 0]] first_x pad_y
             set last_x [lindex [centre [lindex $pads end]] 0]
-            set gate_x [expr {[lindex [centre [lindex $strips 0]] 0] - ($pitch < 1.2 ? 1.6 : 0.9)}]
-            rect metal1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$last_x + 0.1}] [expr {$pad_y + 0.115}]
-            lappend planned [list $gate_nets $gate_x $pad_y $gate_x]
+            if {$gate_side eq "bottom" && [llength $pads] == 1} {
+                # A bar under the first strip couples 0.1 fF from the phase
+                # into that strip's net, so the switch gate drops straight
+                # down over the ring, which has no metal1 on this side.
+                set gate_y [expr {$pad_y - 0.5}]
+                lappend bars [list [expr {$first_x - 0.155}] $gate_y [expr {$first_x + 0.155}] $pad_y]
+                lappend planned [list $gate_nets $first_x $gate_y $first_x]
+            } else {
+                set gate_x [expr {[lindex [centre [lindex $strips 0]] 0] - ($pitch < 1.2 ? 1.6 : 0.9)}]
+                lappend bars [list [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$last_x + 0.1}] [expr {$pad_y + 0.115}]]
+                lappend planned [list $gate_nets $gate_x $pad_y $gate_x]
+            }
         } else {
             set index 0
             foreach pad $pads {
@@ -364,10 +406,11 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
             }
         }
 
-        # bulk through the ring's right side
+        # bulk through the ring's right side, at the gates' end
         lassign $ring a b c d
         set rx [expr {($a + $c) / 2.0}]
-        lappend planned [list $bulk $rx [expr {$d - 0.4}] [expr {$rx + 1.0}]]
+        set bulk_y [expr {$gate_side eq "top" ? $d - 0.4 : $b + 0.4}]
+        lappend planned [list $bulk $rx $bulk_y [expr {$rx + 1.0}]]
 
         set clash 0
         foreach item $planned {
@@ -381,30 +424,23 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
         set shift [expr {$shift + 0.5}]
     }
     foreach item $planned {drop_to {*}$item}
+    foreach bar $bars {rect metal1 {*}$bar}
     set right [expr {$x + $width}]
     foreach item $planned {set right [expr {max($right, [lindex $item 3] + 0.5)}]}
     set cursor [expr {$right + $device_gap}]
 }
 
-proc tgate {name a b en enb wn wp} {
-    mos ${name}_n sky130_fd_pr__nfet_01v8_lvt $wn 0.35 1 [list $a $b] $en vss
-    mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd
+proc tgate {name a b en enb wn wp {cover 100}} {
+    mos ${name}_n sky130_fd_pr__nfet_01v8_lvt $wn 0.35 1 [list $a $b] $en vss bottom $cover
+    mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd bottom $cover
 }
 
 # OTA2
-# OTA2 stands left of the array, next to the s2 exit. The input pair is one
-# four-finger device in ABBA order with a dummy on each side, and so is the
-# mirror. Dummies have every terminal on their bulk.
-mos ota_mref sky130_fd_pr__nfet_01v8 4 1 1 {ib2 vss} ib2 vss
-mos ota_tail sky130_fd_pr__nfet_01v8 4 1 2 {vss tail vss} ib2 vss
-mos ota_sink sky130_fd_pr__nfet_01v8 4 1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss
-mos ota_pair_dummy_left sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
-mos ota_pair sky130_fd_pr__nfet_01v8 7 8 4 {d1 tail d2 tail d1} {s2 vcm vcm s2} vss
-mos ota_pair_dummy_right sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
-mos ota_mirror_dummy_left sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
-mos ota_mirror sky130_fd_pr__pfet_01v8_lvt 10 4 4 {d1 vdd d2 vdd d1} d1 vdd
-mos ota_mirror_dummy_right sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
-mos ota_m5 sky130_fd_pr__pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd
+foreach {name device w l nf strip_nets gate_nets bulk well} $ota2_devices {
+    if {$well eq "own"} {set cursor [expr {$cursor + $well_gap}]}
+    mos $name sky130_fd_pr__$device $w $l $nf $strip_nets $gate_nets $bulk
+    if {$well eq "own"} {set cursor [expr {$cursor + $well_gap}]}
+}
 
 # nulling resistor, upright
 set x [expr {$cursor + 1.5}]
@@ -624,11 +660,11 @@ if {$variant ne "plain"} {
 set row_top $switch_top
 # Placed under the array in the order of its exits, so the x, bt and bb
 # tracks stay short and no ab riser meets the bb or s2 track.
-tgate sbs  bb s2  p2e p2eb 0.42 0.42
-tgate sbbr bb vcm p1  p1b  0.42 0.42
-tgate sbtr bt vcm p2  p2b  0.42 0.42
-tgate sbx  bt x   p1e p1eb 0.42 0.42
-tgate sxr  x  vcm p2  p2b  1 2
+tgate sbs  bb s2  p2e p2eb 0.42 0.42 20
+tgate sbbr vcm bb p1  p1b  0.42 0.42 20
+tgate sbtr vcm bt p2  p2b  0.42 0.42
+tgate sbx  bt x   p1e p1eb 0.42 0.42 20
+tgate sxr  vcm x p2  p2b  1 2 20
 tgate sacm ab vcm p2  p2b  1 2
 tgate sav  ab v1  p1  p1b  1 2
 

@@ -1,0 +1,15 @@
+#!/usr/bin/env tclsh
+set root [file join [file dirname [info script]] .. ..]
+source [file join $root lib logscan.tcl]
+source [file join $root lib excursion.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set channel [open [file join $folder run.log] r]
+set text [read $channel]
+close $channel
+
+set read [logscan::figures $text {vout_mean vout_sample vout_previous}]
+set figures [excursion::figures {*}[dict values $read]]
+dict for {name value} $figures {
+    puts "$name = [format %.4f $value]"
+}
