@@ -173,37 +173,26 @@ proc load_top {name} {
 load_top $top
 
 # CAPACITOR ARRAY
-# Site roles on the 8 x 8 grid, row 0 at the bottom next to the tracks: C1b
-# at the centre with C1c on all four sides, C1a on its two right-hand
-# diagonals, the rest of the inner 4 x 4 C1c, B the 6 x 6 ring, dummies
-# outside. Both C1a units share column 4, so ab leaves by one wire.
-proc role {column row side} {
-    global variant
-    set last [expr {$side - 1}]
-    if {$column == 0 || $row == 0 || $column == $last || $row == $last} {return dummy}
-    if {$variant eq "plain"} {
-        global plain_role
-        return $plain_role($column,$row)
-    }
-    if {$column == 1 || $row == 1 || $column == $last - 1 || $row == $last - 1} {return b}
-    if {$column == 3 && $row == 4} {return c1b}
-    if {$column == 4 && ($row == 3 || $row == 5)} {return c1a}
-    return c1c
-}
-
+# Site roles, row 0 at the bottom next to the tracks. The inner block holds
+# C1a, C1b and C1c, B surrounds it, and a ring of dummies surrounds the whole.
+# Every C1b unit has C1c on all four sides and C1a sits on C1b's diagonals,
+# the first two on the right-hand ones, so both share a column and ab leaves
+# by one wire.
 array set bottom_net {c1a ab c1b bb c1c vcm b vout dummy vss}
+array set site_role {}
+proc role {column row} {
+    global site_role
+    return $site_role($column,$row)
+}
 
 set units [expr {$count_c1a + $count_c1b + $count_c1c + $count_b}]
-if {$variant eq "plain"} {
-    set inner [expr {int(ceil(sqrt($units)))}]
-} else {
-    set inner 6
-}
-set side [expr {$inner + 2}]
 
-# plain variant: the input unit at the centre, B filled ring by ring outwards,
-# and the sites left over in the last ring made dummies
 if {$variant eq "plain"} {
+    # the input unit at the centre, B filled ring by ring outwards, and the
+    # sites left over in the last ring made dummies
+    set side [expr {int(ceil(sqrt($units))) + 2}]
+    set columns $side
+    set rows $side
     set middle [expr {$side / 2}]
     set sites {}
     for {set row 1} {$row < $side - 1} {incr row} {
@@ -216,18 +205,117 @@ if {$variant eq "plain"} {
     foreach site [lsort -integer -index 0 $sites] {
         lassign $site ring column row
         if {$ring == 0} {
-            set plain_role($column,$row) c1a
+            set site_role($column,$row) c1a
         } elseif {$left > 0} {
-            set plain_role($column,$row) b
+            set site_role($column,$row) b
             incr left -1
         } else {
-            set plain_role($column,$row) dummy
+            set site_role($column,$row) dummy
         }
     }
-    for {set index 0} {$index < $side} {incr index} {
-        foreach {column row} [list $index 0 $index [expr {$side - 1}] 0 $index [expr {$side - 1}] $index] {
-            set plain_role($column,$row) dummy
+} else {
+    # inner block: the squarest rectangle that C1a + C1b + C1c fill exactly
+    set inner [expr {$count_c1a + $count_c1b + $count_c1c}]
+    set inner_w 0
+    for {set height 1} {$height * $height <= $inner} {incr height} {
+        if {$inner % $height == 0} {
+            set inner_h $height
+            set inner_w [expr {$inner / $height}]
         }
+    }
+    if {$inner_h < 3 || $inner_w > 2 * $inner_h} {
+        error "no inner block of at least 3 rows and aspect 2 holds $inner units"
+    }
+
+    # B: the smallest rectangle around it, at least one site deep on every side
+    set best {}
+    for {set width [expr {$inner_w + 2}]} {$width <= $inner_w + 2 + $count_b} {incr width} {
+        for {set height [expr {$inner_h + 2}]} {$height <= $inner_h + 2 + $count_b} {incr height} {
+            if {$width * $height - $inner < $count_b} continue
+            set key [list [expr {$width * $height}] [expr {abs($width - $height)}] $width $height]
+            if {$best eq "" || [lindex $key 0] < [lindex $best 0] ||
+                ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
+                set best $key
+            }
+            break
+        }
+    }
+    lassign $best - - b_w b_h
+    set columns [expr {$b_w + 2}]
+    set rows [expr {$b_h + 2}]
+    set b_c0 1
+    set b_r0 1
+    set b_c1 [expr {$b_w}]
+    set b_r1 [expr {$b_h}]
+    set inner_c0 [expr {1 + ($b_w - $inner_w) / 2}]
+    set inner_r0 [expr {1 + ($b_h - $inner_h) / 2}]
+    set inner_c1 [expr {$inner_c0 + $inner_w - 1}]
+    set inner_r1 [expr {$inner_r0 + $inner_h - 1}]
+
+    # B fills the sites nearest the inner block, and what is left is dummy
+    set sites {}
+    for {set row 1} {$row <= $b_r1} {incr row} {
+        for {set column 1} {$column <= $b_c1} {incr column} {
+            if {$column >= $inner_c0 && $column <= $inner_c1 && $row >= $inner_r0 && $row <= $inner_r1} {
+                set site_role($column,$row) c1c
+                continue
+            }
+            set distance [expr {max($inner_c0 - $column, $column - $inner_c1, 0) +
+                max($inner_r0 - $row, $row - $inner_r1, 0)}]
+            lappend sites [list $distance $column $row]
+        }
+    }
+    set left $count_b
+    foreach site [lsort -integer -index 0 $sites] {
+        lassign $site distance column row
+        set site_role($column,$row) [expr {[incr left -1] >= 0 ? "b" : "dummy"}]
+    }
+
+    # C1b on the inner block's middle row from its second column, every
+    # other site, then on the rows below, never beside another C1b
+    set c1b_sites {}
+    set middle_row [expr {$inner_r0 + $inner_h / 2}]
+    for {set row $middle_row} {$row > $inner_r0 && [llength $c1b_sites] < $count_c1b} {incr row -1} {
+        for {set column [expr {$inner_c0 + 1}]} {$column < $inner_c1 && [llength $c1b_sites] < $count_c1b} {incr column} {
+            set free 1
+            foreach {dc dr} {1 0 -1 0 0 1 0 -1} {
+                if {[lsearch -exact $c1b_sites [list [expr {$column + $dc}] [expr {$row + $dr}]]] >= 0} {set free 0}
+            }
+            if {$free} {
+                lappend c1b_sites [list $column $row]
+                set site_role($column,$row) c1b
+            }
+        }
+    }
+    if {[llength $c1b_sites] < $count_c1b} {error "the inner block has no room for $count_c1b C1b units"}
+    lassign [lindex $c1b_sites 0] c1b_column c1b_row
+
+    # C1a on the diagonals of C1b, on no C1b's side
+    set c1a_sites {}
+    foreach site $c1b_sites {
+        lassign $site column row
+        foreach {dc dr} {1 -1 1 1 -1 -1 -1 1} {
+            set c [expr {$column + $dc}]
+            set r [expr {$row + $dr}]
+            if {[llength $c1a_sites] == $count_c1a || $c < $inner_c0 || $c > $inner_c1 ||
+                $r < $inner_r0 || $r > $inner_r1 || $site_role($c,$r) ne "c1c"} continue
+            set beside 0
+            foreach {ec er} {1 0 -1 0 0 1 0 -1} {
+                if {[info exists site_role([expr {$c + $ec}],[expr {$r + $er}])] &&
+                    $site_role([expr {$c + $ec}],[expr {$r + $er}]) eq "c1b"} {set beside 1}
+            }
+            if {!$beside} {
+                lappend c1a_sites [list $c $r]
+                set site_role($c,$r) c1a
+            }
+        }
+    }
+    if {[llength $c1a_sites] < $count_c1a} {error "the inner block has no room for $count_c1a C1a units"}
+}
+
+for {set index 0} {$index < max($columns, $rows)} {incr index} {
+    foreach {column row} [list $index 0 $index [expr {$rows - 1}] 0 $index [expr {$columns - 1}] $index] {
+        if {$column < $columns && $row < $rows} {set site_role($column,$row) dummy}
     }
 }
 
@@ -481,9 +569,9 @@ set array_x0 [expr {$cursor + $plate_x + 1.0}]
 
 array set placed {}
 foreach kind {c1a c1b c1c b dummy} {set placed($kind) 0}
-for {set row 0} {$row < $side} {incr row} {
-    for {set column 0} {$column < $side} {incr column} {
-        set kind [role $column $row $side]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set kind [role $column $row]
         incr placed($kind)
         place cap_${column}_$row [expr {[cx $column] - $plate_x}] [expr {[cy $row] - $plate_y}] \
             sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w nx 1 ny 1
@@ -494,7 +582,7 @@ foreach {kind wanted} [list c1a $count_c1a c1b $count_c1b c1c $count_c1c b $coun
         error "array holds $placed($kind) units of $kind, the counts ask for $wanted"
     }
 }
-puts "ARRAY $side x $side sites, $placed(dummy) dummies"
+puts "ARRAY $columns x $rows sites, $placed(dummy) dummies"
 
 if {$variant ne "plain"} {
 
@@ -513,14 +601,14 @@ if {$variant ne "plain"} {
             rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
         }
     }
-    # every tab of the square ring of sites from low to high, both ways
-    proc ring_tabs {low high} {
-        for {set column $low} {$column <= $high} {incr column} {
-            tab $column $low down
-            tab $column $high up
+    # every tab of the ring of sites with these corners, both ways
+    proc ring_tabs {left bottom right top} {
+        for {set column $left} {$column <= $right} {incr column} {
+            tab $column $bottom down
+            tab $column $top up
         }
-        for {set row $low} {$row <= $high} {incr row} {
-            foreach column [list $low $high] {
+        for {set row $bottom} {$row <= $top} {incr row} {
+            foreach column [list $left $right] {
                 tab $column $row up
                 tab $column $row down
             }
@@ -534,39 +622,44 @@ if {$variant ne "plain"} {
 
     # x over the inner block. Bars run only in the two inner channels, away
     # from the B plates, and none runs in the channel under C1b.
-    for {set row 2} {$row <= 5} {incr row} {
-        for {set column 2} {$column <= 5} {incr column} {
-            if {[role $column $row $side] eq "c1b"} continue
-            if {$row < 5 && !($column == 3 && $row == 3)} {tab $column $row up}
-            if {$row > 2} {tab $column $row down}
+    for {set row $inner_r0} {$row <= $inner_r1} {incr row} {
+        for {set column $inner_c0} {$column <= $inner_c1} {incr column} {
+            if {[role $column $row] eq "c1b"} continue
+            if {$row < $inner_r1 && !($column == $c1b_column && $row == $c1b_row - 1)} {tab $column $row up}
+            if {$row > $inner_r0} {tab $column $row down}
         }
     }
-    foreach below {2 4} {bar metal4 $below 2 5}
+    for {set below $inner_r0} {$below < $inner_r1} {incr below 2} {
+        bar metal4 $below $inner_c0 $inner_c1
+    }
 
     # s2 around the B ring
-    ring_tabs 1 6
+    set ab_column [expr {$c1b_column + 1}]
+    ring_tabs $b_c0 $b_r0 $b_c1 $b_r1
     # The lower bar is cut where ab passes under it, because a femtofarad from
     # ab to S2 moves k2 by 8%. Each half still reaches a side of the ring.
-    set y [expr {[cy 0] + $channel_half}]
-    rect metal4 [expr {[cx 1] - 2.5}] [expr {$y - 0.5}] [expr {[cx 4] + 0.05}] [expr {$y + 0.5}]
-    rect metal4 [expr {[cx 4] + 2.45}] [expr {$y - 0.5}] [expr {[cx 6] - 0.5}] [expr {$y + 0.5}]
-    bar metal4 6 1 6
+    set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
+    rect metal4 [expr {[cx $b_c0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $ab_column] + 0.05}] [expr {$y + 0.5}]
+    rect metal4 [expr {[cx $ab_column] + 2.45}] [expr {$y - 0.5}] [expr {[cx $b_c1] - 0.5}] [expr {$y + 0.5}]
+    bar metal4 $b_r1 $b_c0 $b_c1
 
     # dummies
-    ring_tabs 0 7
-    bar metal4 -1 0 7
-    bar metal4 7 0 7
+    set last_column [expr {$columns - 1}]
+    set last_row [expr {$rows - 1}]
+    ring_tabs 0 0 $last_column $last_row
+    bar metal4 -1 0 $last_column
+    bar metal4 $last_row 0 $last_column
 
     # BOTTOM PLATES
     # Metal3 links join neighbouring units whose bottom plates share a net.
-    for {set row 0} {$row < $side} {incr row} {
-        for {set column 0} {$column < $side} {incr column} {
-            set net $bottom_net([role $column $row $side])
-            if {$column + 1 < $side && $bottom_net([role [expr {$column + 1}] $row $side]) eq $net} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set net $bottom_net([role $column $row])
+            if {$column + 1 < $columns && $bottom_net([role [expr {$column + 1}] $row]) eq $net} {
                 rect metal3 [expr {[cx $column] + $plate_x - 0.1}] [expr {[cy $row] - 1.0}] \
                     [expr {[cx [expr {$column + 1}]] - $plate_x + 0.1}] [expr {[cy $row] + 1.0}]
             }
-            if {$row + 1 < $side && $bottom_net([role $column [expr {$row + 1}] $side]) eq $net} {
+            if {$row + 1 < $rows && $bottom_net([role $column [expr {$row + 1}]]) eq $net} {
                 rect metal3 [expr {[cx $column] + 0.5}] [expr {[cy $row] + $plate_y - 0.1}] \
                     [expr {[cx $column] + 2.5}] [expr {[cy [expr {$row + 1}]] - $plate_y + 0.1}]
             }
@@ -575,8 +668,10 @@ if {$variant ne "plain"} {
 
     # EXITS
     # Every net leaves the array southwards on metal2 under the bottom plates,
-    # which shield it from the top plates. bt and bb take column 3, ab columns
-    # 2 and 4, x and vcm column 5, so the ab and x wires stay clear of C1b and S2.
+    # which shield it from the top plates. bt and bb take C1b's column, ab the
+    # next, x and vcm the inner block's last, so the ab and x wires stay clear
+    # of C1b and S2. Only the first C1b unit and the C1a pair beside it are
+    # wired to the exits.
     set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
     set exits {}
     proc exit_down {net x y} {
@@ -591,48 +686,49 @@ if {$variant ne "plain"} {
     }
 
     # bt and bb: from C1b into the channel below it, 6 um apart
-    set y [expr {[cy 3] + $channel_half}]
-    set x [cx 3]
-    rect metal4 [expr {$x - 3.5}] [expr {[cy 4] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
+    set y [expr {[cy [expr {$c1b_row - 1}]] + $channel_half}]
+    set x [cx $c1b_column]
+    rect metal4 [expr {$x - 3.5}] [expr {[cy $c1b_row] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
     via3 [expr {$x - 2.5}] $y
     exit_down bt [expr {$x - 2.5}] $y
-    rect metal3 [expr {$x + 3.0}] [cy 4] [expr {$x + 4.0}] [expr {$y - 0.3}]
+    rect metal3 [expr {$x + 3.0}] [cy $c1b_row] [expr {$x + 4.0}] [expr {$y - 0.3}]
     exit_down bb [expr {$x + 3.5}] $y
 
-    # ab: one wire down column 4 collects both C1a units
-    set y [expr {[cy 4] + $channel_half}]
-    plate_tab 4 5 [expr {$y - 0.3}]
-    exit_down ab [expr {[cx 4] + 1.25}] $y
-    set y [expr {[cy 2] + $channel_half}]
-    plate_tab 4 3 [expr {$y - 0.3}]
-    via2 [expr {[cx 4] + 1.25}] $y
+    # ab: one wire down the column right of C1b collects both C1a units
+    set y [expr {[cy $c1b_row] + $channel_half}]
+    plate_tab $ab_column [expr {$c1b_row + 1}] [expr {$y - 0.3}]
+    exit_down ab [expr {[cx $ab_column] + 1.25}] $y
+    set y [expr {[cy [expr {$c1b_row - 2}]] + $channel_half}]
+    plate_tab $ab_column [expr {$c1b_row - 1}] [expr {$y - 0.3}]
+    via2 [expr {[cx $ab_column] + 1.25}] $y
 
     # x from the lower bar, vcm from the C1c unit below it
-    via3 [expr {[cx 5] - 1.5}] $y
-    exit_down x [expr {[cx 5] - 1.5}] $y
-    set y [expr {[cy 1] + $channel_half}]
-    plate_tab 5 2 [expr {$y - 0.3}]
-    exit_down vcm [expr {[cx 5] + 1.25}] $y
+    set y [expr {[cy $inner_r0] + $channel_half}]
+    via3 [expr {[cx $inner_c1] - 1.5}] $y
+    exit_down x [expr {[cx $inner_c1] - 1.5}] $y
+    set y [expr {[cy [expr {$inner_r0 - 1}]] + $channel_half}]
+    plate_tab $inner_c1 $inner_r0 [expr {$y - 0.3}]
+    exit_down vcm [expr {[cx $inner_c1] + 1.25}] $y
 
     # s2 leaves on the left, where OTA2 and the C1b switch sit
-    set y [expr {[cy 0] + $channel_half}]
-    via3 [expr {[cx 1] - 1.5}] $y
-    exit_down s2 [expr {[cx 1] - 1.5}] $y
-    plate_tab 6 1 [expr {$y - 0.3}]
-    exit_down vout [expr {[cx 6] + 1.25}] $y
+    set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
+    via3 [expr {[cx $b_c0] - 1.5}] $y
+    exit_down s2 [expr {[cx $b_c0] - 1.5}] $y
+    plate_tab $b_c1 $b_r0 [expr {$y - 0.3}]
+    exit_down vout [expr {[cx $b_c1] + 1.25}] $y
 
     # vcm guard frame on metal4 in the channels between the inner block and
     # the B ring. It takes the fringe field between the C1c and B top plates,
     # which would otherwise couple x to S2.
-    set low_y [expr {[cy 1] + $channel_half}]
-    set high_y [expr {[cy 5] + $channel_half}]
-    set left_x [expr {[cx 1] + $pitch_x / 2.0}]
-    set right_x [expr {[cx 5] + $pitch_x / 2.0}]
+    set low_y [expr {[cy [expr {$inner_r0 - 1}]] + $channel_half}]
+    set high_y [expr {[cy $inner_r1] + $channel_half}]
+    set left_x [expr {[cx [expr {$inner_c0 - 1}]] + $pitch_x / 2.0}]
+    set right_x [expr {[cx $inner_c1] + $pitch_x / 2.0}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$low_y + 0.5}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$high_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$left_x + 0.5}] [expr {$high_y + 0.5}]
     rect metal4 [expr {$right_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
-    via3 [expr {[cx 5] + 1.25}] $low_y
+    via3 [expr {[cx $inner_c1] + 1.25}] $low_y
 
     # dummies: both plates tied, then to vss
     set y [expr {[cy 0] - $channel_half}]
@@ -711,7 +807,7 @@ set site_x [expr {2 * $plate_x + $gap}]
 set site_y [expr {2 * $plate_y + $gap}]
 set site [expr {$site_x * $site_y}]
 puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y $site]
-puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$side * $side}] [expr {$side * $side * $site}]]
+puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$columns * $rows}] [expr {$columns * $rows * $site}]]
 
 # Whole-biquad capacitor area at this site pitch, dummies left out. The plain
 # F-type count is the range of the design review, finding 9.

@@ -11,6 +11,9 @@ namespace eval coupling {
 proc coupling::value {token} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     set token [string tolower $token]
+    if {$token in {nan inf -inf +inf}} {
+        error "'$token' is not a capacitance"
+    }
     if {[string is double -strict $token]} {
         return [expr {double($token)}]
     }
@@ -73,6 +76,9 @@ proc coupling::parse {text} {
             continue
         }
         set plain [lsearch -all -inline -not -glob $words *=*]
+        if {[string first [string index $first 0] cdefghijklmqrsvwxyzab] < 0} {
+            error "line cannot be read: '$line'"
+        }
         if {[string index $first 0] eq "c"} {
             if {[llength $plain] < 4} {
                 error "capacitor line cannot be read: '$line'"

@@ -11,7 +11,8 @@ namespace eval excursion {
 # values in V. A run that is not at rest shows as drift.
 proc excursion::figures {mean sample previous} {
     foreach value [list $mean $sample $previous] {
-        if {![string is double -strict $value]} {
+        # Tcl reads nan and inf as doubles, so a finite value is asked for too
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
             error "'$value' is not a number"
         }
     }

@@ -9,7 +9,7 @@ set text [read $channel]
 close $channel
 
 set read [logscan::figures $text {vout_mean vout_sample vout_previous}]
-set figures [excursion::figures {*}[dict values $read]]
+set figures [excursion::figures [dict get $read vout_mean] [dict get $read vout_sample] [dict get $read vout_previous]]
 dict for {name value} $figures {
     puts "$name = [format %.4f $value]"
 }
