@@ -172,8 +172,8 @@ no dummies, take 51,302 um2 (422 units). A plain E-type Fleischer-Laker
 design of the same response needs 547 units (66,499 um2) and a plain F-type
 one 322 to 341 units (39,145 to 41,455 um2). The partial charge transfer
 saves 23% of capacitor area against the plain E-type design and needs 24 to
-31% more than the plain F-type one. The drawn second integrator is 342.1 x
-187.3 um (64,086 um2), against 407.7 x 257.6 um (105,007 um2) for a plain
+31% more than the plain F-type one. The drawn second integrator is 351.6 x
+187.3 um (65,865 um2), against 407.7 x 257.6 um (105,007 um2) for a plain
 integrator of the same coefficient placed by the same script (`make layout`
 and `make layout-plain`, drawn layout, as recorded in the design note's
 Area section).

@@ -760,9 +760,14 @@ generators) for every capacitor unit, switch and OTA2 device, wires them,
 labels every port on metal2 in the top cell, and writes
 build/layout/integ2.gds. Nothing it writes is committed.
 
-The unit counts are variables at the top of the script (C1a 2, C1b 1, C1c
-13, B 20). The capacitor array is an 8 x 8 grid of 6.92 um cap_mim_m3_1
-units on an 11.78 x 10.32 um site, with rows counted from the bottom:
+The script reads the unit counts from lib/biquad.tcl (C1a 2, C1b 1, C1c 13,
+B 20), the same place that the bank generator and the bench scripts read. The
+inner block is the squarest rectangle that C1a, C1b and C1c fill exactly, B
+takes the smallest rectangle around it that holds it, and a ring of dummies
+surrounds the whole. C1b units go on the inner block's middle row with C1c on
+all four sides, and C1a units on C1b's diagonals. With the present counts the
+array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an 11.78 x 10.32 um
+site, with rows counted from the bottom:
 
 ::
 
@@ -791,14 +796,32 @@ units on an 11.78 x 10.32 um site, with rows counted from the bottom:
 - The s2 bar under the B ring is cut where the ab wire passes under it. Each
   half still reaches a side of the ring.
 - Metal2 tracks, one a net, run in two bands under the array. The upper band
-  holds bb, bt, x and ab with vcm and vss guards between them, the switches
-  stand under it, and the lower band feeds the switches and OTA2. Terminals
-  reach their tracks on metal3 risers.
-- OTA2 stands left of the array, next to the s2 exit. Its input pair is one
+  holds s2, bb, bt, x and ab with vcm and vss guards between them, the
+  switches stand under it, and the lower band holds the phases and feeds the
+  switches and OTA2. Terminals reach their tracks on metal3 risers, so no
+  phase riser crosses the upper band.
+- Every switch takes its gate contact on the bottom, the side of the phase
+  tracks, and its gate drops straight down from the contact. The switches on
+  s2, x and bb are drawn with 20% of their source and drain covered by
+  contacts and metal1, because a full-width metal1 strip beside the gate
+  carries most of the gate's coupling into that node (0.055 fF against 0.014
+  fF for the 2/0.35 um PMOS of the x reset, extracted alone).
+- OTA2 stands left of the array, next to the s2 exit. It is drawn from one
+  device table (name, kit device, w, l, nf, strip nets, gate nets, bulk and
+  well), and every net of the table that has no track gets one in the lower
+  band. A PMOS whose bulk is not vdd is marked "own" and gets its own n-well,
+  spaced 1.4 um further from each neighbour. Its input pair is one
   four-finger device in ABBA order and its mirror likewise, each with a
   dummy device on either side whose terminals all sit on its bulk. The
   compensation capacitor is one 40 x 40 um cap_mim_m3_1, for which the
   script lifts the generator's 30 um limit.
+
+For the split C1a 3, C1b 3, C1c 18, B 60 (lib/biquad.tcl edited for one
+build, not committed) the script placed a 14 x 9 grid (6 x 4 inner block, B
+in 12 x 7, 42 dummies, 396.0 x 197.6 um) with zero Magic DRC errors. Only
+the first C1b unit and the C1a pair beside it are wired to the exits, so a
+split with more than one C1b unit still needs its wiring before it can pass
+LVS.
 
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
 three corners and one row, coefficient_extracted, which runs integ2_coeff on
@@ -849,11 +872,135 @@ unit and leaves the ratios alone, so it is listed apart.
      - 0.40 fF
      - 1% per fF
    * - bt to bb
-     - 5.52 fF, of which about 5.3 fF is C1b's own unit term
+     - 5.60 fF, of which about 5.3 fF is C1b's own unit term
      - 1% per fF
    * - ab to x
-     - 11.65 fF, of which about 10.6 fF is the two C1a units' own term
+     - 11.67 fF, of which about 10.6 fF is the two C1a units' own term
      - 0.5% per fF
+
+Phase coupling and excursion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A phase edge couples charge into S2 that B hands on to vout, and the
+charge nets to zero over a period, so the coefficient row never sees it. In
+the first drawing p1 and p2eb each coupled 0.53 fF into S2, and vout stood
+0.83 mV lower in p1, where the ADC samples it, than in p2. The phase tracks
+now lie in the lower band, the summing nodes in the upper band behind the
+vcm and vss guards, and the switch gates are driven from the phase side.
+
+The command bench coupling (benches/post/coupling.tcl on lib/coupling.tcl)
+reads every capacitor of the extracted netlist and sums each phase's
+capacitance into s2, x and bb. A capacitor line that it cannot read is an
+error. The rows phase_coupling_s2 and phase_coupling_x of signoff/integ2.toml
+hold the largest phase into each node within 0.05 fF. The figures below are
+from the extracted layout (`signoff extract signoff/integ2.toml integ2`,
+2026-12-25), before on the first drawing and after on the present one. A
+phase missing from the table couples nothing into the three nodes.
+
+.. list-table:: Phase coupling from the extracted netlist, fF
+   :header-rows: 1
+
+   * - Phase
+     - s2 before
+     - s2 after
+     - x before
+     - x after
+     - bb before
+     - bb after
+   * - p1
+     - 0.537
+     - 0
+     - 0
+     - 0.009
+     - 0.207
+     - 0.028
+   * - p1b
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.203
+     - 0.027
+   * - p1e
+     - 0
+     - 0
+     - 0.025
+     - 0.028
+     - 0
+     - 0
+   * - p1eb
+     - 0
+     - 0
+     - 0.026
+     - 0.027
+     - 0
+     - 0
+   * - p2
+     - 0
+     - 0
+     - 0.230
+     - 0.028
+     - 0
+     - 0
+   * - p2b
+     - 0
+     - 0
+     - 0.289
+     - 0.033
+     - 0
+     - 0
+   * - p2e
+     - 0.020
+     - 0.028
+     - 0
+     - 0
+     - 0.203
+     - 0.028
+   * - p2eb
+     - 0.532
+     - 0.027
+     - 0
+     - 0
+     - 0.203
+     - 0.027
+
+What is left comes from the switches whose own terminal is the node (sbs on
+s2, sbx and sxr on x, sbbr and sbs on bb), between the gate and the metal of
+that terminal. The model's own gate overlap is not in these figures.
+
+The bench excursion (benches/excursion.sp) holds vin at vcm and the trim at
+code 32, starts at rest by the 30-period shooting step, and reads vout's
+average over the period from 2 to 3 us less its value 5 ns before p1e falls,
+where the ADC samples. The row output_excursion of signoff/mulberry.toml
+holds it within +-0.1 mV at every corner. The runs are `signoff sim
+signoff/mulberry.toml excursion --corner CORNER` on 2026-12-25, with the
+extracted integ2 and every other block from its schematic, before with the
+first drawing in build/layout/integ2.gds and after with the present one.
+
+.. list-table:: Excursion at rest, extracted integ2
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - Limit
+   * - tt
+     - +0.419 mV
+     - -0.027 mV
+     - +-0.1 mV
+   * - ss_cold
+     - +0.330 mV
+     - -0.025 mV
+     - +-0.1 mV
+   * - ff_hot
+     - +0.524 mV
+     - -0.035 mV
+     - +-0.1 mV
+
+The tt figure before matches the 0.41 mV that the trim_step deck read
+between the period average and the p1 value. Each run costs 92 to 109 s of
+ngspice CPU (a 41-period run for the shooting step, then 3 periods), read from
+the process while other simulations kept most cores busy.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
@@ -918,12 +1065,12 @@ wired nor checked.
      - Whole cell
    * - PCT second integrator (2 + 1 + 13 + 20 units, 28 dummies)
      - 64 sites, 7,780 um2
-     - 342.1 x 187.3 um, 64,086 um2
+     - 351.6 x 187.3 um, 65,865 um2
    * - Plain second integrator (1 + 160 units, 64 dummies), placed only
      - 225 sites, 27,353 um2
      - 407.7 x 257.6 um, 105,007 um2
 
-The PCT array takes 28% of the plain one's area, and the whole cell 61%.
+The PCT array takes 28% of the plain one's area, and the whole cell 63%.
 The switch set and OTA2 are the same in both, so the cell figures favour the
 plain design slightly, because a plain integrator needs only four switches.
 
@@ -997,6 +1144,10 @@ given with their commands in the Model and Clock generator flow sections.
      - 3
      - 2 x 41
      - 70 s
+   * - excursion
+     - 3
+     - 41 + 3, with the extracted integ2
+     - 93 s (read from the process)
    * - power
      - tt
      - 30

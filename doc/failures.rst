@@ -383,3 +383,20 @@ also have cost 45 periods at reltol 1e-4. The code shape now comes from
 OTA1 as a follower at DC over all 64 codes, and b1 moves by (g + c) times
 the change of OTA1's offset. At tt on sample 1 that gives -95.7 uV from
 code 32 to 63, against -94.3 uV from the transient runs.
+
+Clock phases moving vout within the period
+------------------------------------------
+
+In the first drawing of integ2, p1 and p2eb each coupled 0.53 fF into S2 in
+the extracted netlist. The s2 track ran in the lower band among the phase
+tracks, and the switch gates took their contacts on the top, so their gate
+bars and risers passed the summing-node terminals. Each 1.8 V edge put about
+0.96 fC into B and stepped vout by about 0.48 mV. The charge nets to zero
+over a period, so the coefficient row passed, but the trim_step deck at tt,
+code 32, read vout 0.83 mV lower in p1 than in p2, and the excursion bench
+read the period average 0.42 mV above the ADC's sample (0.33 mV at ss_cold,
+0.52 mV at ff_hot). The s2 track now lies in the upper band with bb, bt, x
+and ab behind the vcm and vss guards, the switch gates are driven from the
+phase side, and the switches on s2, x and bb carry contacts and metal1 over
+20% of their source and drain. The largest phase now couples 0.028 fF into
+S2 and 0.033 fF into x, and the excursion reads -0.025 to -0.035 mV.
