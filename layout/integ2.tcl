@@ -474,9 +474,9 @@ proc mos {name generator w l nf strip_nets gate_nets bulk {gate_side top} {cover
             lassign [centre [lindex $pads 0]] first_x pad_y
             set last_x [lindex [centre [lindex $pads end]] 0]
             if {$gate_side eq "bottom" && [llength $pads] == 1} {
-                # A bar under the first strip couples 0.1 fF from the phase
-                # into that strip's net, so the switch gate drops straight
-                # down over the ring, which has no metal1 on this side.
+                # A bar under the first strip would run beside that strip's
+                # terminal, so the switch gate drops straight down over the
+                # ring, which has no metal1 on this side.
                 set gate_y [expr {$pad_y - 0.5}]
                 lappend bars [list [expr {$first_x - 0.155}] $gate_y [expr {$first_x + 0.155}] $pad_y]
                 lappend planned [list $gate_nets $first_x $gate_y $first_x]
@@ -755,7 +755,10 @@ if {$variant ne "plain"} {
 # SWITCHES
 set row_top $switch_top
 # Placed under the array in the order of its exits, so the x, bt and bb
-# tracks stay short and no ab riser meets the bb or s2 track.
+# tracks stay short and no ab riser meets the bb or s2 track. The switches on
+# s2, x and bb have 20% of their source and drain under contacts and metal1,
+# because a full-width metal1 strip beside the gate carries most of the
+# phase's coupling into the node.
 tgate sbs  bb s2  p2e p2eb 0.42 0.42 20
 tgate sbbr vcm bb p1  p1b  0.42 0.42 20
 tgate sbtr vcm bt p2  p2b  0.42 0.42
