@@ -821,7 +821,9 @@ build, not committed) the script placed a 14 x 9 grid (6 x 4 inner block, B
 in 12 x 7, 42 dummies, 396.0 x 197.6 um) with zero Magic DRC errors. Only
 the first C1b unit and the C1a pair beside it are wired to the exits, so a
 split with more than one C1b unit still needs its wiring before it can pass
-LVS.
+LVS. A build with two 10/1 um pfet_01v8_lvt pairs added to the table as
+"own", bulk on tail, not committed, placed with zero Magic DRC errors, and
+Magic's flat extraction gave both their bulk on tail, apart from vdd.
 
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
 three corners and one row, coefficient_extracted, which runs integ2_coeff on
