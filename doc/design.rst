@@ -826,9 +826,17 @@ LVS. A build with two 10/1 um pfet_01v8_lvt pairs added to the table as
 Magic's flat extraction gave both their bulk on tail, apart from vdd.
 
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
-three corners and one row, coefficient_extracted, which runs integ2_coeff on
-the extracted netlist. `signoff run signoff/integ2.toml --only
-lock,drc,lvs,pex,faults` passed on the final layout: zero DRC errors in the
+three corners and three rows: coefficient_extracted, which runs integ2_coeff
+on the extracted netlist, and the two phase-coupling rows below. The whole
+`signoff run signoff/integ2.toml -j 1` on the shielded layout (2026-12-25,
+build/signoff/integ2) passed: zero DRC errors, an LVS match of 60 devices
+and 14 ports, 1061 fF of extracted wiring, an area of 65,846 um2, and the
+dummy-ring fault caught by LVS. Its integ2_coeff figures on the extracted
+layout were 0.133% at tt (k2 = 0.0062417), 0.201% at ss_cold (0.0062374)
+and 0.216% at ff_hot (0.0062365), all low, against 1.0%.
+
+The earlier layout without the shielding passed `signoff run
+signoff/integ2.toml --only lock,drc,lvs,pex,faults` with zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and
 1079 fF of extracted wiring (integ2.wiring_fF). signoff/mulberry.toml lists
 integ2 with the same layout key, so every bench that includes integ2
@@ -1006,6 +1014,9 @@ the process while other simulations kept most cores busy.
 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
+
+The table holds the runs on the first drawing. The shielded layout's
+integ2_coeff figures are given with its sign-off run above.
 
 .. list-table:: Second integrator, schematic against extracted layout
    :header-rows: 1
