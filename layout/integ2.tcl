@@ -1,8 +1,27 @@
 # UNIT COUNTS
-set count_c1a 2
-set count_c1b 1
-set count_c1c 13
-set count_b 20
+source [file join [file dirname [file normalize [info script]]] .. lib biquad.tcl]
+foreach {name key} {count_c1a C1a count_c1b C1b count_c1c C1c count_b B} {
+    set $name [dict get $biquad::units $key]
+}
+
+# OTA2 DEVICES
+# OTA2 stands left of the array, next to the s2 exit. The input pair is one
+# four-finger device in ABBA order with a dummy on each side, and so is the
+# mirror. Dummies have every terminal on their bulk. A well of "own" gives a
+# PMOS whose bulk is not vdd its own n-well, spaced from its neighbours'.
+# columns: name, kit device, w, l, nf, strip nets, gate nets, bulk, well
+set ota2_devices {
+    ota_mref              nfet_01v8     4  1 1  {ib2 vss}                              ib2         vss shared
+    ota_tail              nfet_01v8     4  1 2  {vss tail vss}                         ib2         vss shared
+    ota_sink              nfet_01v8     4  1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss shared
+    ota_pair_dummy_left   nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
+    ota_pair              nfet_01v8     7  8 4  {d1 tail d2 tail d1}                   {s2 vcm vcm s2} vss shared
+    ota_pair_dummy_right  nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
+    ota_mirror_dummy_left pfet_01v8_lvt 10 4 1  {vdd vdd}                              vdd         vdd shared
+    ota_mirror            pfet_01v8_lvt 10 4 4  {d1 vdd d2 vdd d1}                     d1          vdd shared
+    ota_mirror_dummy_right pfet_01v8_lvt 10 4 1 {vdd vdd}                              vdd         vdd shared
+    ota_m5                pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd shared
+}
 
 # The plain variant is placed for its area only and is neither wired nor checked.
 set variant [expr {[info exists env(INTEG2_VARIANT)] ? $env(INTEG2_VARIANT) : "pct"}]
@@ -26,6 +45,7 @@ set pitch_y [expr {2 * $plate_y + $gap}]
 set track_pitch 2.0
 set track_w 0.4
 set device_gap 1.6
+set well_gap 1.4           ;# each side of an own n-well, which reaches 0.27 um past the box
 
 proc grid_snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -153,37 +173,26 @@ proc load_top {name} {
 load_top $top
 
 # CAPACITOR ARRAY
-# Site roles on the 8 x 8 grid, row 0 at the bottom next to the tracks: C1b
-# at the centre with C1c on all four sides, C1a on its two right-hand
-# diagonals, the rest of the inner 4 x 4 C1c, B the 6 x 6 ring, dummies
-# outside. Both C1a units share column 4, so ab leaves by one wire.
-proc role {column row side} {
-    global variant
-    set last [expr {$side - 1}]
-    if {$column == 0 || $row == 0 || $column == $last || $row == $last} {return dummy}
-    if {$variant eq "plain"} {
-        global plain_role
-        return $plain_role($column,$row)
-    }
-    if {$column == 1 || $row == 1 || $column == $last - 1 || $row == $last - 1} {return b}
-    if {$column == 3 && $row == 4} {return c1b}
-    if {$column == 4 && ($row == 3 || $row == 5)} {return c1a}
-    return c1c
-}
-
+# Site roles, row 0 at the bottom next to the tracks. The inner block holds
+# C1a, C1b and C1c, B surrounds it, and a ring of dummies surrounds the whole.
+# Every C1b unit has C1c on all four sides and C1a sits on C1b's diagonals,
+# the first two on the right-hand ones, so both share a column and ab leaves
+# by one wire.
 array set bottom_net {c1a ab c1b bb c1c vcm b vout dummy vss}
+array set site_role {}
+proc role {column row} {
+    global site_role
+    return $site_role($column,$row)
+}
 
 set units [expr {$count_c1a + $count_c1b + $count_c1c + $count_b}]
-if {$variant eq "plain"} {
-    set inner [expr {int(ceil(sqrt($units)))}]
-} else {
-    set inner 6
-}
-set side [expr {$inner + 2}]
 
-# plain variant: the input unit at the centre, B filled ring by ring outwards,
-# and the sites left over in the last ring made dummies
 if {$variant eq "plain"} {
+    # the input unit at the centre, B filled ring by ring outwards, and the
+    # sites left over in the last ring made dummies
+    set side [expr {int(ceil(sqrt($units))) + 2}]
+    set columns $side
+    set rows $side
     set middle [expr {$side / 2}]
     set sites {}
     for {set row 1} {$row < $side - 1} {incr row} {
@@ -196,18 +205,117 @@ if {$variant eq "plain"} {
     foreach site [lsort -integer -index 0 $sites] {
         lassign $site ring column row
         if {$ring == 0} {
-            set plain_role($column,$row) c1a
+            set site_role($column,$row) c1a
         } elseif {$left > 0} {
-            set plain_role($column,$row) b
+            set site_role($column,$row) b
             incr left -1
         } else {
-            set plain_role($column,$row) dummy
+            set site_role($column,$row) dummy
         }
     }
-    for {set index 0} {$index < $side} {incr index} {
-        foreach {column row} [list $index 0 $index [expr {$side - 1}] 0 $index [expr {$side - 1}] $index] {
-            set plain_role($column,$row) dummy
+} else {
+    # inner block: the squarest rectangle that C1a + C1b + C1c fill exactly
+    set inner [expr {$count_c1a + $count_c1b + $count_c1c}]
+    set inner_w 0
+    for {set height 1} {$height * $height <= $inner} {incr height} {
+        if {$inner % $height == 0} {
+            set inner_h $height
+            set inner_w [expr {$inner / $height}]
         }
+    }
+    if {$inner_h < 3 || $inner_w > 2 * $inner_h} {
+        error "no inner block of at least 3 rows and aspect 2 holds $inner units"
+    }
+
+    # B: the smallest rectangle around it, at least one site deep on every side
+    set best {}
+    for {set width [expr {$inner_w + 2}]} {$width <= $inner_w + 2 + $count_b} {incr width} {
+        for {set height [expr {$inner_h + 2}]} {$height <= $inner_h + 2 + $count_b} {incr height} {
+            if {$width * $height - $inner < $count_b} continue
+            set key [list [expr {$width * $height}] [expr {abs($width - $height)}] $width $height]
+            if {$best eq "" || [lindex $key 0] < [lindex $best 0] ||
+                ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
+                set best $key
+            }
+            break
+        }
+    }
+    lassign $best - - b_w b_h
+    set columns [expr {$b_w + 2}]
+    set rows [expr {$b_h + 2}]
+    set b_c0 1
+    set b_r0 1
+    set b_c1 [expr {$b_w}]
+    set b_r1 [expr {$b_h}]
+    set inner_c0 [expr {1 + ($b_w - $inner_w) / 2}]
+    set inner_r0 [expr {1 + ($b_h - $inner_h) / 2}]
+    set inner_c1 [expr {$inner_c0 + $inner_w - 1}]
+    set inner_r1 [expr {$inner_r0 + $inner_h - 1}]
+
+    # B fills the sites nearest the inner block, and what is left is dummy
+    set sites {}
+    for {set row 1} {$row <= $b_r1} {incr row} {
+        for {set column 1} {$column <= $b_c1} {incr column} {
+            if {$column >= $inner_c0 && $column <= $inner_c1 && $row >= $inner_r0 && $row <= $inner_r1} {
+                set site_role($column,$row) c1c
+                continue
+            }
+            set distance [expr {max($inner_c0 - $column, $column - $inner_c1, 0) +
+                max($inner_r0 - $row, $row - $inner_r1, 0)}]
+            lappend sites [list $distance $column $row]
+        }
+    }
+    set left $count_b
+    foreach site [lsort -integer -index 0 $sites] {
+        lassign $site distance column row
+        set site_role($column,$row) [expr {[incr left -1] >= 0 ? "b" : "dummy"}]
+    }
+
+    # C1b on the inner block's middle row from its second column, every
+    # other site, then on the rows below, never beside another C1b
+    set c1b_sites {}
+    set middle_row [expr {$inner_r0 + $inner_h / 2}]
+    for {set row $middle_row} {$row > $inner_r0 && [llength $c1b_sites] < $count_c1b} {incr row -1} {
+        for {set column [expr {$inner_c0 + 1}]} {$column < $inner_c1 && [llength $c1b_sites] < $count_c1b} {incr column} {
+            set free 1
+            foreach {dc dr} {1 0 -1 0 0 1 0 -1} {
+                if {[lsearch -exact $c1b_sites [list [expr {$column + $dc}] [expr {$row + $dr}]]] >= 0} {set free 0}
+            }
+            if {$free} {
+                lappend c1b_sites [list $column $row]
+                set site_role($column,$row) c1b
+            }
+        }
+    }
+    if {[llength $c1b_sites] < $count_c1b} {error "the inner block has no room for $count_c1b C1b units"}
+    lassign [lindex $c1b_sites 0] c1b_column c1b_row
+
+    # C1a on the diagonals of C1b, on no C1b's side
+    set c1a_sites {}
+    foreach site $c1b_sites {
+        lassign $site column row
+        foreach {dc dr} {1 -1 1 1 -1 -1 -1 1} {
+            set c [expr {$column + $dc}]
+            set r [expr {$row + $dr}]
+            if {[llength $c1a_sites] == $count_c1a || $c < $inner_c0 || $c > $inner_c1 ||
+                $r < $inner_r0 || $r > $inner_r1 || $site_role($c,$r) ne "c1c"} continue
+            set beside 0
+            foreach {ec er} {1 0 -1 0 0 1 0 -1} {
+                if {[info exists site_role([expr {$c + $ec}],[expr {$r + $er}])] &&
+                    $site_role([expr {$c + $ec}],[expr {$r + $er}]) eq "c1b"} {set beside 1}
+            }
+            if {!$beside} {
+                lappend c1a_sites [list $c $r]
+                set site_role($c,$r) c1a
+            }
+        }
+    }
+    if {[llength $c1a_sites] < $count_c1a} {error "the inner block has no room for $count_c1a C1a units"}
+}
+
+for {set index 0} {$index < max($columns, $rows)} {incr index} {
+    foreach {column row} [list $index 0 $index [expr {$rows - 1}] 0 $index [expr {$columns - 1}] $index] {
+        if {$column < $columns && $row < $rows} {set site_role($column,$row) dummy}
     }
 }
 
@@ -233,11 +341,16 @@ proc cy {row} {
 # ab lies right of bb and s2, so no ab riser crosses them, because a
 # femtofarad from ab to bb or S2 moves k2 by 8%. The switches stand between
 # the bands, and the lower band feeds them and OTA2, which stands below it.
-set upper_band {bb vcm_guard bt x vss_guard ab}
-set lower_band {
-    vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2 tail d1 d2 rc
-    vdd vss s2 vcm
+set upper_band {s2 bb vcm_guard bt x vss_guard ab}
+set lower_band {vout p1 p1b p1e p1eb p2 p2b p2e p2eb v1 ib2}
+
+# every net of OTA2 that has no track yet gets one, ahead of the supplies
+foreach {name device w l nf strip_nets gate_nets bulk well} $ota2_devices {
+    foreach net [concat $strip_nets $gate_nets $bulk] {
+        if {$net ni [concat $upper_band $lower_band {rc vdd vss vcm}]} {lappend lower_band $net}
+    }
 }
+lappend lower_band rc vdd vss vcm
 set track_top [expr {[cy 0] - $pitch_y / 2.0 - 4.5}]
 array set track_y {}
 set y $track_top
@@ -298,14 +411,20 @@ proc draw_drops {} {
 
 # Sorts the metal1 groups of a MOS device into source and drain strips,
 # gate pads and the guard ring's right side.
-proc mos_terminals {groups} {
+proc mos_terminals {groups gate_side} {
     set ring [lindex [lsort -real -index 2 $groups] end]
     set others [lsearch -all -inline -not -exact $groups $ring]
-    set top_y [tcl::mathfunc::max {*}[lmap group $others {lindex $group 3}]]
     set pads {}
     set strips {}
+    if {$gate_side eq "top"} {
+        set edge [tcl::mathfunc::max {*}[lmap group $others {lindex $group 3}]]
+        set index 3
+    } else {
+        set edge [tcl::mathfunc::min {*}[lmap group $others {lindex $group 1}]]
+        set index 1
+    }
     foreach group $others {
-        if {abs([lindex $group 3] - $top_y) < 0.01} {lappend pads $group} else {lappend strips $group}
+        if {abs([lindex $group $index] - $edge) < 0.01} {lappend pads $group} else {lappend strips $group}
     }
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $pads] $ring]
 }
@@ -317,12 +436,13 @@ proc centre {group} {
 
 # strip_nets has nf + 1 entries, gate_nets one for every finger or a single net.
 set cursor 0.0
-proc mos {name generator w l nf strip_nets gate_nets bulk} {
+proc mos {name generator w l nf strip_nets gate_nets bulk {gate_side top} {cover 100}} {
     global cursor device_bottom row_top device_gap risers
     set shift 0.0
     while 1 {
         set x [expr {$cursor + 2.5 + $shift}]
-        set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf topc 1 botc 0 viagr 100]
+        set contacts [expr {$gate_side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        set geometry [place $name $x $device_bottom $generator w $w l $l nf $nf {*}$contacts diffcov $cover viasrc $cover viadrn $cover viagr 100]
         lassign $geometry width height groups
         # lift the device under the tracks to keep its risers short
         set lift [grid_snap [expr {$row_top - $device_bottom - $height}]]
@@ -332,8 +452,9 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
             lassign $group a b c d
             list $a [expr {$b + $lift}] $c [expr {$d + $lift}]
         }]
-        lassign [mos_terminals $groups] strips pads ring
+        lassign [mos_terminals $groups $gate_side] strips pads ring
         set planned {}
+        set bars {}
         set pitch [expr {[lindex [centre [lindex $strips 1]] 0] - [lindex [centre [lindex $strips 0]] 0]}]
 
         # source and drain
@@ -352,9 +473,18 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
         if {[llength $gate_nets] == 1} {
             lassign [centre [lindex $pads 0]] first_x pad_y
             set last_x [lindex [centre [lindex $pads end]] 0]
-            set gate_x [expr {[lindex [centre [lindex $strips 0]] 0] - ($pitch < 1.2 ? 1.6 : 0.9)}]
-            rect metal1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$last_x + 0.1}] [expr {$pad_y + 0.115}]
-            lappend planned [list $gate_nets $gate_x $pad_y $gate_x]
+            if {$gate_side eq "bottom" && [llength $pads] == 1} {
+                # A bar under the first strip would run beside that strip's
+                # terminal, so the switch gate drops straight down over the
+                # ring, which has no metal1 on this side.
+                set gate_y [expr {$pad_y - 0.5}]
+                lappend bars [list [expr {$first_x - 0.155}] $gate_y [expr {$first_x + 0.155}] $pad_y]
+                lappend planned [list $gate_nets $first_x $gate_y $first_x]
+            } else {
+                set gate_x [expr {[lindex [centre [lindex $strips 0]] 0] - ($pitch < 1.2 ? 1.6 : 0.9)}]
+                lappend bars [list [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$last_x + 0.1}] [expr {$pad_y + 0.115}]]
+                lappend planned [list $gate_nets $gate_x $pad_y $gate_x]
+            }
         } else {
             set index 0
             foreach pad $pads {
@@ -364,10 +494,11 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
             }
         }
 
-        # bulk through the ring's right side
+        # bulk through the ring's right side, at the gates' end
         lassign $ring a b c d
         set rx [expr {($a + $c) / 2.0}]
-        lappend planned [list $bulk $rx [expr {$d - 0.4}] [expr {$rx + 1.0}]]
+        set bulk_y [expr {$gate_side eq "top" ? $d - 0.4 : $b + 0.4}]
+        lappend planned [list $bulk $rx $bulk_y [expr {$rx + 1.0}]]
 
         set clash 0
         foreach item $planned {
@@ -381,30 +512,23 @@ proc mos {name generator w l nf strip_nets gate_nets bulk} {
         set shift [expr {$shift + 0.5}]
     }
     foreach item $planned {drop_to {*}$item}
+    foreach bar $bars {rect metal1 {*}$bar}
     set right [expr {$x + $width}]
     foreach item $planned {set right [expr {max($right, [lindex $item 3] + 0.5)}]}
     set cursor [expr {$right + $device_gap}]
 }
 
-proc tgate {name a b en enb wn wp} {
-    mos ${name}_n sky130_fd_pr__nfet_01v8_lvt $wn 0.35 1 [list $a $b] $en vss
-    mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd
+proc tgate {name a b en enb wn wp {cover 100}} {
+    mos ${name}_n sky130_fd_pr__nfet_01v8_lvt $wn 0.35 1 [list $a $b] $en vss bottom $cover
+    mos ${name}_p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 1 [list $a $b] $enb vdd bottom $cover
 }
 
 # OTA2
-# OTA2 stands left of the array, next to the s2 exit. The input pair is one
-# four-finger device in ABBA order with a dummy on each side, and so is the
-# mirror. Dummies have every terminal on their bulk.
-mos ota_mref sky130_fd_pr__nfet_01v8 4 1 1 {ib2 vss} ib2 vss
-mos ota_tail sky130_fd_pr__nfet_01v8 4 1 2 {vss tail vss} ib2 vss
-mos ota_sink sky130_fd_pr__nfet_01v8 4 1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss
-mos ota_pair_dummy_left sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
-mos ota_pair sky130_fd_pr__nfet_01v8 7 8 4 {d1 tail d2 tail d1} {s2 vcm vcm s2} vss
-mos ota_pair_dummy_right sky130_fd_pr__nfet_01v8 7 8 1 {vss vss} vss vss
-mos ota_mirror_dummy_left sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
-mos ota_mirror sky130_fd_pr__pfet_01v8_lvt 10 4 4 {d1 vdd d2 vdd d1} d1 vdd
-mos ota_mirror_dummy_right sky130_fd_pr__pfet_01v8_lvt 10 4 1 {vdd vdd} vdd vdd
-mos ota_m5 sky130_fd_pr__pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd
+foreach {name device w l nf strip_nets gate_nets bulk well} $ota2_devices {
+    if {$well eq "own"} {set cursor [expr {$cursor + $well_gap}]}
+    mos $name sky130_fd_pr__$device $w $l $nf $strip_nets $gate_nets $bulk
+    if {$well eq "own"} {set cursor [expr {$cursor + $well_gap}]}
+}
 
 # nulling resistor, upright
 set x [expr {$cursor + 1.5}]
@@ -445,9 +569,9 @@ set array_x0 [expr {$cursor + $plate_x + 1.0}]
 
 array set placed {}
 foreach kind {c1a c1b c1c b dummy} {set placed($kind) 0}
-for {set row 0} {$row < $side} {incr row} {
-    for {set column 0} {$column < $side} {incr column} {
-        set kind [role $column $row $side]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set kind [role $column $row]
         incr placed($kind)
         place cap_${column}_$row [expr {[cx $column] - $plate_x}] [expr {[cy $row] - $plate_y}] \
             sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_w nx 1 ny 1
@@ -458,7 +582,7 @@ foreach {kind wanted} [list c1a $count_c1a c1b $count_c1b c1c $count_c1c b $coun
         error "array holds $placed($kind) units of $kind, the counts ask for $wanted"
     }
 }
-puts "ARRAY $side x $side sites, $placed(dummy) dummies"
+puts "ARRAY $columns x $rows sites, $placed(dummy) dummies"
 
 if {$variant ne "plain"} {
 
@@ -477,14 +601,14 @@ if {$variant ne "plain"} {
             rect metal4 [expr {$x - 2.5}] [expr {$y - 3.0}] [expr {$x - 0.5}] [expr {$y - $channel_half - 0.5}]
         }
     }
-    # every tab of the square ring of sites from low to high, both ways
-    proc ring_tabs {low high} {
-        for {set column $low} {$column <= $high} {incr column} {
-            tab $column $low down
-            tab $column $high up
+    # every tab of the ring of sites with these corners, both ways
+    proc ring_tabs {left bottom right top} {
+        for {set column $left} {$column <= $right} {incr column} {
+            tab $column $bottom down
+            tab $column $top up
         }
-        for {set row $low} {$row <= $high} {incr row} {
-            foreach column [list $low $high] {
+        for {set row $bottom} {$row <= $top} {incr row} {
+            foreach column [list $left $right] {
                 tab $column $row up
                 tab $column $row down
             }
@@ -498,39 +622,44 @@ if {$variant ne "plain"} {
 
     # x over the inner block. Bars run only in the two inner channels, away
     # from the B plates, and none runs in the channel under C1b.
-    for {set row 2} {$row <= 5} {incr row} {
-        for {set column 2} {$column <= 5} {incr column} {
-            if {[role $column $row $side] eq "c1b"} continue
-            if {$row < 5 && !($column == 3 && $row == 3)} {tab $column $row up}
-            if {$row > 2} {tab $column $row down}
+    for {set row $inner_r0} {$row <= $inner_r1} {incr row} {
+        for {set column $inner_c0} {$column <= $inner_c1} {incr column} {
+            if {[role $column $row] eq "c1b"} continue
+            if {$row < $inner_r1 && !($column == $c1b_column && $row == $c1b_row - 1)} {tab $column $row up}
+            if {$row > $inner_r0} {tab $column $row down}
         }
     }
-    foreach below {2 4} {bar metal4 $below 2 5}
+    for {set below $inner_r0} {$below < $inner_r1} {incr below 2} {
+        bar metal4 $below $inner_c0 $inner_c1
+    }
 
     # s2 around the B ring
-    ring_tabs 1 6
+    set ab_column [expr {$c1b_column + 1}]
+    ring_tabs $b_c0 $b_r0 $b_c1 $b_r1
     # The lower bar is cut where ab passes under it, because a femtofarad from
     # ab to S2 moves k2 by 8%. Each half still reaches a side of the ring.
-    set y [expr {[cy 0] + $channel_half}]
-    rect metal4 [expr {[cx 1] - 2.5}] [expr {$y - 0.5}] [expr {[cx 4] + 0.05}] [expr {$y + 0.5}]
-    rect metal4 [expr {[cx 4] + 2.45}] [expr {$y - 0.5}] [expr {[cx 6] - 0.5}] [expr {$y + 0.5}]
-    bar metal4 6 1 6
+    set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
+    rect metal4 [expr {[cx $b_c0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $ab_column] + 0.05}] [expr {$y + 0.5}]
+    rect metal4 [expr {[cx $ab_column] + 2.45}] [expr {$y - 0.5}] [expr {[cx $b_c1] - 0.5}] [expr {$y + 0.5}]
+    bar metal4 $b_r1 $b_c0 $b_c1
 
     # dummies
-    ring_tabs 0 7
-    bar metal4 -1 0 7
-    bar metal4 7 0 7
+    set last_column [expr {$columns - 1}]
+    set last_row [expr {$rows - 1}]
+    ring_tabs 0 0 $last_column $last_row
+    bar metal4 -1 0 $last_column
+    bar metal4 $last_row 0 $last_column
 
     # BOTTOM PLATES
     # Metal3 links join neighbouring units whose bottom plates share a net.
-    for {set row 0} {$row < $side} {incr row} {
-        for {set column 0} {$column < $side} {incr column} {
-            set net $bottom_net([role $column $row $side])
-            if {$column + 1 < $side && $bottom_net([role [expr {$column + 1}] $row $side]) eq $net} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set net $bottom_net([role $column $row])
+            if {$column + 1 < $columns && $bottom_net([role [expr {$column + 1}] $row]) eq $net} {
                 rect metal3 [expr {[cx $column] + $plate_x - 0.1}] [expr {[cy $row] - 1.0}] \
                     [expr {[cx [expr {$column + 1}]] - $plate_x + 0.1}] [expr {[cy $row] + 1.0}]
             }
-            if {$row + 1 < $side && $bottom_net([role $column [expr {$row + 1}] $side]) eq $net} {
+            if {$row + 1 < $rows && $bottom_net([role $column [expr {$row + 1}]]) eq $net} {
                 rect metal3 [expr {[cx $column] + 0.5}] [expr {[cy $row] + $plate_y - 0.1}] \
                     [expr {[cx $column] + 2.5}] [expr {[cy [expr {$row + 1}]] - $plate_y + 0.1}]
             }
@@ -539,8 +668,10 @@ if {$variant ne "plain"} {
 
     # EXITS
     # Every net leaves the array southwards on metal2 under the bottom plates,
-    # which shield it from the top plates. bt and bb take column 3, ab columns
-    # 2 and 4, x and vcm column 5, so the ab and x wires stay clear of C1b and S2.
+    # which shield it from the top plates. bt and bb take C1b's column, ab the
+    # next, x and vcm the inner block's last, so the ab and x wires stay clear
+    # of C1b and S2. Only the first C1b unit and the C1a pair beside it are
+    # wired to the exits.
     set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
     set exits {}
     proc exit_down {net x y} {
@@ -555,48 +686,49 @@ if {$variant ne "plain"} {
     }
 
     # bt and bb: from C1b into the channel below it, 6 um apart
-    set y [expr {[cy 3] + $channel_half}]
-    set x [cx 3]
-    rect metal4 [expr {$x - 3.5}] [expr {[cy 4] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
+    set y [expr {[cy [expr {$c1b_row - 1}]] + $channel_half}]
+    set x [cx $c1b_column]
+    rect metal4 [expr {$x - 3.5}] [expr {[cy $c1b_row] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
     via3 [expr {$x - 2.5}] $y
     exit_down bt [expr {$x - 2.5}] $y
-    rect metal3 [expr {$x + 3.0}] [cy 4] [expr {$x + 4.0}] [expr {$y - 0.3}]
+    rect metal3 [expr {$x + 3.0}] [cy $c1b_row] [expr {$x + 4.0}] [expr {$y - 0.3}]
     exit_down bb [expr {$x + 3.5}] $y
 
-    # ab: one wire down column 4 collects both C1a units
-    set y [expr {[cy 4] + $channel_half}]
-    plate_tab 4 5 [expr {$y - 0.3}]
-    exit_down ab [expr {[cx 4] + 1.25}] $y
-    set y [expr {[cy 2] + $channel_half}]
-    plate_tab 4 3 [expr {$y - 0.3}]
-    via2 [expr {[cx 4] + 1.25}] $y
+    # ab: one wire down the column right of C1b collects both C1a units
+    set y [expr {[cy $c1b_row] + $channel_half}]
+    plate_tab $ab_column [expr {$c1b_row + 1}] [expr {$y - 0.3}]
+    exit_down ab [expr {[cx $ab_column] + 1.25}] $y
+    set y [expr {[cy [expr {$c1b_row - 2}]] + $channel_half}]
+    plate_tab $ab_column [expr {$c1b_row - 1}] [expr {$y - 0.3}]
+    via2 [expr {[cx $ab_column] + 1.25}] $y
 
     # x from the lower bar, vcm from the C1c unit below it
-    via3 [expr {[cx 5] - 1.5}] $y
-    exit_down x [expr {[cx 5] - 1.5}] $y
-    set y [expr {[cy 1] + $channel_half}]
-    plate_tab 5 2 [expr {$y - 0.3}]
-    exit_down vcm [expr {[cx 5] + 1.25}] $y
+    set y [expr {[cy $inner_r0] + $channel_half}]
+    via3 [expr {[cx $inner_c1] - 1.5}] $y
+    exit_down x [expr {[cx $inner_c1] - 1.5}] $y
+    set y [expr {[cy [expr {$inner_r0 - 1}]] + $channel_half}]
+    plate_tab $inner_c1 $inner_r0 [expr {$y - 0.3}]
+    exit_down vcm [expr {[cx $inner_c1] + 1.25}] $y
 
     # s2 leaves on the left, where OTA2 and the C1b switch sit
-    set y [expr {[cy 0] + $channel_half}]
-    via3 [expr {[cx 1] - 1.5}] $y
-    exit_down s2 [expr {[cx 1] - 1.5}] $y
-    plate_tab 6 1 [expr {$y - 0.3}]
-    exit_down vout [expr {[cx 6] + 1.25}] $y
+    set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
+    via3 [expr {[cx $b_c0] - 1.5}] $y
+    exit_down s2 [expr {[cx $b_c0] - 1.5}] $y
+    plate_tab $b_c1 $b_r0 [expr {$y - 0.3}]
+    exit_down vout [expr {[cx $b_c1] + 1.25}] $y
 
     # vcm guard frame on metal4 in the channels between the inner block and
     # the B ring. It takes the fringe field between the C1c and B top plates,
     # which would otherwise couple x to S2.
-    set low_y [expr {[cy 1] + $channel_half}]
-    set high_y [expr {[cy 5] + $channel_half}]
-    set left_x [expr {[cx 1] + $pitch_x / 2.0}]
-    set right_x [expr {[cx 5] + $pitch_x / 2.0}]
+    set low_y [expr {[cy [expr {$inner_r0 - 1}]] + $channel_half}]
+    set high_y [expr {[cy $inner_r1] + $channel_half}]
+    set left_x [expr {[cx [expr {$inner_c0 - 1}]] + $pitch_x / 2.0}]
+    set right_x [expr {[cx $inner_c1] + $pitch_x / 2.0}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$low_y + 0.5}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$high_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
     rect metal4 [expr {$left_x - 0.5}] [expr {$low_y - 0.5}] [expr {$left_x + 0.5}] [expr {$high_y + 0.5}]
     rect metal4 [expr {$right_x - 0.5}] [expr {$low_y - 0.5}] [expr {$right_x + 0.5}] [expr {$high_y + 0.5}]
-    via3 [expr {[cx 5] + 1.25}] $low_y
+    via3 [expr {[cx $inner_c1] + 1.25}] $low_y
 
     # dummies: both plates tied, then to vss
     set y [expr {[cy 0] - $channel_half}]
@@ -623,12 +755,15 @@ if {$variant ne "plain"} {
 # SWITCHES
 set row_top $switch_top
 # Placed under the array in the order of its exits, so the x, bt and bb
-# tracks stay short and no ab riser meets the bb or s2 track.
-tgate sbs  bb s2  p2e p2eb 0.42 0.42
-tgate sbbr bb vcm p1  p1b  0.42 0.42
-tgate sbtr bt vcm p2  p2b  0.42 0.42
-tgate sbx  bt x   p1e p1eb 0.42 0.42
-tgate sxr  x  vcm p2  p2b  1 2
+# tracks stay short and no ab riser meets the bb or s2 track. The switches on
+# s2, x and bb have 20% of their source and drain under contacts and metal1,
+# because a full-width metal1 strip beside the gate carries most of the
+# phase's coupling into the node.
+tgate sbs  bb s2  p2e p2eb 0.42 0.42 20
+tgate sbbr vcm bb p1  p1b  0.42 0.42 20
+tgate sbtr vcm bt p2  p2b  0.42 0.42
+tgate sbx  bt x   p1e p1eb 0.42 0.42 20
+tgate sxr  vcm x p2  p2b  1 2 20
 tgate sacm ab vcm p2  p2b  1 2
 tgate sav  ab v1  p1  p1b  1 2
 
@@ -675,7 +810,7 @@ set site_x [expr {2 * $plate_x + $gap}]
 set site_y [expr {2 * $plate_y + $gap}]
 set site [expr {$site_x * $site_y}]
 puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y $site]
-puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$side * $side}] [expr {$side * $side * $site}]]
+puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$columns * $rows}] [expr {$columns * $rows * $site}]]
 
 # Whole-biquad capacitor area at this site pitch, dummies left out. The plain
 # F-type count is the range of the design review, finding 9.
