@@ -5,6 +5,7 @@
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib files.tcl]
 set pairs [lassign $argv outRst runName]
 if {$runName eq "" || [llength $pairs] == 0 || [llength $pairs] % 2} {
     puts stderr "usage: tclsh scripts/datasheet_figures.tcl OUT_RST RUN_NAME CONFIG VALUES_CSV ?...?"
@@ -17,8 +18,7 @@ proc read_rows {path} {
     set rows {}
     set row {}
     set inSpec 0
-    set channel [open $path]
-    foreach line [concat [split [read $channel] \n] {{[end]}}] {
+    foreach line [concat [split [files::slurp $path] \n] {{[end]}}] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$inSpec} {
@@ -32,16 +32,13 @@ proc read_rows {path} {
             dict set row $key [expr {$key eq "corners" ? $value : [string trim $value {"}]}]
         }
     }
-    close $channel
     return $rows
 }
 
 # A configuration's rows are its own and those of the file that it includes.
 proc config_rows {path} {
     global root
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $path]
     set rows {}
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set rows [read_rows [file join $root $included]]

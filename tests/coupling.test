@@ -1,5 +1,6 @@
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join $::projectRoot lib files.tcl]
 source [file join $::projectRoot lib coupling.tcl]
 source [file join $::projectRoot lib logscan.tcl]
 source [file join $::projectRoot lib excursion.tcl]
@@ -8,12 +9,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc readCase {name} {
-    set channel [open [file join $::projectRoot tests cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+proc readCase {name} {files::slurp [file join $::projectRoot tests cases $name]}
 
 # CAPACITANCE VALUES
 test coupling-values {plain, suffixed and unit-carrying values read alike} -body {

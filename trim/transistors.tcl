@@ -9,6 +9,7 @@ namespace eval trimtransistors {
     variable shooting 41      ;# periods of one shooting step
     variable clockStart 5     ;# periods for the clock generator to leave its start
 }
+source [file join $trimtransistors::root lib files.tcl]
 
 # DECK
 # Every call writes the same deck but for the code, so that each run of a
@@ -124,9 +125,7 @@ proc trimtransistors::device {folder code settle average} {
     if {[catch {exec /usr/bin/time -f "%U %S" -o $timePath ngspice -b $deckPath > $logPath 2>@1} message]} {
         error "ngspice failed for code $code: $message (see $logPath)"
     }
-    set channel [open $logPath r]
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $logPath]
     if {[catch {trim_log $text $code [expr {$shooting + $lead}] $average $::env(SIGNOFF_VCM)} log]} {
         error "code $code: $log (see $logPath)"
     }
@@ -134,9 +133,7 @@ proc trimtransistors::device {folder code settle average} {
     puts $channel $log
     close $channel
 
-    set channel [open $timePath r]
-    lassign [read $channel] user system
-    close $channel
+    lassign [files::slurp $timePath] user system
     set channel [open [file join $folder calls.txt] a]
     puts $channel [format "call %d code %d settle %d average %d offset_mv %.4f cpu_s %.1f" $calls $code \
         [expr {$shooting + $lead}] $average [expr {1e3 * [trimsearch::read_log $log $code $average]}] \

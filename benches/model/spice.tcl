@@ -3,11 +3,10 @@ package require Tcl 8.6
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
+source [file join $spice::root lib files.tcl]
 
 proc spice::subcircuits {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $path]
     lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {string tolower $name}
 }
 
@@ -25,9 +24,7 @@ proc spice::deck {template folder {temperature {}}} {
         }
     }
     set cells [subcircuits $::env(SIGNOFF_NETLIST)]
-    set channel [open [file join $root $template] r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [files::slurp [file join $root $template]] \n]
     set deck [list [lindex $lines 0] ".include \"$::env(SIGNOFF_HEADER)\""]
     if {$temperature ne ""} {
         lappend deck ".temp $temperature"
@@ -68,9 +65,7 @@ proc spice::run {path done} {
     set folder [file dirname $path]
     set log [file join $folder run.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $log]
     if {$status} {
         error "ngspice failed in $folder: $message"
     }

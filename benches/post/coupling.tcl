@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Prints the extracted coupling of every clock phase into S2, x and bb, in fF.
 set root [file join [file dirname [info script]] .. ..]
+source [file join $root lib files.tcl]
 source [file join $root lib coupling.tcl]
 
 if {![info exists env(SIGNOFF_NETLIST)]} {
@@ -9,9 +10,7 @@ if {![info exists env(SIGNOFF_NETLIST)]} {
 }
 set text ""
 foreach path $env(SIGNOFF_NETLIST) {
-    set channel [open $path r]
-    append text [read $channel] \n
-    close $channel
+    append text [files::slurp $path] \n
 }
 
 set phases {p1 p1b p1e p1eb p2 p2b p2e p2eb}

@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
 set root [file join [file dirname [info script]] .. ..]
+source [file join $root lib files.tcl]
 source [file join $root lib logscan.tcl]
 source [file join $root lib excursion.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set channel [open [file join $folder run.log] r]
-set text [read $channel]
-close $channel
+set text [files::slurp [file join $folder run.log]]
 
 set read [logscan::figures $text {vout_mean vout_sample vout_previous}]
 set figures [excursion::figures [dict get $read vout_mean] [dict get $read vout_sample] [dict get $read vout_previous]]
