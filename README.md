@@ -121,6 +121,10 @@ the main job of the macro:
 
     make typical
 
+It simulates 1,047 clock periods of the whole biquad on one core and took
+44 minutes (2,622 s of CPU) in a run of 2026-12-25 on a machine busy with
+other simulations; expect less on an idle one.
+
 Run the tests, the Tcl tests and `signoff run` on every configuration in
 signoff/ (this is what CI runs):
 
