@@ -38,6 +38,7 @@ set unit_w 6.92
 set gap 3.0
 set plate_x 4.39          ;# bottom plate half width, via3 strip included
 set plate_y 3.66
+set via_x 3.35             ;# a via2 on a bottom plate, right of the top plate
 set pitch_x [expr {2 * $plate_x + $gap}]
 set pitch_y [expr {2 * $plate_y + $gap}]
 
@@ -174,10 +175,10 @@ load_top $top
 
 # CAPACITOR ARRAY
 # Site roles, row 0 at the bottom next to the tracks. The inner block holds
-# C1a, C1b and C1c, B surrounds it, and a ring of dummies surrounds the whole.
-# Every C1b unit has C1c on all four sides and C1a sits on C1b's diagonals,
-# the first two on the right-hand ones, so both share a column and ab leaves
-# by one wire.
+# C1a, C1b and C1c, B fills a rectangle around it, and a ring of dummies
+# surrounds the whole. C1b units sit on one row of the inner block, every
+# other site, so each has C1c on all four sides. C1a units sit on the row
+# above, on C1b's diagonals and never beside a C1b.
 array set bottom_net {c1a ab c1b bb c1c vcm b vout dummy vss}
 array set site_role {}
 proc role {column row} {
@@ -214,33 +215,35 @@ if {$variant eq "plain"} {
         }
     }
 } else {
-    # inner block: the squarest rectangle that C1a + C1b + C1c fill exactly
+    # inner block: the squarest rectangle of at least 3 rows that C1a + C1b
+    # + C1c fill exactly, with a column right of the last C1a site for the x
+    # and vcm exits
     set inner [expr {$count_c1a + $count_c1b + $count_c1c}]
-    set inner_w 0
-    for {set height 1} {$height * $height <= $inner} {incr height} {
-        if {$inner % $height == 0} {
-            set inner_h $height
-            set inner_w [expr {$inner / $height}]
-        }
+    set inner_h 0
+    for {set height 3} {$height * $height <= $inner} {incr height} {
+        if {$inner % $height != 0} continue
+        set width [expr {$inner / $height}]
+        if {$width < 2 * $count_c1b + 2} continue
+        if {$count_c1b + 1 < $count_c1a} continue
+        set inner_h $height
+        set inner_w $width
     }
-    if {$inner_h < 3 || $inner_w > 2 * $inner_h} {
-        error "no inner block of at least 3 rows and aspect 2 holds $inner units"
+    if {$inner_h == 0} {
+        error "no inner block of at least 3 rows holds $count_c1b C1b and $count_c1a C1a units in $inner sites"
     }
 
-    # B: the smallest rectangle around it, at least one site deep on every side
+    # B: the squarest rectangle around it that B fills exactly, at least one
+    # site deep on every side, because a dummy inside B would need its own wiring
     set best {}
     for {set width [expr {$inner_w + 2}]} {$width <= $inner_w + 2 + $count_b} {incr width} {
         for {set height [expr {$inner_h + 2}]} {$height <= $inner_h + 2 + $count_b} {incr height} {
-            if {$width * $height - $inner < $count_b} continue
-            set key [list [expr {$width * $height}] [expr {abs($width - $height)}] $width $height]
-            if {$best eq "" || [lindex $key 0] < [lindex $best 0] ||
-                ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
-                set best $key
-            }
-            break
+            if {$width * $height - $inner != $count_b} continue
+            set key [list [expr {abs($width - $height)}] $width $height]
+            if {$best eq "" || [lindex $key 0] < [lindex $best 0]} {set best $key}
         }
     }
-    lassign $best - - b_w b_h
+    if {$best eq ""} {error "no rectangle around the $inner_w x $inner_h inner block holds exactly $count_b units of B"}
+    lassign $best - b_w b_h
     set columns [expr {$b_w + 2}]
     set rows [expr {$b_h + 2}]
     set b_c0 1
@@ -251,66 +254,31 @@ if {$variant eq "plain"} {
     set inner_r0 [expr {1 + ($b_h - $inner_h) / 2}]
     set inner_c1 [expr {$inner_c0 + $inner_w - 1}]
     set inner_r1 [expr {$inner_r0 + $inner_h - 1}]
-
-    # B fills the sites nearest the inner block, and what is left is dummy
-    set sites {}
-    for {set row 1} {$row <= $b_r1} {incr row} {
-        for {set column 1} {$column <= $b_c1} {incr column} {
-            if {$column >= $inner_c0 && $column <= $inner_c1 && $row >= $inner_r0 && $row <= $inner_r1} {
-                set site_role($column,$row) c1c
-                continue
-            }
-            set distance [expr {max($inner_c0 - $column, $column - $inner_c1, 0) +
-                max($inner_r0 - $row, $row - $inner_r1, 0)}]
-            lappend sites [list $distance $column $row]
+    for {set row $b_r0} {$row <= $b_r1} {incr row} {
+        for {set column $b_c0} {$column <= $b_c1} {incr column} {
+            set inside [expr {$column >= $inner_c0 && $column <= $inner_c1 && $row >= $inner_r0 && $row <= $inner_r1}]
+            set site_role($column,$row) [expr {$inside ? "c1c" : "b"}]
         }
     }
-    set left $count_b
-    foreach site [lsort -integer -index 0 $sites] {
-        lassign $site distance column row
-        set site_role($column,$row) [expr {[incr left -1] >= 0 ? "b" : "dummy"}]
+
+    # C1b from the inner block's second column, every other site
+    set c1b_row [expr {$inner_r0 + $inner_h / 2}]
+    set c1b_columns {}
+    for {set index 0} {$index < $count_c1b} {incr index} {
+        set column [expr {$inner_c0 + 1 + 2 * $index}]
+        lappend c1b_columns $column
+        set site_role($column,$c1b_row) c1b
     }
 
-    # C1b on the inner block's middle row from its second column, every
-    # other site, then on the rows below, never beside another C1b
-    set c1b_sites {}
-    set middle_row [expr {$inner_r0 + $inner_h / 2}]
-    for {set row $middle_row} {$row > $inner_r0 && [llength $c1b_sites] < $count_c1b} {incr row -1} {
-        for {set column [expr {$inner_c0 + 1}]} {$column < $inner_c1 && [llength $c1b_sites] < $count_c1b} {incr column} {
-            set free 1
-            foreach {dc dr} {1 0 -1 0 0 1 0 -1} {
-                if {[lsearch -exact $c1b_sites [list [expr {$column + $dc}] [expr {$row + $dr}]]] >= 0} {set free 0}
-            }
-            if {$free} {
-                lappend c1b_sites [list $column $row]
-                set site_role($column,$row) c1b
-            }
-        }
+    # C1a on the row above, from the rightmost diagonal site leftwards
+    set c1a_row [expr {$c1b_row + 1}]
+    set c1a_columns {}
+    for {set index $count_c1b} {[llength $c1a_columns] < $count_c1a} {incr index -1} {
+        set column [expr {$inner_c0 + 2 * $index}]
+        lappend c1a_columns $column
+        set site_role($column,$c1a_row) c1a
     }
-    if {[llength $c1b_sites] < $count_c1b} {error "the inner block has no room for $count_c1b C1b units"}
-    lassign [lindex $c1b_sites 0] c1b_column c1b_row
-
-    # C1a on the diagonals of C1b, on no C1b's side
-    set c1a_sites {}
-    foreach site $c1b_sites {
-        lassign $site column row
-        foreach {dc dr} {1 -1 1 1 -1 -1 -1 1} {
-            set c [expr {$column + $dc}]
-            set r [expr {$row + $dr}]
-            if {[llength $c1a_sites] == $count_c1a || $c < $inner_c0 || $c > $inner_c1 ||
-                $r < $inner_r0 || $r > $inner_r1 || $site_role($c,$r) ne "c1c"} continue
-            set beside 0
-            foreach {ec er} {1 0 -1 0 0 1 0 -1} {
-                if {[info exists site_role([expr {$c + $ec}],[expr {$r + $er}])] &&
-                    $site_role([expr {$c + $ec}],[expr {$r + $er}]) eq "c1b"} {set beside 1}
-            }
-            if {!$beside} {
-                lappend c1a_sites [list $c $r]
-                set site_role($c,$r) c1a
-            }
-        }
-    }
-    if {[llength $c1a_sites] < $count_c1a} {error "the inner block has no room for $count_c1a C1a units"}
+    set c1a_columns [lsort -integer $c1a_columns]
 }
 
 for {set index 0} {$index < max($columns, $rows)} {incr index} {
@@ -592,7 +560,7 @@ if {$variant ne "plain"} {
     # clear of the bottom plate's metal4 strip on the right.
     set channel_half [expr {$pitch_y / 2.0}]
     proc tab {column row direction} {
-        global plate_y channel_half
+        global channel_half
         set x [cx $column]
         set y [cy $row]
         if {$direction eq "up"} {
@@ -620,27 +588,56 @@ if {$variant ne "plain"} {
         rect $layer [expr {[cx $first] - 2.5}] [expr {$y - 0.5}] [expr {[cx $last] - 0.5}] [expr {$y + 0.5}]
     }
 
-    # x over the inner block. Bars run only in the two inner channels, away
-    # from the B plates, and none runs in the channel under C1b.
+    # x over the inner block. Bars run in every other channel from the lowest
+    # and in the channel over the C1b row. A bar in the channel under the C1b
+    # row is cut from each C1b's bt tab to its bb tab, so that no x metal
+    # crosses bb there.
+    set x_channels {}
+    for {set below $inner_r0} {$below < $inner_r1} {incr below 2} {lappend x_channels $below}
+    if {$c1b_row ni $x_channels} {lappend x_channels $c1b_row}
+    set under_c1b [expr {$c1b_row - 1}]
     for {set row $inner_r0} {$row <= $inner_r1} {incr row} {
         for {set column $inner_c0} {$column <= $inner_c1} {incr column} {
             if {[role $column $row] eq "c1b"} continue
-            if {$row < $inner_r1 && !($column == $c1b_column && $row == $c1b_row - 1)} {tab $column $row up}
+            if {$row < $inner_r1} {
+                if {$row != $under_c1b || $column ni $c1b_columns || $under_c1b in $x_channels} {
+                    tab $column $row up
+                }
+            }
             if {$row > $inner_r0} {tab $column $row down}
         }
     }
-    for {set below $inner_r0} {$below < $inner_r1} {incr below 2} {
-        bar metal4 $below $inner_c0 $inner_c1
+    foreach below $x_channels {
+        if {$below != $under_c1b} {
+            bar metal4 $below $inner_c0 $inner_c1
+            continue
+        }
+        set y [expr {[cy $below] + $channel_half}]
+        set start [expr {[cx $inner_c0] - 2.5}]
+        foreach column $c1b_columns {
+            rect metal4 $start [expr {$y - 0.5}] [expr {[cx $column]}] [expr {$y + 0.5}]
+            set start [expr {[cx $column] + 4.5}]
+        }
+        rect metal4 $start [expr {$y - 0.5}] [expr {[cx $inner_c1] - 0.5}] [expr {$y + 0.5}]
     }
 
-    # s2 around the B ring
-    set ab_column [expr {$c1b_column + 1}]
-    ring_tabs $b_c0 $b_r0 $b_c1 $b_r1
+    # s2 over B. Every unit tabs both ways except into the vcm frame, and
+    # bars run under and over the B rectangle.
+    set c1a_row [expr {$c1b_row + 1}]
+    set ab_column [lindex $c1a_columns end]
+    for {set row $b_r0} {$row <= $b_r1} {incr row} {
+        for {set column $b_c0} {$column <= $b_c1} {incr column} {
+            if {[role $column $row] ne "b"} continue
+            set beside_inner [expr {$column >= $inner_c0 && $column <= $inner_c1}]
+            if {!$beside_inner || $row + 1 != $inner_r0} {tab $column $row up}
+            if {!$beside_inner || $row - 1 != $inner_r1} {tab $column $row down}
+        }
+    }
     # The lower bar is cut where ab passes under it, because a femtofarad from
     # ab to S2 moves k2 by 8%. Each half still reaches a side of the ring.
     set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
-    rect metal4 [expr {[cx $b_c0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $ab_column] + 0.05}] [expr {$y + 0.5}]
-    rect metal4 [expr {[cx $ab_column] + 2.45}] [expr {$y - 0.5}] [expr {[cx $b_c1] - 0.5}] [expr {$y + 0.5}]
+    rect metal4 [expr {[cx $b_c0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $ab_column] + $via_x - 1.2}] [expr {$y + 0.5}]
+    rect metal4 [expr {[cx $ab_column] + $via_x + 1.2}] [expr {$y - 0.5}] [expr {[cx $b_c1] - 0.5}] [expr {$y + 0.5}]
     bar metal4 $b_r1 $b_c0 $b_c1
 
     # dummies
@@ -668,15 +665,17 @@ if {$variant ne "plain"} {
 
     # EXITS
     # Every net leaves the array southwards on metal2 under the bottom plates,
-    # which shield it from the top plates. bt and bb take C1b's column, ab the
-    # next, x and vcm the inner block's last, so the ab and x wires stay clear
-    # of C1b and S2. Only the first C1b unit and the C1a pair beside it are
-    # wired to the exits.
+    # which shield it from the top plates. bt leaves down the first C1b
+    # column and bb down the last, and buses under the row below the C1b row
+    # collect the other units. The bt bus is metal1, above the bb bus on
+    # metal2, so neither crosses a wire of its own layer. ab gathers on a bus
+    # under the C1a row and leaves down the rightmost C1a column, right of
+    # every C1b wire, and x and vcm leave down the inner block's last column.
     set array_bottom [expr {[cy 0] - $channel_half - 2.5}]
     set exits {}
-    proc exit_down {net x y} {
+    proc exit_down {net x y {via 1}} {
         global exits array_bottom
-        via2 $x $y
+        if {$via} {via2 $x $y}
         rect metal2 [expr {$x - 0.21}] $y [expr {$x + 0.21}] [expr {$array_bottom - 0.5}]
         lappend exits [list $net $x]
     }
@@ -685,22 +684,57 @@ if {$variant ne "plain"} {
         rect metal3 [expr {$x + 0.75}] [cy $row] [expr {$x + 1.75}] $y_to
     }
 
-    # bt and bb: from C1b into the channel below it, 6 um apart
-    set y [expr {[cy [expr {$c1b_row - 1}]] + $channel_half}]
-    set x [cx $c1b_column]
-    rect metal4 [expr {$x - 3.5}] [expr {[cy $c1b_row] - 3.0}] [expr {$x - 1.5}] [expr {$y - 0.5}]
-    via3 [expr {$x - 2.5}] $y
-    exit_down bt [expr {$x - 2.5}] $y
-    rect metal3 [expr {$x + 3.0}] [cy $c1b_row] [expr {$x + 4.0}] [expr {$y - 0.3}]
-    exit_down bb [expr {$x + 3.5}] $y
+    # bt and bb: from each C1b into the channel below it, right of the tab
+    # that joins the unit below to x. bt jogs left under that unit, so the
+    # two wires run 6 um apart.
+    set first [lindex $c1b_columns 0]
+    set last [lindex $c1b_columns end]
+    set y [expr {[cy $under_c1b] + $channel_half}]
+    set bt_bus [expr {[cy $under_c1b] + 1.5}]
+    set bb_bus [expr {[cy $under_c1b] - 1.5}]
+    set jog_y [expr {[cy $under_c1b] + 2.8}]
+    foreach column $c1b_columns {
+        set x [cx $column]
+        rect metal4 [expr {$x + 0.5}] [expr {[cy $c1b_row] - 3.0}] [expr {$x + 2.5}] [expr {$y - 0.5}]
+        via3 [expr {$x + 1.5}] $y
+        via2 [expr {$x + 1.5}] $y
+        rect metal2 [expr {$x + 1.29}] [expr {$jog_y - 0.21}] [expr {$x + 1.71}] $y
+        rect metal2 [expr {$x - 2.71}] [expr {$jog_y - 0.21}] [expr {$x + 1.71}] [expr {$jog_y + 0.21}]
+        rect metal3 [expr {$x + 3.0}] [cy $c1b_row] [expr {$x + 4.0}] [expr {$y - 0.3}]
+        if {$column == $first} {
+            exit_down bt [expr {$x - 2.5}] $jog_y 0
+        } else {
+            rect metal2 [expr {$x - 2.71}] $bt_bus [expr {$x - 2.29}] $jog_y
+        }
+        if {$column == $last} {
+            exit_down bb [expr {$x + 3.5}] $y
+        } else {
+            via2 [expr {$x + 3.5}] $y
+            rect metal2 [expr {$x + 3.29}] $bb_bus [expr {$x + 3.71}] $y
+        }
+        if {$count_c1b > 1} {via1 [expr {$x - 2.5}] $bt_bus}
+    }
+    if {$count_c1b > 1} {
+        rect metal1 [expr {[cx $first] - 2.7}] [expr {$bt_bus - 0.2}] [expr {[cx $last] - 2.3}] [expr {$bt_bus + 0.2}]
+        rect metal2 [expr {[cx $first] + 3.29}] [expr {$bb_bus - 0.21}] [expr {[cx $last] + 3.71}] [expr {$bb_bus + 0.21}]
+    }
 
-    # ab: one wire down the column right of C1b collects both C1a units
-    set y [expr {[cy $c1b_row] + $channel_half}]
-    plate_tab $ab_column [expr {$c1b_row + 1}] [expr {$y - 0.3}]
-    exit_down ab [expr {[cx $ab_column] + 1.25}] $y
-    set y [expr {[cy [expr {$c1b_row - 2}]] + $channel_half}]
-    plate_tab $ab_column [expr {$c1b_row - 1}] [expr {$y - 0.3}]
-    via2 [expr {[cx $ab_column] + 1.25}] $y
+    # ab: a bus under the C1a row. Its vias sit right of the top plate,
+    # because via2 may not come within 0.1 um of the MIM layer.
+    set ab_bus [expr {[cy $c1a_row] - 1.5}]
+    foreach column $c1a_columns {via2 [expr {[cx $column] + $via_x}] $ab_bus}
+    rect metal2 [expr {[cx [lindex $c1a_columns 0]] + $via_x - 0.21}] [expr {$ab_bus - 0.21}] \
+        [expr {[cx $ab_column] + $via_x + 0.21}] [expr {$ab_bus + 0.21}]
+    exit_down ab [expr {[cx $ab_column] + $via_x}] $ab_bus
+
+    # vcm: a bus over the ab bus ties the C1c units of the C1a row, because
+    # one between two C1a units has no C1c neighbour
+    set vcm_bus [expr {[cy $c1a_row] + 1.5}]
+    for {set column $inner_c0} {$column <= $inner_c1} {incr column} {
+        if {[role $column $c1a_row] eq "c1c"} {via2 [expr {[cx $column] + $via_x}] $vcm_bus}
+    }
+    rect metal2 [expr {[cx $inner_c0] + $via_x - 0.21}] [expr {$vcm_bus - 0.21}] \
+        [expr {[cx $inner_c1] + $via_x + 0.21}] [expr {$vcm_bus + 0.21}]
 
     # x from the lower bar, vcm from the C1c unit below it
     set y [expr {[cy $inner_r0] + $channel_half}]
