@@ -883,36 +883,54 @@ labels every port on metal2 in the top cell, and writes
 build/layout/integ2.gds. Nothing it writes is committed.
 
 The script reads the unit counts from lib/biquad.tcl (C1a 2, C1b 1, C1c 13,
-B 20), the same place that the bank generator and the bench scripts read. The
-inner block is the squarest rectangle that C1a, C1b and C1c fill exactly, B
-takes the smallest rectangle around it that holds it, and a ring of dummies
-surrounds the whole. C1b units go on the inner block's middle row with C1c on
-all four sides, and C1a units on C1b's diagonals. With the present counts the
-array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an 11.78 x 10.32 um
-site, with rows counted from the bottom:
+B 20), the same place that the bank generator and the bench scripts read, and
+draws and wires any split from them. The inner block is the squarest
+rectangle of at least three rows that C1a, C1b and C1c fill exactly and that
+is at least 2 C1b + 2 sites wide. B fills the squarest rectangle around it
+exactly, at least one site deep on every side, and a ring of dummies
+surrounds the whole. The script stops with an error when no such rectangles
+exist, because a dummy inside B would need wiring of its own. C1b units sit
+on the inner block's middle row from its second column, every other site, so
+each has C1c on all four sides. C1a units sit on the row above, on C1b's
+diagonals from the rightmost leftwards, and never beside a C1b. With the
+present counts the array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an
+11.78 x 10.32 um site, with rows counted from the bottom:
 
 ::
 
     row 7   D  D  D  D  D  D  D  D
     row 6   D  B  B  B  B  B  B  D
-    row 5   D  B  c  c  a  c  B  D
+    row 5   D  B  a  c  a  c  B  D
     row 4   D  B  c  b  c  c  B  D
-    row 3   D  B  c  c  a  c  B  D
+    row 3   D  B  c  c  c  c  B  D
     row 2   D  B  c  c  c  c  B  D
     row 1   D  B  B  B  B  B  B  D
     row 0   D  D  D  D  D  D  D  D
 
     a C1a, b C1b, c C1c, B B, D dummy with both plates on vss
 
-- C1b's four neighbours are C1c units, whose bottom plates sit on vcm. The
-  two C1a units sit on C1b's right-hand diagonals and share one ab wire down
-  column 4.
+- C1b's four neighbours are C1c units, whose bottom plates sit on vcm.
 - Top plates are joined on metal4 by tabs into the channels and bars along
-  them, bottom plates by metal3 links between neighbours. x has bars only in
-  the two inner channels, and none runs in the channel under C1b.
+  them, bottom plates by metal3 links between neighbours. x has bars in every
+  other channel from the lowest and in the channel over the C1b row. A bar in
+  the channel under the C1b row is cut from each C1b's bt tab to its bb tab,
+  so that no x metal crosses bb there. With the present counts x has bars
+  only in the two inner channels, and none runs in the channel under C1b.
+  Every B unit tabs into the channels on both sides except into the vcm
+  frame, and bars run under and over the B rectangle.
 - Every net leaves the array downwards on metal2 under the bottom plates,
-  which shield it from the top plates above. bt and bb leave from the channel
-  under C1b 6 um apart, and ab, x and vcm from columns 4 and 5.
+  which shield it from the top plates above. bt and bb drop from each C1b
+  into the channel under it, right of the x tab of the unit below, and bt
+  jogs left under that unit, so the two wires run 6 um apart. bt leaves down
+  the first C1b column and bb down the last. With more than one C1b unit,
+  buses under the row below the C1b row collect the others, bt on metal1
+  above bb on metal2, so that neither crosses a wire of its own layer.
+- ab gathers on a metal2 bus under the C1a row and leaves down the rightmost
+  C1a column, right of every C1b wire. Its vias sit right of the top plate,
+  because via2 may not come within 0.1 um of the MIM layer. A second bus on
+  vcm, above it, ties the C1c units of that row, because the unit over a C1b
+  between two C1a units has no C1c neighbour. x and vcm leave down the inner
+  block's last column.
 - A metal4 frame on vcm runs in the channels between the inner block and the
   B ring, and catches the fringe field between the C1c and B top plates.
 - The s2 bar under the B ring is cut where the ab wire passes under it. Each
@@ -938,24 +956,36 @@ site, with rows counted from the bottom:
   compensation capacitor is one 40 x 40 um cap_mim_m3_1, for which the
   script lifts the generator's 30 um limit.
 
-For the split C1a 3, C1b 3, C1c 18, B 60 (lib/biquad.tcl edited for one
-build, not committed) the script placed a 14 x 9 grid (6 x 4 inner block, B
-in 12 x 7, 42 dummies, 396.0 x 197.6 um) with zero Magic DRC errors. Only
-the first C1b unit and the C1a pair beside it are wired to the exits, so a
-split with more than one C1b unit still needs its wiring before it can pass
-LVS. A build with two 10/1 um pfet_01v8_lvt pairs added to the table as
-"own", bulk on tail, not committed, placed with zero Magic DRC errors, and
-Magic's flat extraction gave both their bulk on tail, apart from vdd.
+For the split C1a 3, C1b 3, C1c 18, B 60, in a scratch copy outside the
+repository (lib/biquad.tcl, the C1b bank and the schematic's C1b edited, OTA2
+as above), the script placed a 14 x 9 grid (8 x 3 inner block, B in 12 x 7,
+42 dummies, 396.0 x 197.6 um) with zero Magic DRC errors, and `signoff
+extract signoff/integ2.toml integ2` matched it to the schematic (2026-12-25,
+extracted layout). The coupling bench read 0.0276 fF from the largest phase
+into S2 and 0.0331 fF into x on that extraction. A build with two 10/1 um
+pfet_01v8_lvt pairs added to the table as "own", bulk on tail, not
+committed, placed with zero Magic DRC errors, and Magic's flat extraction
+gave both their bulk on tail, apart from vdd.
 
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
 three corners and three rows: coefficient_extracted, which runs integ2_coeff
 on the extracted netlist, and the two phase-coupling rows below. The whole
-`signoff run signoff/integ2.toml -j 1` on the shielded layout (2026-12-25,
-build/signoff/integ2) passed: zero DRC errors, an LVS match of 60 devices
-and 14 ports, 1061 fF of extracted wiring, an area of 65,846 um2, and the
-dummy-ring fault caught by LVS. Its integ2_coeff figures on the extracted
-layout were 0.133% at tt (k2 = 0.0062417), 0.201% at ss_cold (0.0062374)
-and 0.216% at ff_hot (0.0062365), all low, against 1.0%.
+`signoff run signoff/integ2.toml -j 2` on the present drawing with the
+general array wiring (2026-12-25, 30 minutes of CPU) passed: zero DRC
+errors, an LVS match of 60 devices and 14 ports, 1068 fF of extracted
+wiring, an area of 65,846 um2, and the dummy-ring fault caught by LVS. Its
+integ2_coeff figures on the extracted layout were 0.200% at tt
+(k2 = 0.0062375), 0.232% at ss_cold (0.0062355) and 0.273% at ff_hot
+(0.0062329), all low, against 1.0%. The largest phase coupled 0.0276 fF into
+S2 (p2e) and 0.0331 fF into x (p2b), as on the drawing before it.
+
+The same run on the drawing before the general wiring, with both C1a units
+in one column, read 0.133% at tt (k2 = 0.0062417), 0.201% at ss_cold and
+0.216% at ff_hot, and a rerun of integ2_coeff at tt on that drawing gave the
+same 0.133% (`signoff sim signoff/integ2.toml integ2_coeff --corner tt`,
+2026-12-25). Both C1a units now sit in the top row of the inner block, where
+each has an x tab on one side only, and the extraction puts 0.21 fF less
+from ab to x, about 0.1% of C1a and of the order of the shift.
 
 The earlier layout without the shielding passed `signoff run
 signoff/integ2.toml --only lock,drc,lvs,pex,faults` with zero DRC errors in the
@@ -980,7 +1010,8 @@ build/signoff/coeff_schematic, same bench and corner) to 0.0063393, which is
 1.67% for 0.2 fF, or 8.4% of k2 per fF, close to the 8% per fF of the plan.
 The layout therefore keeps ab away from bb and S2 above all.
 
-The final extraction (build/extracted/integ2.spice) holds these couplings
+The extraction of the present drawing (`signoff extract signoff/integ2.toml
+integ2`, build/extracted/integ2.spice, 2026-12-25) holds these couplings
 between the sensitive nets. Every MIM unit also carries about 5.3 fF from its
 top to its bottom plate in Magic's extraction, which is the same for every
 unit and leaves the ratios alone, so it is listed apart.
@@ -992,22 +1023,22 @@ unit and leaves the ratios alone, so it is listed apart.
      - Extracted
      - Weight on k2
    * - ab to bb
-     - 0.017 fF
+     - 0.011 fF
      - 8% per fF
    * - ab to s2
-     - 0.057 fF
+     - 0.038 fF
      - 8% per fF
    * - x to s2
-     - 0.064 fF
+     - 0.062 fF
      - 1% per fF
    * - x to bb
      - 0.40 fF
      - 1% per fF
    * - bt to bb
-     - 5.60 fF, of which about 5.3 fF is C1b's own unit term
+     - 5.76 fF, of which about 5.3 fF is C1b's own unit term
      - 1% per fF
    * - ab to x
-     - 11.67 fF, of which about 10.6 fF is the two C1a units' own term
+     - 11.46 fF, of which about 10.6 fF is the two C1a units' own term
      - 0.5% per fF
 
 Phase coupling and excursion

@@ -248,6 +248,26 @@ that the switch risers were short, which gave 1.07% low. The tracks are now
 split into an upper band for the switched nodes, right under the array, and
 a lower band for the rest, with the switches between the bands.
 
+Array wiring that held one C1b unit
+-----------------------------------
+
+The first drawing wired only the first C1b unit and the C1a pair beside it,
+so a split with more units could not pass LVS. The general wiring failed
+twice on the way. The ab bus first took its vias under the C1a top plates,
+and Magic's DRC reported via2 within 0.1 um of the MIM layer (capm.8) at
+both units. The vias now sit right of the top plate, on the part of the
+bottom plate that the top plate leaves free. LVS then found one C1c bottom
+plate alone on its own net: with C1a on both of C1b's upper diagonals, the
+unit over C1b has no C1c neighbour to link to. A vcm bus under the C1a row
+now ties every C1c unit of that row.
+
+A scratch build of the 84-unit split (3 x 8 inner block) needs an x bar in
+the channel under the C1b row, and that bar first crossed each C1b's bb tab,
+which put 2.08 fF from x to bb in the extraction. The bar is now cut from
+the bt tab to the bb tab, and the same build gave 1.44 fF for three C1b
+units, against 0.40 fF for the single C1b of the split C1a 2, C1b 1, C1c 13,
+B 20.
+
 Layout script reused the previous run's cell
 --------------------------------------------
 
