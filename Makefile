@@ -12,7 +12,7 @@ all: netlists
 # NETLISTS
 netlists: $(GENERATED) $(EXTRACTED)
 
-cells/capbanks.spice: scripts/capbanks.tcl
+cells/capbanks.spice: scripts/capbanks.tcl lib/biquad.tcl
 	tclsh scripts/capbanks.tcl
 
 cells/nonoverlap.spice: rtl/nonoverlap.sv scripts/sv2spice.tcl

@@ -54,9 +54,9 @@ xsct cb cm p1 p1b vdd 0 tgate wn={side_wn} wp={side_wp}
 xscs cb s1 p2 p2b vdd 0 tgate wn={side_wn} wp={side_wp}
 
 * CHARGE DISTRIBUTION OF INTEGRATOR 2
-xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=2
-xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=13
-xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
+xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=18
+xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
 xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsxr x cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}

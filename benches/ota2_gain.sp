@@ -10,7 +10,7 @@ xdut cm inn out ib vdd 0 ota2
 * LOAD AS IN INTEGRATOR 2
 * B on the driven input, E to s1 held at vcm, and the ADC
 * m copies of the unit share one mismatch draw, which the gain does not see
-xb inn out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=20
+xb inn out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=60
 xe cm out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
 cadc out 0 2p
 cwire out 0 20f
@@ -32,7 +32,7 @@ foreach lev 0.5 0.7 0.9 1.1 1.35
   alter vlevel dc = $lev
   op
   let level = v(out)
-  let tail_ua = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
   print level tail_ua
   ac lin 1 1 1
   let gain_db = real(db(v(out)/v(inn)))
@@ -44,8 +44,20 @@ end
 let gain_min_db = $worst
 print gain_min_db
 
-* UNITY-GAIN FREQUENCY AT MID SWING
+* INPUT-STAGE HEADROOM AT MID SWING
+* stack_v is vcm + Vsg of the pair + Vdsat of the tail, which must stay under vdd less 50 mV
 alter vlevel dc = 0.9
+op
+let pair_vsg = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let pair_vsd = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]
+let pair_vdsat = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_vsd = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]
+let tail_vdsat = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let stack_v = v(cm) + pair_vsg + tail_vdsat
+let tail_margin_mv = (tail_vsd - tail_vdsat) * 1e3
+print pair_vsg pair_vsd pair_vdsat tail_vsd tail_vdsat stack_v tail_margin_mv
+
+* UNITY-GAIN FREQUENCY AT MID SWING
 ac dec 20 10 100meg
 let open_mag = mag(v(out)/v(inn))
 meas ac gbw_hz when open_mag=1 fall=1

@@ -37,10 +37,10 @@ rbleed x cm 1e10
 
 * INTEGRATOR 2
 * m copies of the unit share one mismatch draw, which the loop gain does not see
-xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=20
-xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=2
-xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=13
-xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=60
+xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
+xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=18
+xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
 xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsxr x cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
@@ -81,7 +81,7 @@ foreach phase 1 2
   reset
 
   op
-  let tail_ua = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
   let supply_ua = -i(vsup) * 1e6
   let level = v(out)
   print tail_ua supply_ua level

@@ -7,7 +7,7 @@ mulberry-lowpass transmission gate settling constants
 vdd vdd 0 {vdd}
 von on 0 {vdd}
 
-* x reset: 1/2 gate into C1a + C1b + C1c = 1.6 pF
+* x reset: 1/2 gate into C1a + C1b + C1c = 2.4 pF
 vxa xa 0 {vcm}
 vxb xb 0 {vcm-0.01}
 xreset xa xb on 0 vdd 0 tgate wn={plate_wn} wp={plate_wp}
@@ -33,10 +33,10 @@ xsplit pa pb on 0 vdd 0 tgate wn={split_wn} wp={split_wp}
 .control
 set noaskquit
 op
-let reset_ns = 0.01 / abs(i(vxb)) * 1.6p * 1e9
+let reset_ns = 0.01 / abs(i(vxb)) * 2.4p * 1e9
 let input_ns = max(0.01 / abs(i(vlowb)), 0.01 / abs(i(vhighb))) * 0.1p * 1e9
 let side_ns = 0.01 / abs(i(vsb)) * 0.1p * 1e9
-let split_ns = 0.01 / abs(i(vpb)) * (0.1p * 1.5p / 1.6p) * 1e9
+let split_ns = 0.01 / abs(i(vpb)) * (0.3p * 2.1p / 2.4p) * 1e9
 let rc_ns = max(max(reset_ns, input_ns), max(side_ns, split_ns))
 print reset_ns input_ns side_ns split_ns rc_ns
 .endc

@@ -18,7 +18,7 @@ xsxr x vcm p2 p2b vdd vss tgate wn={plate_wn} wp={plate_wp}
 * Every C1b switch is the smallest LVT gate with wn = wp. C1b carries only
 * u v1/8, so switch charge that follows the signal is a gain error of
 * percents with 2/4 um gates.
-xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xc1b bt bb cap_c1b
 xsbx bt x p1e p1eb vdd vss tgate wn={split_wn} wp={split_wp}
 xsbbr bb vcm p1 p1b vdd vss tgate wn={split_wn} wp={split_wp}
 xsbtr bt vcm p2 p2b vdd vss tgate wn={split_wn} wp={split_wp}

@@ -42,9 +42,11 @@ C1a/(C1a + C1b + C1c) of v1, and only C1b's charge reaches B in p2:
 
 ::
 
-    k2 = C1a C1b / ((C1a + C1b + C1c) B) = 2 x 1 / (16 x 20) = 1/160
+    k2 = C1a C1b / ((C1a + C1b + C1c) B) = 3 x 3 / (24 x 60) = 1/160
 
-The largest ratio in the second integrator is B to C1b, exactly 20:1.
+The largest ratio in the second integrator is B to C1b, exactly 20:1. The
+split keeps C1a >= C1b, C1a + C1b + C1c = 8 C1a and B = 20 C1b, and C1b of 3
+units is the smallest that meets the noise stretch (see Noise).
 
 .. list-table:: Unit counts (unit cap_mim_m3_1, 6.92 x 6.92 um, 0.100 pF)
    :header-rows: 1
@@ -65,16 +67,16 @@ The largest ratio in the second integrator is B to C1b, exactly 20:1.
      - 159
      - first integrating capacitor
    * - C1a
-     - 2
+     - 3
      - PCT sampling capacitor, sees v1 in p1
    * - C1b
-     - 1
+     - 3
      - split part transferred to S2 in p2
    * - C1c
-     - 13
+     - 18
      - split part reset in p2
    * - B
-     - 20
+     - 60
      - second integrating capacitor
 
 Evaluating H(z) with these counts (lib/biquad.tcl, checked by
@@ -122,10 +124,15 @@ the OTA loop benches and the switch bench include.
    * - integ2
      - v1 vout vcm, eight phases, ib2 vdd vss
      - PCT network, B, OTA2 and switches
-   * - ota1, ota2
-     - inp inn out ib (trima trimb) vdd vss
+   * - ota1
+     - inp inn out ib trima trimb vdd vss
      - two-stage Miller, NMOS input pair, LVT PMOS load, cap_mim_m3_1 Cc with
        a res_high_po nulling resistor
+   * - ota2
+     - inp inn out ib vdd vss
+     - two-stage Miller, cascoded LVT PMOS input pair, NMOS mirror, NMOS
+       second stage with an LVT PMOS load, cap_mim_m3_1 Cc with a res_high_po
+       nulling resistor (see OTA2)
    * - tgate
      - a b en enb vdd vss (wn, wp)
      - nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um
@@ -394,12 +401,289 @@ o21a flag that clk clears while high, so that 17 cells carry two passes at the
 other edge. Each edge then needs its own loop, so such a generator saves no
 cells over the plain line.
 
+OTA2
+----
+
+OTA2 is a two-stage Miller amplifier with a cascoded pfet_01v8_lvt input
+pair, an NMOS mirror, an NMOS common-source second stage and an LVT PMOS
+current-source load. This is revision B. It replaced the NMOS-pair design
+for two reasons. The old output device ran out of drain voltage at
+vout = 1.35 V with the supply at 1.62 V (see the design failures), and its
+pair's flicker noise was the second largest term of the in-band noise.
+pfet_01v8_lvt's flicker coefficient is about eight times lower than
+nfet_01v8's.
+
+.. list-table:: OTA2 devices (cells/ota2.spice)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um), fingers
+     - Drain, gate, source, bulk
+     - Current at tt
+   * - xmref
+     - nfet_01v8
+     - 4/1, 1
+     - ib ib vss vss
+     - ib (about 5 uA)
+   * - xmbn
+     - nfet_01v8
+     - 4/1, 1
+     - pb ib vss vss
+     - ib
+   * - xmbp
+     - pfet_01v8_lvt
+     - 80/2, 8
+     - pb pb vdd vdd
+     - ib
+   * - xmtail
+     - pfet_01v8_lvt
+     - 160/2, 16
+     - tail pb vdd vdd
+     - 2 ib
+   * - xmload
+     - pfet_01v8_lvt
+     - 880/2, 44
+     - out pb vdd vdd
+     - 11 ib
+   * - xmcp
+     - pfet_01v8_lvt
+     - 40/2, 4
+     - vcp pb vdd vdd
+     - ib/2
+   * - xmcn
+     - nfet_01v8
+     - 20/8, 2
+     - vcp vcp vss vss
+     - ib/2
+   * - xm1, xm2
+     - pfet_01v8_lvt
+     - 600/1, 24
+     - c1 inn tail tail, c2 inp tail tail
+     - ib each
+   * - xmc1, xmc2
+     - pfet_01v8_lvt
+     - 100/1, 4
+     - d1 vcp c1 tail, d2 vcp c2 tail
+     - ib each
+   * - xm3, xm4
+     - nfet_01v8
+     - 40/8, 4
+     - d1 d1 vss vss, d2 d1 vss vss
+     - ib each
+   * - xm5
+     - nfet_01v8
+     - 56/2, 4
+     - out d2 vss vss
+     - 11 ib
+   * - xrz
+     - res_high_po
+     - 0.69/30
+     - d2 rc (body vss)
+     -
+   * - xcc
+     - cap_mim_m3_1
+     - 46 x 46 (4.2 pF)
+     - rc out
+     -
+
+The bias current ib enters a diode of the old size, and xmbn copies it into
+the PMOS diode xmbp, whose gate pb sets the tail, the load and the cascode
+bias. Every device on pb is a whole number of 10/2 fingers. The cascodes
+share the pair's well, which sits on the tail so that the pair has no body
+effect. The PMOS diode branch and the cascode bias are new current paths,
+and the loop bench's supply current (OTA2 and the bias block) reads 96.0 uA
+at tt against 81.0 uA for the old design.
+
+Input-stage headroom
+~~~~~~~~~~~~~~~~~~~~
+
+With the inputs at vcm (0.9 V), vcm + Vsg(pair) + Vdsat(tail) must fit
+within 1.57 V at ss, -40 C and 1.62 V, with high and with low resistance
+(design review, case 30). The ota2_gain bench prints the pair's and the
+tail's operating point at vout = 0.9 V at every corner it runs, with
+stack_v = vcm + Vsg + Vdsat(tail) and the tail's margin Vsd - Vdsat. From
+`signoff sim` of ota2_gain on the schematic (2026-12-25), in volts:
+
+.. list-table:: Pair and tail at vout = 0.9 V (ota2_gain, schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ff_hot
+     - ff_hot at 1.62 V
+   * - Tail current, uA
+     - 10.7
+     - 6.07
+     - 9.54
+     - 17.2
+     - 16.0
+   * - Pair Vsg
+     - 0.341
+     - 0.546
+     - 0.568
+     - 0.166
+     - 0.161
+   * - Pair Vsd (Vdsat)
+     - 0.156 (0.046)
+     - 0.145 (0.034)
+     - 0.128 (0.036)
+     - 0.154 (0.059)
+     - 0.158 (0.058)
+   * - Tail Vsd (Vdsat)
+     - 0.559 (0.088)
+     - 0.174 (0.059)
+     - 0.152 (0.069)
+     - 0.914 (0.123)
+     - 0.559 (0.121)
+   * - stack_v
+     - 1.329
+     - 1.504
+     - 1.537
+     - 1.189
+     - 1.182
+
+The worst case is ss_cold_lowrc, where the bias current is highest among the
+cold, slow cases. There the stack comes to 1.537 V, 33 mV under the 1.57 V
+bound, and the tail keeps 83 mV above its Vdsat. ss_cold_lowrc is run from
+benches/crossings/corners.toml.
+
+Figures
+~~~~~~~
+
+From `signoff sim` on the schematic (2026-12-25), with the split of the Noise
+section (B of 60 units) in the loop and gain benches:
+
+.. list-table:: OTA2 revision B (schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - DC gain, worst of vout 0.5 to 1.35 V, dB (ota2_gain)
+     - 85.9
+     - 82.1
+     - 84.1
+     - 70 at least
+   * - DC gain at vdd = 1.62 V, dB (ota2_gain --at vdd=1.62)
+     - 82.9
+     - 82.1
+     - 80.0
+     - 70 at least (ff_hot)
+   * - Phase margin, worse phase, deg (ota2_loop)
+     - 72.5
+     - 79.4
+     - 63.0
+     - 55 at least
+   * - Loop unity-gain frequency, MHz (ota2_loop)
+     - 3.91
+     - 2.07
+     - 6.33
+     -
+   * - Offset, mean and 3 sigma of 10 samples, mV (ota_offset)
+     - -1.44 to 1.96
+     - -1.42 to 2.02
+     - -1.38 to 1.96
+     - 6.25 at most
+   * - Supply current of bench, uA (ota2_loop, OTA2 and bias)
+     - 96.0
+     - 59.5
+     - 149.9
+     -
+
+The old design read a loop unity-gain frequency of 2.50, 2.09 and 3.04 MHz
+and a phase margin of 66.8, 73.8 and 61.5 degrees on the same bench
+(2026-12-25, at HEAD before this change, with its own split). The new one is
+at least as fast at every corner, so the integrator settles as before.
+
+At the crossings (benches/crossings/corners.toml, schematic, 2026-12-25,
+one run each, offsets with 10 samples):
+
+.. list-table:: OTA2 revision B at the crossings (schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_lowv
+     - ff_hot_lowv
+     - ff_cold
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - tt_cold
+     - tt_hot
+   * - DC gain, worst level, dB
+     - 82.9
+     - 80.0
+     - 85.3
+     - 82.1
+     - 85.2
+     - 84.5
+     - 85.8
+   * - Phase margin, deg
+     - 72.7
+     - 64.7
+     - 73.4
+     - 74.1
+     - 71.5
+     - 77.3
+     - 68.5
+   * - Offset, 3 sigma bound, mV
+     - 1.97
+     - 1.96
+     - 1.95
+     - 1.98
+     - 1.99
+     - 1.98
+     - 1.96
+   * - stack_v, V
+     - 1.302
+     - 1.182
+     - 1.378
+     - 1.537
+     - 1.139
+     - 1.439
+     - 1.241
+
+The power bench at tt reads 268.85 uW against 241.97 uW for the old OTA2
+and split (schematic of integ2 in both, `signoff sim ... power --corner tt
+--schematic`, 2026-12-25), against the 360 uW limit.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run on the schematic on 2026-12-25 with the benches above.
+
+- A first cut had a 300/1 pair, the tail at 4 ib (160/2 on a 40/2 diode), a
+  440/2 load and Cc of 60 x 60 um. It gave 87.7, 83.9 and 85.5 dB, 78.6 dB at
+  ff_hot with 1.62 V, a phase margin of 82.2, 89.2 and 75.1 degrees with the
+  old split, an OTA2 noise term of 18.1, 16.9 and 19.8 uV, and 290.1 uW at
+  tt. Its input stack was 1.584 V at ss_cold and 1.618 V at ss_cold_lowrc,
+  where the tail kept 2 mV above its Vdsat (see the design failures).
+- The tail at 2 ib (diode 80/2) and a 600/1 pair brought the stack to 1.504
+  and 1.537 V. With Cc still at 60 x 60 um the loop's unity-gain frequency
+  fell to 0.99 MHz at ss_cold, half the old design's.
+- Cc of 42 to 50 um a side and Rz of 20 to 50 um were swept on the loop
+  bench at ff_hot and ss_cold. Rz of 50 um put the zero too low and the
+  margin fell to 44 to 48 degrees at ff_hot, Cc of 42 um left 57 degrees.
+  Cc of 46 um with Rz of 30 um is the kept design.
+- The bias devices at l = 1 (tail 80/1, load 440/1) would save most of the
+  load's area. They gave 75.6 dB at ff_hot with 1.62 V and an OTA2 noise term
+  of 28.2 uV at ff_hot, which left the stretch at 49.5 uV, so they were not
+  kept.
+
+
 Noise
 -----
 
-The noise bench gives an estimate, because .noise sees no sampled charge. Its
-figures below are from `signoff sim` of the noise bench at each corner on the
-schematic (2026-12-24, after the OTA1 load change), in uV in band:
+The noise bench gives an estimate, because .noise sees no sampled charge.
+Its figures below are from `signoff sim` of the noise bench at each corner
+on the schematic (2026-12-25), in uV in band. The first three columns are the
+kept design (OTA2 revision B, C1a 3, C1b 3, C1c 18, B 60), and the last
+three the old OTA2 with the old split (C1a 2, C1b 1, C1c 13, B 20), run on a
+copy of the design before this change.
 
 .. list-table::
    :header-rows: 1
@@ -408,11 +692,20 @@ schematic (2026-12-24, after the OTA1 load change), in uV in band:
      - tt
      - ss_cold
      - ff_hot
+     - tt, old
+     - ss_cold, old
+     - ff_hot, old
    * - OTA1
      - 14.5
      - 12.6
      - 16.9
+     - 14.5
+     - 12.6
+     - 16.9
    * - OTA2
+     - 21.8
+     - 19.6
+     - 24.6
      - 34.0
      - 28.7
      - 39.9
@@ -420,39 +713,100 @@ schematic (2026-12-24, after the OTA1 load change), in uV in band:
      - 17.0
      - 14.9
      - 18.5
+     - 17.0
+     - 14.9
+     - 18.5
    * - C1b's sampled charge
+     - 29.3
+     - 25.9
+     - 32.1
      - 50.8
      - 44.8
      - 55.5
    * - In band
+     - 42.8
+     - 37.9
+     - 47.6
      - 65.1
      - 56.7
      - 72.8
 
-The 50 uV stretch is unmet at every corner. The two large terms both come
-through the charge sharing. k2 = (C1a/Ctot)(C1b/B), and with C1b/B at the
-1:20 limit, C1a/Ctot must be 1/8, so OTA2's input noise reaches v1 with a gain
-of eight whatever the unit counts. Only a quieter OTA2 lowers that term. The
-charge that C1b samples twice a period goes into B, and with the whole split
-scaled its term falls as 1/sqrt(C1b). By that scaling, C1b of 3 units (C1a 3,
-C1c 18, B 60, 84 units) gives about 50.3 uV in band at tt, and C1b of 4 units
-(112 units) about 48.1 uV.
+The 50 uV stretch is met at every corner, with 2.4 uV to spare at ff_hot.
+The two large terms both come through the charge sharing. k2 =
+(C1a/Ctot)(C1b/B), and with C1b/B at the 1:20 limit, C1a/Ctot must be 1/8,
+so OTA2's input noise reaches v1 with a gain of eight whatever the unit
+counts. Only a quieter OTA2 lowers that term, and revision B's LVT PMOS pair
+takes it from 34.0 to 21.8 uV at tt. The charge that C1b samples twice a
+period goes into B, and with the whole split scaled its term falls as
+1/sqrt(C1b).
 
-One attempt at the stretch was simulated and not kept. It had C1b and C1a of
+The split is chosen by the rule of the Filter synthesis section. With the
+new OTA2, C1b of 2 units (C1a 2, C1c 12, B 40) would leave C1b's term at
+55.5/sqrt(2) = 39.3 uV at ff_hot and the total near 50.6 uV, so C1b of 3 is
+the smallest split that meets the stretch. It holds the binding rows that
+it touches (schematic, 2026-12-25):
+
+- k2 at tt, integ2_coeff with the schematic of integ2: see the table below;
+- tr_dc gain at tt 0.0001 dB (tr_dc, schematic of integ2);
+- OTA2's phase margin 72.5, 79.4 and 63.0 degrees (ota2_loop, B of 60
+  units), so B of 6 pF leaves 8 degrees above the limit at ff_hot;
+- the x reset settles C1a + C1b + C1c (2.4 pF) in 28.0 ns at ss_cold and
+  ss_cold_lowrc, against 30 ns (tgate bench, switch sizes unchanged), and in
+  17.6 ns at ss_hot_lowv;
+- power 268.85 uW at tt (power bench, schematic of integ2).
+
+The split's area in unit sites of 121.6 um2 (11.78 x 10.32 um, the site
+pitch of layout/integ2.tcl, no dummies):
+
+.. list-table:: Capacitor area of the split
+   :header-rows: 1
+
+   * - Design
+     - integ2 units
+     - integ2 area, um2
+     - Biquad units
+     - Biquad area, um2
+   * - Kept split, C1b 3
+     - 84
+     - 10,212
+     - 470
+     - 57,138
+   * - Old split, C1b 1
+     - 36
+     - 4,377
+     - 422
+     - 51,302
+   * - Plain second integrator
+     - 161
+     - 19,573
+     - 547 (E-type)
+     - 66,499
+   * - Plain F-type design
+     -
+     -
+     - 322 to 341
+     - 39,145 to 41,455
+
+The kept split adds 48 units to the old 422 (11%). It still saves 77 of the
+161 units that a plain second integrator needs, and the biquad 14% against
+the plain E-type design, and it needs 38 to 46% more than a plain F-type
+one. Power does not depend on the split. With revision B the power bench at
+tt reads 268.87 uW with the old split and 268.85 uW with the kept one
+(schematic of integ2, 2026-12-25), and the plain designs would carry the
+same OTAs, so the same power.
+
+One earlier attempt at the stretch, with the old OTA2, had C1b and C1a of
 4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
-gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it gave:
+gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it
+gave:
 
 - noise 48.1 uV at tt, 41.6 at ss_cold and 54.6 at ff_hot, so the stretch
   still missed at ff_hot;
-- k2 0.38% low at tt (integ2_coeff), against 0.24% with the kept split;
+- k2 0.38% low at tt (integ2_coeff), against 0.24% with the old split;
 - OTA2's switched-load phase margin at ff_hot 55.8 degrees against 61.5,
   0.8 degrees above its limit, because B of 8 pF loads vout;
 - integ2 at 112 units in place of 36, and the filter at 498 in place of 422
   (18% more capacitor area), with the same power.
-
-A plain second integrator of the same coefficient needs 161 units, so the
-attempt would also have given up most of the 125 units that the partial
-charge transfer saves. The split stays at C1a 2, C1b 1, C1c 13 and B 20.
 
 Offsets under mismatch
 ----------------------
@@ -517,10 +871,15 @@ them (benches/crossings/corners.toml, outside CI). The crossings are:
 The figures below are from one run each on 2026-12-24, on the schematic
 except for integ2, which is the extracted layout, and with the loop-free
 clock generator on extracted kit cells. The offset rows ran their 10
-mismatch samples. Every row holds except OTA2's DC gain at ff_hot_lowv,
-where the output device runs out of drain voltage at vout = 1.35 V (see the
-design failures). That case is kept as the row ota2_dc_gain_low_supply
-(ff_hot with the supply at 1.62 V) and stands unmet in the pending list.
+mismatch samples. Every row held except OTA2's DC gain at ff_hot_lowv,
+where the old output device ran out of drain voltage at vout = 1.35 V (see
+the design failures). That case is kept as the row ota2_dc_gain_low_supply
+(ff_hot with the supply at 1.62 V).
+
+The table predates OTA2 revision B and the split of 84 units. The OTA2 rows
+of revision B at every crossing are in the OTA2 section, and the switch
+bench with the new split reads 28.0 ns at ss_cold_lowrc. The power, switch
+and coefficient rows at the other crossings were not run again.
 
 .. list-table:: Crossings, schematic (`make crossings`, 2026-12-24)
    :header-rows: 1
@@ -761,7 +1120,9 @@ labels every port on metal2 in the top cell, and writes
 build/layout/integ2.gds. Nothing it writes is committed.
 
 The unit counts are variables at the top of the script (C1a 2, C1b 1, C1c
-13, B 20). The capacitor array is an 8 x 8 grid of 6.92 um cap_mim_m3_1
+13, B 20). They and the drawn OTA2 are still those of the old design, so the
+drawing and the schematic differ until integ2 is drawn again with OTA2
+revision B and the split of 84 units. The capacitor array is an 8 x 8 grid of 6.92 um cap_mim_m3_1
 units on an 11.78 x 10.32 um site, with rows counted from the bottom:
 
 ::
@@ -928,11 +1289,13 @@ The switch set and OTA2 are the same in both, so the cell figures favour the
 plain design slightly, because a plain integrator needs only four switches.
 
 The whole biquad's capacitors, counted in unit sites of 121.6 um2 with no
-dummies, come to 51,302 um2 for this design (422 units), against 66,499 um2
-for a plain E-type Fleischer-Laker design (547 units) and 39,145 to 41,455
-um2 for a plain F-type one (322 to 341 units, the range of the design
-review, case 9). The PCT design saves 23% of capacitor area against the
-plain E-type design and needs 24 to 31% more than the plain F-type one.
+dummies, came to 51,302 um2 with the old split (422 units), against 66,499
+um2 for a plain E-type Fleischer-Laker design (547 units) and 39,145 to
+41,455 um2 for a plain F-type one (322 to 341 units, the range of the design
+review, case 9). That design saved 23% of capacitor area against the plain
+E-type design and needed 24 to 31% more than the plain F-type one. The kept
+split of 84 units brings the biquad to 470 units and 57,138 um2, 14% under
+the plain E-type design and 38 to 46% over the plain F-type one (see Noise).
 
 Simulation cost
 ---------------

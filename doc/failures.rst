@@ -221,7 +221,25 @@ scratch copy:
 
 Weak inversion at that current needs about ten times the width, which the
 Miller loop cannot carry. The case is kept as the row ota2_dc_gain_low_supply
-and stands unmet in the pending list until OTA2 gets a new output stage.
+and stood unmet in the pending list until OTA2 got a new output stage.
+Revision B (see the design note, OTA2) drives vout from an NMOS common
+source with an LVT PMOS current-source load of 880/2 um, which reads 80.0 dB
+there (ota2_gain at ff_hot with vdd 1.62 V, schematic, 2026-12-25).
+
+OTA2 revision B's first cut without input headroom
+--------------------------------------------------
+
+The first cut of the PMOS-input OTA2 had a 300/1 um pfet_01v8_lvt pair on a
+tail of four times ib (160/2 um). At ss, -40 C and 1.62 V with the inputs at
+0.9 V the pair needed 0.609 V and the tail's Vdsat was 75 mV, so vcm + Vsg +
+Vdsat came to 1.584 V, above the 1.57 V bound. With low resistance the bias
+current rises by half, and the stack reached 1.618 V with the tail only 2 mV
+above its Vdsat (ota2_gain at ss_cold and ss_cold_lowrc, schematic,
+2026-12-25). Gain and phase margin still read well, because the tail was not
+yet out of saturation at vout = 0.9 V. The fix halves the tail current to
+2 ib on the same 160/2 device and doubles the pair to 600/1, which brings
+the stack to 1.504 and 1.537 V. The compensation capacitor then went from
+7.2 to 4.2 pF to keep the loop's unity-gain frequency at the old design's.
 
 First drawing of the second integrator far off in its couplings
 ---------------------------------------------------------------

@@ -3,7 +3,7 @@ package provide biquad 1.0
 
 namespace eval biquad {
     # cap_mim_m3_1 units of each capacitor, the one place that sets them
-    variable units {G 1 C 1 E 225 D 159 C1a 2 C1b 1 C1c 13 B 20}
+    variable units {G 1 C 1 E 225 D 159 C1a 3 C1b 3 C1c 18 B 60}
 }
 
 # COEFFICIENTS FROM UNIT COUNTS

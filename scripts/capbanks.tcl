@@ -9,6 +9,7 @@ set banks {
     cap_b   B   "second integrating capacitor B"
     cap_c1c C1c "reset part C1c of the split capacitor"
     cap_c1a C1a "sampling capacitor C1a"
+    cap_c1b C1b "partial-transfer capacitor C1b"
 }
 set unit "sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
 

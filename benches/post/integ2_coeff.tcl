@@ -2,13 +2,14 @@
 # Post-processing of benches/integ2_coeff.sp: fits
 # dvout = k2 (v1 - vcm) - leak (vout - vcm) + offset over every ramp.
 source [file join [file dirname [info script]] .. .. lib measure.tcl]
+source [file join [file dirname [info script]] .. .. lib biquad.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {![info exists env(SIGNOFF_VCM)]} {
     error "SIGNOFF_VCM is not set"
 }
 set vcm $env(SIGNOFF_VCM)
-set nominal [expr {2.0 * 1.0 / ((2.0 + 1.0 + 13.0) * 20.0)}]
+set nominal [dict get [biquad::coefficients $biquad::units] k2]
 
 set rows {}
 foreach ramp {1 2 3 4} {
