@@ -45,7 +45,8 @@ let gain_min_db = $worst
 print gain_min_db
 
 * INPUT-STAGE HEADROOM AT MID SWING
-* stack_v is vcm + Vsg of the pair + Vdsat of the tail, which must stay under vdd less 50 mV
+* stack_v is vcm + Vsg of the pair + Vdsat of the tail, which must stay 50 mV under vdd
+* (1.57 V at the lowest supply). BSIM4 reports a PMOS's vgs and vds as positive magnitudes.
 alter vlevel dc = 0.9
 op
 let pair_vsg = @m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vgs]

@@ -5,11 +5,12 @@
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copies ib once into the PMOS diode
 xmbn pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS diode, 8 fingers of 10/2 so that tail, load and cascode bias are whole fingers of it
+* PMOS diode, tail, load and cascode bias are ratios of it at the same l
 xmbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * tail, 2x ib, W/L 80 keeps its Vdsat under 70 mV at ss_cold with low res
 xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-* output load, 11x ib as the old sink, l=2 for the output stage's gain at vout 1.35 V
+* output load, 11x ib as the old sink, wide and long so that it keeps its output resistance
+* with 0.27 V across it at vout 1.35 V and vdd 1.62 V
 xmload out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=2 nf=44 ad=127.6 as=133.4 pd=892.76 ps=933.34
 * half of ib into the cascode bias diode
 xmcp vcp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -31,8 +32,7 @@ xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 p
 xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * SECOND STAGE
-* NMOS common source, it keeps 80 dB at vout 1.35 V with vdd 1.62 V at ff_hot because the load
-* sinks no headroom from the pair side
+* NMOS common source, so the top of the swing takes headroom from the load alone
 xm5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * COMPENSATION

@@ -489,7 +489,7 @@ nfet_01v8's.
 
 The bias current ib enters a diode of the old size, and xmbn copies it into
 the PMOS diode xmbp, whose gate pb sets the tail, the load and the cascode
-bias. Every device on pb is a whole number of 10/2 fingers. The cascodes
+bias. Every device on pb has l = 2 um, so the ratios hold. The cascodes
 share the pair's well, which sits on the tail so that the pair has no body
 effect. The PMOS diode branch and the cascode bias are new current paths,
 and the loop bench's supply current (OTA2 and the bias block) reads 96.0 uA
@@ -746,7 +746,11 @@ new OTA2, C1b of 2 units (C1a 2, C1c 12, B 40) would leave C1b's term at
 the smallest split that meets the stretch. It holds the binding rows that
 it touches (schematic, 2026-12-25):
 
-- k2 at tt, integ2_coeff with the schematic of integ2: see the table below;
+- k2 0.031% above 1/160 at tt, 0.123% above at ss_cold and 0.284% below
+  at ff_hot (integ2_coeff, schematic of integ2), against 0.24% low with the
+  old split at tt;
+- OTA1's phase margin 63.6, 67.6 and 59.6 degrees with C1a of 3 units on
+  v1 (ota1_loop), against 63.8, 67.7 and 59.8 with the old split;
 - tr_dc gain at tt 0.0001 dB (tr_dc, schematic of integ2);
 - OTA2's phase margin 72.5, 79.4 and 63.0 degrees (ota2_loop, B of 60
   units), so B of 6 pF leaves 8 degrees above the limit at ff_hot;
