@@ -752,6 +752,8 @@ it touches (schematic, 2026-12-25):
 - OTA1's phase margin 63.6, 67.6 and 59.6 degrees with C1a of 3 units on
   v1 (ota1_loop), against 63.8, 67.7 and 59.8 with the old split;
 - tr_dc gain at tt 0.0001 dB (tr_dc, schematic of integ2);
+- step_match at tt 0.024% of the step from the model and a drift of
+  0.0015% (schematic of integ2), with a 400-period rise of 86.745%;
 - OTA2's phase margin 72.5, 79.4 and 63.0 degrees (ota2_loop, B of 60
   units), so B of 6 pF leaves 8 degrees above the limit at ff_hot;
 - the x reset settles C1a + C1b + C1c (2.4 pF) in 28.0 ns at ss_cold and
