@@ -61,7 +61,7 @@ xscs cb s1 p2 p2b vdd 0 tgate wn={side_wn} wp={side_wp}
 * CHARGE DISTRIBUTION OF INTEGRATOR 2
 xc1a x ab cap_c1a
 xc1c x cm cap_c1c
-xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xc1b bt bb cap_c1b
 xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsxr x cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
