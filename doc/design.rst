@@ -815,7 +815,9 @@ it touches (schematic, 2026-12-25):
   at ff_hot (integ2_coeff, schematic of integ2), against 0.24% low with the
   old split at tt;
 - OTA1's phase margin 63.6, 67.6 and 59.6 degrees with C1a of 3 units on
-  v1 (ota1_loop), against 63.8, 67.7 and 59.8 with the old split;
+  v1 and vout on a source (ota1_loop), against 63.8, 67.7 and 59.8 with the
+  old split, and 68.6, 74.4 and 63.8 degrees with the loop closed through
+  OTA2 revision B (see Loop benches);
 - tr_dc gain at tt 0.0001 dB (tr_dc, schematic of integ2);
 - step_match at tt 0.024% of the step from the model and a drift of
   0.0015% (schematic of integ2), with a 400-period rise of 86.745%;
@@ -1204,27 +1206,42 @@ schematic.
    :header-rows: 1
 
    * - Corner
-     - vout from OTA2, margin (deg)
-     - vout from OTA2, crossover (MHz)
+     - OTA2 revision B, margin (deg)
+     - OTA2 revision B, crossover (MHz)
+     - earlier OTA2, margin (deg)
+     - earlier OTA2, crossover (MHz)
      - vout on a source, margin (deg)
      - vout on a source, crossover (MHz)
    * - tt
+     - 68.62
+     - 2.01
      - 75.08
      - 1.88
      - 63.75
      - 2.19
    * - ss_cold
+     - 74.42
+     - 1.52
      - 77.14
      - 1.47
      - 67.73
      - 1.68
    * - ff_hot
+     - 63.83
+     - 2.71
      - 73.20
      - 2.45
      - 59.82
      - 2.92
 
-The margin grows by 9 to 13 degrees. We measured the impedance at vout once in
+The columns for OTA2 revision B use the split of 84 units (C1a 3, C1c 18, B
+60) and come from a run of each corner on 2026-12-25 after the two were
+merged. The other columns are the earlier OTA2 with the split of 36 units
+(same date). With revision B the margin gains 3 to 7 degrees over the bench
+with vout on a source, against 9 to 13 with the earlier OTA2. Revision B's
+output impedance near the crossover was not measured.
+
+With the earlier OTA2 the margin grew by 9 to 13 degrees. We measured the impedance at vout once in
 the loaded deck at tt, phase 1, with an AC current into vout (a scratch copy
 of the deck run with signoff's settings, not a committed bench). It is 0.89
 kOhm at +57 degrees at 1 MHz and 1.26 kOhm at +29 degrees at 2 MHz, so OTA2's
