@@ -159,7 +159,7 @@ Clock generator
 The generator is a loop-free line of 33 clkdlybuf4s50_1 cells that carries clk
 itself. Four taps set the timing: line01, line13 (the early tap), line31 (the
 late tap of the p1 family) and line33 (the late tap of the p2 family). Every
-phase is an and2_2 of two nets and its complement a nand2_1 of the same two
+phase is an and2_4 of two nets and its complement a nand2_2 of the same two
 nets, so the pair switches on the same input edge.
 
 .. list-table:: Phase drivers
@@ -193,7 +193,7 @@ than it falls, so the p1 family takes the earlier late tap, which gives back
 about 1.7 ns of p1's width at the slow corner, where the width is tightest.
 The early copies take line01 rather than clk, so every driver input comes
 from a line cell or an inverter on one, and a phase and its early copy see
-the same edge rate. The generator holds 310 transistors (264 in the line).
+the same edge rate. The generator holds 350 transistors (264 in the line).
 
 Cells and netlist
 ~~~~~~~~~~~~~~~~~
@@ -263,15 +263,23 @@ skew of 0.3 ns at every corner. The fastest case is ff at -40 C and 1.98 V
 in ngspice, and ff_n40C_1v95 in the kit's Liberty, which puts the line cell
 at 0.283 ns falling against 0.307 ns for the extracted cell in ngspice. The
 Liberty therefore sets the cell count, through the logic bench's fast corner.
-There, 12 cells give a lead of 3.40 ns and the late taps a gap of 5.69 ns,
-13% and 14% above the limits, which is left for routing. The width is
-tightest at the slow end. It is 481.6 ns in ss_cold in ngspice and 482.1 ns
+There, 12 cells give a lead of 3.43 ns and the late taps a gap of 5.71 ns,
+both 14% above the limits, which is left for routing. The width is
+tightest at the slow end. It is 481.4 ns in ss_cold in ngspice and 481.9 ns
 with the ss_n40C_1v60 Liberty, and every cell added to the gap would cost
 about 0.9 ns of it.
 
 The and2 has a second stage and lags the nand2 on its rising output. With
-and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases use
-and2_2.
+and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases took
+and2_2, with nand2_1 complements. Under the macro's own load that pair missed
+the other way. A complement rises through one PMOS of its NAND, because the
+other input is still high, and a nand2_1 has a single 1 um PMOS there. At
+ss_cold p2b rose 0.340 ns after p2 fell. With nand2_2 complements and the
+and2_2 kept, the rising edges met but each complement fell up to 0.314 ns
+before its phase rose (ss_cold, a scratch copy of the project on
+2026-12-25). Doubling the AND as well, to and2_4, keeps both edges of every
+pair within 0.15 ns at every corner. All four cells are built from the same
+1 um hvt PMOS and 0.65 um NMOS as nand2_1, which have valid models at ss.
 
 The nonoverlap bench runs the generator inside the whole macro at rest, with
 vin and vcm at 0.9 V and every floating node started at vcm. Each phase then
@@ -281,14 +289,50 @@ its extracted phase tracks with their coupling. The heaviest line is p2b, with
 8.42 um of PMOS gate (p1b carries 6.42 um and p2 4.42 um of NMOS). The bench
 reads the edge time (10 to 90%) on p2b.
 
-An earlier version of the bench loaded each phase with four 1/1 um
-transmission gates and 20 fF, about half of p2b's load in the macro. Both are
-given below, the earlier one from its last committed deck. Every figure is
-from one run on 2026-12-25 (``signoff sim CONFIG nonoverlap --corner
-CORNER``), with the generator's schematic on extracted kit cells. CONFIG is signoff/mulberry.toml, and benches/crossings/corners.toml for
-the crossings.
+Every figure below is from one run on 2026-12-25 (``signoff sim CONFIG
+nonoverlap --corner CORNER``), with the generator's schematic on extracted
+kit cells, integ2's extracted layout and integ1's schematic. CONFIG is
+signoff/mulberry.toml, and benches/crossings/corners.toml for the crossings.
 
-.. list-table:: nonoverlap bench in the macro, integ2 extracted, integ1 schematic
+.. list-table:: nonoverlap bench in the macro, and2_4 and nand2_2 drivers
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ns)
+     - Early lead (ns)
+     - Width (ns)
+     - Skew (ns)
+     - p2b edge (ns)
+   * - tt
+     - 9.453
+     - 5.559
+     - 489.59
+     - 0.070
+     - 0.42
+   * - ss_cold
+     - 16.270
+     - 9.552
+     - 481.38
+     - 0.144
+     - 0.71
+   * - ff_hot
+     - 6.897
+     - 4.181
+     - 492.56
+     - 0.055
+     - 0.36
+
+At the seven crossings the skew is 0.145 ns at worst, at ss_cold_lowrc, and
+every other row holds (`make crossings`, an earlier run that day with integ2
+drawn before its shielding).
+
+The drivers were changed because of the macro's load. The figures with the
+earlier and2_2 and nand2_1 drivers follow, and below them those of an
+earlier bench, which loaded each phase with four 1/1 um transmission gates
+and 20 fF, about half of p2b's load in the macro (from its last committed
+deck).
+
+.. list-table:: nonoverlap bench in the macro, and2_2 and nand2_1 drivers
    :header-rows: 1
 
    * - Corner
@@ -322,8 +366,7 @@ the crossings.
      - 0.193
      - 0.70
 
-At the seven crossings the skew is 0.342 ns at worst, at ss_cold_lowrc (see
-Crossings).
+At the seven crossings the skew was 0.342 ns at worst, at ss_cold_lowrc.
 
 .. list-table:: Earlier nonoverlap bench, four gates and 20 fF a phase (schematic load)
    :header-rows: 1
@@ -353,22 +396,25 @@ Crossings).
      - 0.032
      - 0.34
 
-The macro's load moves the gap, the lead and the width by less than 0.05 ns,
-but the edge of the heaviest complement is about twice the earlier bench's,
-and the skew grows by 0.12 to 0.19 ns.
-At ss_cold p2b rises 0.340 ns after p2 falls, and p1b 0.334 ns after p1,
-against the limit of 0.3 ns. A complement rises through one 1 um PMOS of its
-nand2_1, because the other input is still high, while its phase falls through
-the two NMOS of an and2_2, and the complement carries the plates' 2 um PMOS
-gates. nonoverlap_skew is therefore missed at ss_cold and stands in the
-pending list. A stronger complement driver is the fix, and it has not been
-tried. Note that the logic bench and the flow still
-load every output with 36 fF, the earlier bench's load.
+The macro's load moved the gap, the lead and the width by less than 0.05 ns,
+but the edge of the heaviest complement was about twice the earlier bench's,
+and the skew grew by 0.12 to 0.19 ns. At ss_cold p2b rose 0.340 ns after p2
+fell, and p1b 0.334 ns after p1. The stronger drivers halve the p2b edge and
+bring the skew at ss_cold to 0.144 ns. They load the taps a little more, so
+the ss_cold width moves from 481.51 to 481.38 ns.
 
-The whole macro costs little more than the earlier load, because the
-generator's line still sets the time step. At tt the loaded deck took 126 s of
-CPU and the earlier one 112 s, run side by side on 2026-12-25 with six of the
-eight cores busy (user time of ngspice on the decks that signoff wrote).
+The logic bench and the flow load each phase with the macro's own load, set
+in flow/constraint.sdc: the gate charge of its switches in both integrators
+(from a scratch ngspice run of one nfet_01v8_lvt and one pfet_01v8_lvt of
+W/L 1/0.35 at tt, switched across vcm), the top level's 30 fF and the sum of
+integ2's extracted capacitances on the phase. The early pairs come to 35 or
+36 fF and keep the earlier 36 fF.
+
+With the stronger drivers and the shielded integ2 the bench took 162 s of
+user CPU at tt, 177 s at ss_cold and 189 s at ff_hot, with three runs side
+by side (the same runs as the table above). The power bench reads 242.40 uW at tt with the
+stronger drivers, against 241.97 uW before them (power, 2026-12-25, with
+the OTA2 before revision B and integ2's extracted layout).
 
 Logic bench
 ~~~~~~~~~~~
@@ -376,8 +422,8 @@ Logic bench
 The logic bench (scripts/logic_bench.tcl) simulates rtl/nonoverlap.sv, which
 is already gate level, with the kit's Verilog models in Icarus. The delays
 come from SDF files that OpenSTA writes from a Yosys netlist of the same RTL
-with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output load of
-the earlier nonoverlap bench (36 fF) and the schematic's estimated wire
+with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output loads
+that it reads from flow/constraint.sdc and the schematic's estimated wire
 loads. The script fixes the SDF header for Icarus, and fails on a missing
 tool, a failed run, an unexpected line of simulator output (an SDF warning
 among them) or a missing result.
@@ -415,32 +461,40 @@ net was known before clk was.
      - 0
      - 0
    * - smallest gap (ns)
-     - 15.399
-     - 5.685
+     - 15.530
+     - 5.712
    * - smallest early lead (ns)
-     - 9.210
-     - 3.402
+     - 9.263
+     - 3.427
    * - smallest width (ns)
-     - 482.13
-     - 493.81
+     - 481.88
+     - 493.76
    * - largest complement skew (ns)
-     - 0.141
-     - 0.034
+     - 0.173
+     - 0.041
    * - line cell, rising and falling (ns)
-     - 0.901 and 0.767
-     - 0.323 and 0.283
+     - 0.908 and 0.771
+     - 0.324 and 0.285
    * - unknown outputs after two periods
      - 0
      - 0
 
-The reset test at zero delay also gives 0 unknown outputs. One run with the
-ss_100C_1v60 and ff_100C_1v95 Liberty in their place (a scratch copy of the
-script) gave 0 failures, a width of 484.27 ns and a gap of 6.196 ns.
+The figures are from one run on 2026-12-25, with the and2_4 and nand2_2
+drivers and the macro's loads. The reset test at zero delay also gives 0
+unknown outputs. With the earlier and2_2 and nand2_1 drivers the slow skew
+was 0.141 ns under 36 fF on every output, and 0.229 ns under the macro's
+loads (a scratch copy of the project, same day). The Liberty's skew stays
+below the 0.340 ns that ngspice gave those drivers at ss_cold, so this bench
+alone would not have caught the miss. One run with the ss_100C_1v60 and
+ff_100C_1v95 Liberty in their place (a scratch copy of the script, earlier
+drivers and 36 fF) gave 0 failures, a width of 484.27 ns and a gap of
+6.196 ns.
 
 The planted logic fault (tests/faults/early_copy_next_tap.patch) takes p1e
 and p1eb from line02. Applied to a scratch copy of the project and run with
 the same command, it gave 24 failures at each SDF corner (48 in all), while
-the fast corner's lead was still 3.125 ns, above its limit.
+the fast corner's lead was still 3.151 ns, above its limit (2026-12-25, with
+the and2_4 and nand2_2 drivers and the macro's loads).
 
 Leaving X
 ~~~~~~~~~
@@ -584,12 +638,13 @@ except for integ2, which is the extracted layout, and with the loop-free
 clock generator on extracted kit cells. The offset rows ran their 10
 mismatch samples. The OTA1 phase margin and the clock generator rows were run
 again on 2026-12-25 with the loaded benches (see Loop benches and Clock
-generator), which put integ2's extracted layout in the generator's load.
-Every row holds except two. OTA2's DC gain misses at ff_hot_lowv, where the
-output device runs out of drain voltage at vout = 1.35 V (see the design
-failures). That case is kept as the row ota2_dc_gain_low_supply (ff_hot with
-the supply at 1.62 V) and stands unmet in the pending list. The complement
-skew misses at ss_cold_lowrc, as it does at ss_cold.
+generator), which put integ2's extracted layout in the generator's load, and
+the clock generator rows once more on the same day with the and2_4 and
+nand2_2 drivers. The power row is from the earlier and2_2 and nand2_1
+drivers. Every row holds except one. OTA2's DC gain misses at ff_hot_lowv,
+where the output device runs out of drain voltage at vout = 1.35 V (see the
+design failures). That case is kept as the row ota2_dc_gain_low_supply
+(ff_hot with the supply at 1.62 V) and stands unmet in the pending list.
 
 .. list-table:: Crossings, schematic (`make crossings`, 2026-12-24)
    :header-rows: 1
@@ -699,37 +754,37 @@ skew misses at ss_cold_lowrc, as it does at ss_cold.
      - 1.015
      - 0.991
    * - Non-overlap gap, ns
-     - 14.56
-     - 10.18
-     - 6.40
-     - 16.10
-     - 6.85
-     - 9.24
-     - 9.42
+     - 14.73
+     - 10.31
+     - 6.45
+     - 16.26
+     - 6.90
+     - 9.37
+     - 9.51
    * - Early lead, ns
-     - 8.68
-     - 6.05
-     - 3.78
-     - 9.54
-     - 4.17
-     - 5.48
-     - 5.66
+     - 8.71
+     - 6.06
+     - 3.79
+     - 9.55
+     - 4.18
+     - 5.49
+     - 5.68
    * - Phase width, ns
-     - 484.1
-     - 488.7
+     - 483.9
+     - 488.6
      - 493.0
-     - 481.5
+     - 481.4
      - 492.6
      - 489.5
-     - 489.8
+     - 489.7
    * - Complement skew, ns
-     - 0.209
-     - 0.261
-     - 0.193
-     - 0.342 (missed)
-     - 0.196
-     - 0.206
-     - 0.152
+     - 0.104
+     - 0.075
+     - 0.057
+     - 0.145
+     - 0.054
+     - 0.080
+     - 0.063
    * - Power, uW
      - 208.7
      - 320.9
@@ -771,9 +826,9 @@ skew misses at ss_cold_lowrc, as it does at ss_cold.
      - 0.364
      - 0.401
 
-The gap and the lead are smallest at ff_cold (6.40 and 3.78 ns), where the
-line was tapped, and the phase width is smallest at ss_cold_lowrc (481.5 ns,
-1.5 ns above its limit), because the same line is more than twice as slow
+The gap and the lead are smallest at ff_cold (6.45 and 3.79 ns), where the
+line was tapped, and the phase width is smallest at ss_cold_lowrc (481.4 ns,
+1.4 ns above its limit), because the same line is more than twice as slow
 there.
 
 Benches
@@ -1294,7 +1349,7 @@ given with their commands in the Model and Clock generator flow sections.
    * - nonoverlap
      - 3
      - 3 (whole macro at rest, 0.1 ns steps)
-     - 126 s (2026-12-25, see Clock generator)
+     - 162 s (2026-12-25, see Clock generator)
    * - logic
      - one, with two SDF corners
      - 14 in Icarus, no ngspice
@@ -1517,8 +1572,9 @@ outputs:
 
 The slack of a check is therefore its margin over the 5 ns or 3 ns of the
 nonoverlap rows. Every cell and net delay is derated by 0.95 on the early
-side and 1.05 on the late side. The outputs carry 36 fF and clk has a 0.8 ns
-transition, as in the logic bench.
+side and 1.05 on the late side. Each output carries the macro's load on its
+phase (see Clock generator) and clk has a 0.8 ns transition, as in the logic
+bench.
 
 The timing runs make clk a real, propagated clock, so the line is its network
 and each phase is a delayed copy of it. The two sides of a check share the
@@ -1537,8 +1593,9 @@ B, and on the rising edge the reverse.
 The script times the routed design (6_final.odb) in OpenROAD with one
 Liberty corner loaded at a time, in four runs. It extracts the wires again
 with the kit's minimum RC rules (rules.openrcx.sky130A.min.calibre), because
-every margin here grows with delay. On this small block the choice moves the
-fast slack by a few ps only: 0.118 ns with the minimum rules, 0.121 ns with
+every margin here grows with delay. On this small block the choice moved the
+fast slack by a few ps only, with the earlier and2_2 and nand2_1 drivers
+under 36 fF: 0.118 ns with the minimum rules, 0.121 ns with
 the flow's own rules and the kit's nominal ones, and 0.124 ns with the
 maximum ones (scratch runs on the same layout). The script does not take the
 flow's own final report, which loads both corners in one session and keeps
@@ -1552,21 +1609,21 @@ antenna rule in check_antennas on the routed design, and the signal nets
 without a wire. Antenna pin violations are not added, because every such pin
 is on a violating net.
 
-.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with minimum-RC OpenRCX parasitics
+.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt``), routed layout with minimum-RC OpenRCX parasitics
    :header-rows: 1
 
    * - Figure
      - Slow (ss_n40C_1v60)
      - Fast (ff_n40C_1v95)
    * - worst slack, clk falling (ns)
-     - 5.459
-     - 0.118
+     - 5.551
+     - 0.157
    * - worst slack, clk rising (ns)
-     - 6.891
-     - 0.359
+     - 7.032
+     - 0.343
    * - slack (ns)
-     - 5.459
-     - 0.118
+     - 5.551
+     - 0.157
    * - violations
      - 0
      - 0
@@ -1575,21 +1632,26 @@ is on a violating net.
      - 33 of 33
 
 At both corners the worst check is an early lead (p1e and p1eb against p1
-and p1b on the falling edge). The worst gap margin is 0.306 ns at the fast
-corner (p1b against the p2 family). Without the derate, a scratch run of the
-fast corner on the same layout (with the flow's own SPEF) gave a lead of
-3.305 ns, against 3.40 ns in the logic bench on the RTL.
+and p1b on the falling edge). The worst gap margin is 0.334 ns at the fast
+corner (p1b against the p2 family). The table is from one run on 2026-12-25
+with the and2_4 and nand2_2 drivers and the macro's loads. With the earlier
+and2_2 and nand2_1 drivers under 36 fF the slacks were 5.459 ns slow and
+0.118 ns fast, and the worst gap margin 0.306 ns. Without the derate, a
+scratch run of the fast corner with those drivers (with the flow's own SPEF)
+gave a lead of 3.305 ns, against 3.40 ns in the logic bench on the RTL.
 
-The bench took 54.6 s of CPU (45.1 s user and 9.5 s system) and 63.9 s of
-wall time on the shared machine, with the flow allowed two threads. Alone,
-`make flow` took 53 s of CPU and 51 s of wall time.
+The bench took 60.1 s of CPU (46.3 s user and 13.8 s system) and 59.9 s of
+wall time on the shared machine, with FLOW_CORES=1. With the earlier drivers
+and two threads it had taken 54.6 s of CPU and 63.9 s of wall time, and
+`make flow` alone 53 s of CPU and 51 s of wall time.
 
 The shortened line (tests/faults/short_line.patch, a deliberate test bug)
 drops cells 14 to 16, so both late taps come three cells earlier while the
 lead stays. `make flow-short` applies it to a copy of rtl, flow and lib in
 build/flow_short and passes only if a slack figure comes out negative. It gave
--0.532 ns at the fast corner (rising edge, -0.477 ns falling) and 5.461 ns at
-the slow one, with all 30 remaining cells kept and no violations.
+-0.537 ns at the fast corner (rising edge, -0.431 ns falling) and 5.570 ns at
+the slow one, with all 30 remaining cells kept and no violations (2026-12-25,
+and2_4 and nand2_2 drivers and the macro's loads).
 
 Trim procedure
 --------------

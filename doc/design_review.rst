@@ -331,7 +331,9 @@ single kit devices, before any of them was built.
        crossover.
      - moderate
      - The generator bench carries the macro's own switch gates and the
-       extracted phase tracks, and OTA1's loop closes through OTA2.
+       extracted phase tracks, and OTA1's loop closes through OTA2. The
+       skew it showed at ss_cold led to and2_4 and nand2_2 drivers, and the
+       logic bench and the flow take the macro's load on each phase.
      - The nonoverlap rows and ota1_loop's phase margin, with the figures
        before and after in the design note.
    * - 30

@@ -303,9 +303,11 @@ AND and NAND drivers skewed at the slow corner
 Each phase comes from an and2 and its complement from a nand2 on the same
 two nets. The and2 has a second stage, and with and2_1 its rising output
 lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
-kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
-whose larger output stage brings the skew to 0.14 ns there (logic bench,
-slow corner) and 0.151 ns in ss_cold in ngspice.
+kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases then took
+and2_2, whose larger output stage brought the skew to 0.14 ns there (logic
+bench, slow corner) and 0.151 ns in ss_cold in ngspice, under the bench's
+light load of that time. The macro's own load later called for and2_4 and
+nand2_2 (see the note on complement skew below).
 
 Clock tree over the generator's line
 ------------------------------------
@@ -392,9 +394,15 @@ The nonoverlap bench first loaded each phase with four 1/1 um gates and
 8.42 um of PMOS gate, the top level's 30 fF and integ2's extracted tracks,
 about twice that load. With the bench moved into the whole macro at rest, the
 skew is 0.340 ns in ss_cold (p2b rising after p2 falls), against 0.3 ns. A
-complement rises through one 1 um PMOS of its nand2_1. The bench keeps the
-macro's load, and the row stands in the pending list until the complement
-drivers are made stronger.
+complement rises through one 1 um PMOS of its nand2_1, because the other
+input is still high.
+
+The bench keeps the macro's load, and the drivers were changed. nand2_2
+complements alone brought the rising edges together but let each complement
+fall up to 0.314 ns before its and2_2 phase rose. With and2_4 phases and
+nand2_2 complements the worst skew is 0.145 ns (ss_cold_lowrc), and 0.144 ns
+in ss_cold. The logic bench and the flow now load each phase with the
+macro's own load in place of 36 fF.
 
 OTA1's loop with vout on a source
 ---------------------------------

@@ -13,8 +13,18 @@ if {[info exists clk_network]} {
 }
 
 # LOADS
+# Each phase carries its switch gates in both integrators (1.31 fF a um of NMOS and 0.97 fF a um
+# of PMOS, W/L x/0.35 at tt), the top level's 30 fF and integ2's extracted tracks. The early
+# pairs come to 35 or 36 fF and keep the earlier 36 fF. The logic bench reads these lines.
 set_input_transition 0.8 [get_ports clk]
-set_load 0.036 [all_outputs]
+set_load 0.047 [get_ports p1]
+set_load 0.049 [get_ports p1b]
+set_load 0.036 [get_ports p1e]
+set_load 0.036 [get_ports p1eb]
+set_load 0.049 [get_ports p2]
+set_load 0.052 [get_ports p2b]
+set_load 0.036 [get_ports p2e]
+set_load 0.036 [get_ports p2eb]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

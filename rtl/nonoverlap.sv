@@ -60,16 +60,17 @@ module nonoverlap (
   sky130_fd_sc_hd__inv_1 invert_late (.A(line33), .Y(late_n));
 
   // PHASE DRIVERS
-  // Each phase and its complement come from an AND and a NAND on the same two nets. The AND
-  // is the double-drive cell, because its second stage otherwise lags the NAND at ss.
-  sky130_fd_sc_hd__and2_2 drive_p1 (.A(line13), .B(line31), .X(p1));
-  sky130_fd_sc_hd__nand2_1 drive_p1b (.A(line13), .B(line31), .Y(p1b));
-  sky130_fd_sc_hd__and2_2 drive_p1e (.A(line01), .B(line31), .X(p1e));
-  sky130_fd_sc_hd__nand2_1 drive_p1eb (.A(line01), .B(line31), .Y(p1eb));
-  sky130_fd_sc_hd__and2_2 drive_p2 (.A(early_n), .B(late_n), .X(p2));
-  sky130_fd_sc_hd__nand2_1 drive_p2b (.A(early_n), .B(late_n), .Y(p2b));
-  sky130_fd_sc_hd__and2_2 drive_p2e (.A(first_n), .B(late_n), .X(p2e));
-  sky130_fd_sc_hd__nand2_1 drive_p2eb (.A(first_n), .B(late_n), .Y(p2eb));
+  // Each phase and its complement come from an AND and a NAND on the same two nets. The pair
+  // is and2_4 and nand2_2 because a complement rises through only one of its NAND's PMOS
+  // into the heaviest switch load, and a weaker AND would lag the NAND's falling edge.
+  sky130_fd_sc_hd__and2_4 drive_p1 (.A(line13), .B(line31), .X(p1));
+  sky130_fd_sc_hd__nand2_2 drive_p1b (.A(line13), .B(line31), .Y(p1b));
+  sky130_fd_sc_hd__and2_4 drive_p1e (.A(line01), .B(line31), .X(p1e));
+  sky130_fd_sc_hd__nand2_2 drive_p1eb (.A(line01), .B(line31), .Y(p1eb));
+  sky130_fd_sc_hd__and2_4 drive_p2 (.A(early_n), .B(late_n), .X(p2));
+  sky130_fd_sc_hd__nand2_2 drive_p2b (.A(early_n), .B(late_n), .Y(p2b));
+  sky130_fd_sc_hd__and2_4 drive_p2e (.A(first_n), .B(late_n), .X(p2e));
+  sky130_fd_sc_hd__nand2_2 drive_p2eb (.A(first_n), .B(late_n), .Y(p2eb));
 
 endmodule
 

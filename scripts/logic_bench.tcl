@@ -6,9 +6,6 @@ source [file join $root lib files.tcl]
 # Slow and fast Liberty corners of the specification's ranges
 set corners {slow ss_n40C_1v60 fast ff_n40C_1v95}
 
-# Output load for the timing: four switch gates and 20 fF of wire, lighter than the macro puts on
-# p1b and p2b
-set output_load_pf 0.036
 set clk_transition_ns 0.8
 
 proc fail {message} {
@@ -57,6 +54,18 @@ set tt_liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 run yosys.log yosys -q -p "read_liberty -lib $tt_liberty; read_verilog -sv $rtl;\
     hierarchy -check -top nonoverlap; write_verilog -noattr nonoverlap.v"
 
+# Output loads of the flow's constraints, the macro's own load on each phase
+set output_loads {}
+set ports_loaded {}
+foreach {line port} [regexp -all -inline -line {^set_load [0-9.]+ \[get_ports (\w+)\]$} \
+        [files::slurp [file join $root flow constraint.sdc]]] {
+    lappend ports_loaded $port
+    append output_loads "$line\n"
+}
+if {[lsort $ports_loaded] ne [lsort {p1 p1b p1e p1eb p2 p2b p2e p2eb}]} {
+    fail "flow/constraint.sdc does not load each phase once"
+}
+
 # Wire loads of the inner nets, as the schematic carries them
 set wire_loads {}
 foreach {- net farad} [regexp -all -inline -line {^cwire_\S+ (\S+) vss ([0-9.]+)f$} \
@@ -74,8 +83,7 @@ dict for {name corner} $corners {
     write_file sta_$name.tcl "read_liberty [file join $kit lib sky130_fd_sc_hd__$corner.lib]
 read_verilog nonoverlap.v
 link_design nonoverlap
-set_load $output_load_pf \[all_outputs\]
-set_input_transition $clk_transition_ns \[get_ports clk\]
+${output_loads}set_input_transition $clk_transition_ns \[get_ports clk\]
 $wire_loads
 write_sdf -include_typ -no_timestamp sta_$name.sdf
 exit
