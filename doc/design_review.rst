@@ -264,3 +264,122 @@ copies from clk and line13 and the late taps from line34.
      - minor
      - The reason names the missing reset test until it exists.
      - signoff/pending.
+
+Review of the second integrator's revision B
+--------------------------------------------
+
+OTA2 revision B (cascoded pfet_01v8_lvt pair of 600/1 um, NMOS second stage,
+880/2 um load, Cc 4.2 pF) and the split of 84 units (C1a 3, C1b 3, C1c 18,
+B 60) were reviewed on the schematic before integ2 is drawn on them, from
+the specification, the plan, the design note and the netlists of OTA2,
+integ2 and the capacitor banks. Every run below was made with `signoff sim`
+on the schematic on 2026-12-25, or on a scratch copy of a bench deck where
+noted. Scratch decks are not kept. Not run here were step_match, tr_dc,
+bias_startup, the model benches and any extracted figure, because integ2 is
+not yet drawn with this split, and the power bench was run at tt alone.
+
+We found nothing that blocks drawing. These held:
+
+- Split. C1a 3 >= C1b 3, C1a + C1b + C1c = 24 = 8 C1a and B = 60 = 20 C1b,
+  so k2 = 9/1440 = 1/160 with no ratio above 20:1. The counts agree in
+  lib/biquad.tcl, the generated banks (60, 18, 3 and 3 units) and the integ2
+  netlist, which takes its capacitors from the banks. integ2_coeff reads k2
+  0.031% above 1/160 at tt, 0.126% above at ss_cold and 0.284% below at
+  ff_hot, against 1%, at 521 to 636 s of CPU a corner.
+- Gain. The worst level from vout 0.5 to 1.35 V reads 85.87 dB at tt,
+  82.07 dB at ss_cold, 84.11 dB at ff_hot, 82.09 dB at ss_cold_lowrc, and
+  79.95 dB at ff_hot with 1.62 V (ota2_gain). A scratch run at ff_hot with
+  1.62 V read the gain from the servo's input at two output levels, which
+  gives 84.3 dB at 0.5 V and 80.2 dB at 1.35 V, in line with the bench.
+- Stability. The phase margin of the worse phase is 63.0 degrees at ff_hot,
+  79.4 at ss_cold, 74.1 at ss_cold_lowrc and 64.7 at ff_hot_lowv (ota2_loop).
+  The bench's load is B (60 units), C1b with its four switches, C1a and C1c
+  on x, E (225 units) and the switched C to s1, the 2 pF ADC input of the
+  plan (the specification gives no ADC load) and 20 fF of wire on S2 and
+  vout. The bench holds s1 and v1 on sources. A scratch copy at ff_hot with
+  OTA1, D and G in place of those sources read 98.5 degrees at 4.6 MHz, and
+  one with s1 left on D read 74.7 degrees, so the held s1 is the worse case.
+- Headroom by the bench's own measure. stack_v is 1.504 V at ss_cold and
+  1.537 V at ss_cold_lowrc, under 1.57 V, with the tail 116 and 83 mV above
+  BSIM's vdsat. Case 35 shows that this margin is not the tail's own.
+- Noise. The in-band estimate is 42.82 uV at tt, 37.89 uV at ss_cold and
+  47.56 uV at ff_hot (noise), and 46.17, 47.33 and 46.50 uV at ss_hot_lowv,
+  ff_hot_lowv and ff_hot_highrc. With C1a/Ctot held at 1/8, C1b's charge
+  refers to v1 as 64 kT/C1b a sample, so its term falls as 1/sqrt(C1b). The
+  old terms give 50.8/sqrt(3) = 29.3 uV at tt and 55.5/sqrt(3) = 32.0 uV at
+  ff_hot, which is what the bench prints. The estimate counts 2 kT C1b of
+  charge a period. By hand, the end of p1 leaves 7/8 kT C1b, the end of p2
+  kT C1b, and x's reset adds kT (C1a + C1c)/64, which sums to 5.95 kT u
+  against the 6 kT u counted, so the reset of x is covered.
+- Power and current. The power bench reads 268.85 uW at tt (105 s of CPU)
+  against 360 uW. By hand, OTA2 draws 15.5 ib, about 83 uA at tt, which is
+  above the plan's 70 uA line for OTA2 and inside the power row.
+- Offset. OTA2's mean and 3 sigma bound is -1.42 to 2.02 mV at ss_cold over
+  10 samples (ota_offset), against 6.25 mV, so v1 carries about 16 mV at most.
+- Slew. A full step gives C1b at most 20 fC a period, which moves S2 by
+  about 3 mV, well inside the pair's linear range, so OTA2 does not slew.
+- x reset. The tgate bench reads 28.0 ns for x (2.4 pF) and 13.4 ns for the
+  split switch at ss_cold and ss_cold_lowrc, against the 30 ns budget, which
+  leaves about 17 time constants in a phase.
+- Start-up. The new PMOS diode branch and the cascode bias are plain mirrors
+  of ib with no loop of their own, so they add no second state. The bias
+  block sees the same 4/1 input diode as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The tail's margin is read from BSIM's vdsat, which is well under the
+       knee in moderate inversion. A scratch copy of ota2_gain at
+       ss_cold_lowrc swept vcm. The tail carries 10.05 uA at vcm 0.70 V
+       (Vsd 0.29 V) and 9.55 uA at 0.90 V, which is 1.6% under its
+       saturation line, and its output conductance is 6.95 uS against
+       2.16 uS. At ss_cold the figures are 1.0% and 2.99 against 1.36 uS,
+       and at tt the tail is saturated. Read from the current, the tail's
+       Vsd,sat is 0.17 to 0.20 V there, so vcm + Vsg + Vsd,sat is about 1.64
+       to 1.67 V, above 1.57 V. A supply drop of 60 mV (or the same rise of
+       vcm) costs the tail a further 7% of its current, and 100 mV costs
+       18%. Gain (82.1 dB) and margin (74.1 degrees) still hold, because the
+       loss is gradual. A 640/2 tail on its own 320/2 diode changed this
+       little (1.1% under, 2.1 times), so no resizing of the tail clears it,
+       and the shortfall lies in the pair's Vsg at 0.9 V and 1.62 V.
+     - moderate
+     - ota2_gain prints the tail's current at vcm 0.85 and 0.90 V beside
+       its vdsat, and the design note states the headroom from the current
+       and records the rule as unmet at ss_cold_lowrc. The drawn macro holds
+       the supply drop from the pin to OTA2 under 10 mV (about 70 Ohm of
+       rail at 140 uA). To meet the rule the pair would need about 70 mV
+       less Vsg, some 16 times its width at 60 mV a decade, so a design that
+       meets it needs a lower input common mode for OTA2 or the NMOS pair
+       that the plan kept as an option, each a change with its own review.
+     - ota2_gain at ss_cold and ss_cold_lowrc, and the supply drop on the
+       extracted macro.
+   * - 36
+     - The area comparison counts capacitor units only, and the design note
+       says that the plain designs would carry the same OTAs. OTA2's gate
+       and Cc area grew from 2,440 to 6,756 um2, which is 35 unit sites of
+       121.6 um2 before diffusion, spacing and wells, against 48 sites for
+       the larger split. A plain second integrator refers OTA2's noise to v1
+       with a gain of about 1, not 8, and C1's charge as 2 kT/u, not
+       43 kT/u, so it needs no such pair.
+     - moderate
+     - The area report gives integ2 drawn whole (array, OTA2 and switches)
+       and sets it against a plain second integrator whose OTA2 is sized for
+       its own noise, and the sentence on the same OTAs is withdrawn.
+     - The Area section of the design note and the datasheet's area figure,
+       after drawing.
+   * - 37
+     - Two statements of the design note do not hold. The new loop is not
+       at least as fast at every corner, since it reads 2.07 MHz at ss_cold
+       against the 2.09 MHz that the note gives for the old design. With C1b of 2 units the terms at ff_hot give
+       52.7 uV, not 50.6 uV (the conclusion stands).
+     - minor
+     - Both statements are corrected. integ2_coeff at ss_cold shows that
+       the settling holds.
+     - The design note.
