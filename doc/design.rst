@@ -42,9 +42,11 @@ C1a/(C1a + C1b + C1c) of v1, and only C1b's charge reaches B in p2:
 
 ::
 
-    k2 = C1a C1b / ((C1a + C1b + C1c) B) = 2 x 1 / (16 x 20) = 1/160
+    k2 = C1a C1b / ((C1a + C1b + C1c) B) = 3 x 3 / (24 x 60) = 1/160
 
-The largest ratio in the second integrator is B to C1b, exactly 20:1.
+The largest ratio in the second integrator is B to C1b, exactly 20:1. The
+split keeps C1a >= C1b, C1a + C1b + C1c = 8 C1a and B = 20 C1b, and C1b of 3
+units is the smallest that meets the noise stretch (see Noise).
 
 .. list-table:: Unit counts (unit cap_mim_m3_1, 6.92 x 6.92 um, 0.100 pF)
    :header-rows: 1
@@ -65,16 +67,16 @@ The largest ratio in the second integrator is B to C1b, exactly 20:1.
      - 159
      - first integrating capacitor
    * - C1a
-     - 2
+     - 3
      - PCT sampling capacitor, sees v1 in p1
    * - C1b
-     - 1
+     - 3
      - split part transferred to S2 in p2
    * - C1c
-     - 13
+     - 18
      - split part reset in p2
    * - B
-     - 20
+     - 60
      - second integrating capacitor
 
 Evaluating H(z) with these counts (lib/biquad.tcl, checked by
@@ -122,10 +124,15 @@ the OTA loop benches and the switch bench include.
    * - integ2
      - v1 vout vcm, eight phases, ib2 vdd vss
      - PCT network, B, OTA2 and switches
-   * - ota1, ota2
-     - inp inn out ib (trima trimb) vdd vss
+   * - ota1
+     - inp inn out ib trima trimb vdd vss
      - two-stage Miller, NMOS input pair, LVT PMOS load, cap_mim_m3_1 Cc with
        a res_high_po nulling resistor
+   * - ota2
+     - inp inn out ib vdd vss
+     - two-stage Miller, cascoded LVT PMOS input pair, NMOS mirror, NMOS
+       second stage with an LVT PMOS load, cap_mim_m3_1 Cc with a res_high_po
+       nulling resistor (see OTA2)
    * - tgate
      - a b en enb vdd vss (wn, wp)
      - nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um
@@ -159,7 +166,7 @@ Clock generator
 The generator is a loop-free line of 33 clkdlybuf4s50_1 cells that carries clk
 itself. Four taps set the timing: line01, line13 (the early tap), line31 (the
 late tap of the p1 family) and line33 (the late tap of the p2 family). Every
-phase is an and2_2 of two nets and its complement a nand2_1 of the same two
+phase is an and2_4 of two nets and its complement a nand2_2 of the same two
 nets, so the pair switches on the same input edge.
 
 .. list-table:: Phase drivers
@@ -193,7 +200,7 @@ than it falls, so the p1 family takes the earlier late tap, which gives back
 about 1.7 ns of p1's width at the slow corner, where the width is tightest.
 The early copies take line01 rather than clk, so every driver input comes
 from a line cell or an inverter on one, and a phase and its early copy see
-the same edge rate. The generator holds 310 transistors (264 in the line).
+the same edge rate. The generator holds 350 transistors (264 in the line).
 
 Cells and netlist
 ~~~~~~~~~~~~~~~~~
@@ -263,15 +270,23 @@ skew of 0.3 ns at every corner. The fastest case is ff at -40 C and 1.98 V
 in ngspice, and ff_n40C_1v95 in the kit's Liberty, which puts the line cell
 at 0.283 ns falling against 0.307 ns for the extracted cell in ngspice. The
 Liberty therefore sets the cell count, through the logic bench's fast corner.
-There, 12 cells give a lead of 3.40 ns and the late taps a gap of 5.69 ns,
-13% and 14% above the limits, which is left for routing. The width is
-tightest at the slow end. It is 481.6 ns in ss_cold in ngspice and 482.1 ns
+There, 12 cells give a lead of 3.43 ns and the late taps a gap of 5.71 ns,
+both 14% above the limits, which is left for routing. The width is
+tightest at the slow end. It is 481.4 ns in ss_cold in ngspice and 481.9 ns
 with the ss_n40C_1v60 Liberty, and every cell added to the gap would cost
 about 0.9 ns of it.
 
 The and2 has a second stage and lags the nand2 on its rising output. With
-and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases use
-and2_2.
+and2_1 the skew at the slow Liberty corner was 0.34 ns, so the phases took
+and2_2, with nand2_1 complements. Under the macro's own load that pair missed
+the other way. A complement rises through one PMOS of its NAND, because the
+other input is still high, and a nand2_1 has a single 1 um PMOS there. At
+ss_cold p2b rose 0.340 ns after p2 fell. With nand2_2 complements and the
+and2_2 kept, the rising edges met but each complement fell up to 0.314 ns
+before its phase rose (ss_cold, a scratch copy of the project on
+2026-12-25). Doubling the AND as well, to and2_4, keeps both edges of every
+pair within 0.15 ns at every corner. All four cells are built from the same
+1 um hvt PMOS and 0.65 um NMOS as nand2_1, which have valid models at ss.
 
 The nonoverlap bench runs the generator inside the whole macro at rest, with
 vin and vcm at 0.9 V and every floating node started at vcm. Each phase then
@@ -281,14 +296,50 @@ its extracted phase tracks with their coupling. The heaviest line is p2b, with
 8.42 um of PMOS gate (p1b carries 6.42 um and p2 4.42 um of NMOS). The bench
 reads the edge time (10 to 90%) on p2b.
 
-An earlier version of the bench loaded each phase with four 1/1 um
-transmission gates and 20 fF, about half of p2b's load in the macro. Both are
-given below, the earlier one from its last committed deck. Every figure is
-from one run on 2026-12-25 (``signoff sim CONFIG nonoverlap --corner
-CORNER``), with the generator's schematic on extracted kit cells. CONFIG is signoff/mulberry.toml, and benches/crossings/corners.toml for
-the crossings.
+Every figure below is from one run on 2026-12-25 (``signoff sim CONFIG
+nonoverlap --corner CORNER``), with the generator's schematic on extracted
+kit cells, integ2's extracted layout and integ1's schematic. CONFIG is
+signoff/mulberry.toml, and benches/crossings/corners.toml for the crossings.
 
-.. list-table:: nonoverlap bench in the macro, integ2 extracted, integ1 schematic
+.. list-table:: nonoverlap bench in the macro, and2_4 and nand2_2 drivers
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ns)
+     - Early lead (ns)
+     - Width (ns)
+     - Skew (ns)
+     - p2b edge (ns)
+   * - tt
+     - 9.453
+     - 5.559
+     - 489.59
+     - 0.070
+     - 0.42
+   * - ss_cold
+     - 16.270
+     - 9.552
+     - 481.38
+     - 0.144
+     - 0.71
+   * - ff_hot
+     - 6.897
+     - 4.181
+     - 492.56
+     - 0.055
+     - 0.36
+
+At the seven crossings the skew is 0.145 ns at worst, at ss_cold_lowrc, and
+every other row holds (`make crossings`, an earlier run that day with integ2
+drawn before its shielding).
+
+The drivers were changed because of the macro's load. The figures with the
+earlier and2_2 and nand2_1 drivers follow, and below them those of an
+earlier bench, which loaded each phase with four 1/1 um transmission gates
+and 20 fF, about half of p2b's load in the macro (from its last committed
+deck).
+
+.. list-table:: nonoverlap bench in the macro, and2_2 and nand2_1 drivers
    :header-rows: 1
 
    * - Corner
@@ -322,8 +373,7 @@ the crossings.
      - 0.193
      - 0.70
 
-At the seven crossings the skew is 0.342 ns at worst, at ss_cold_lowrc (see
-Crossings).
+At the seven crossings the skew was 0.342 ns at worst, at ss_cold_lowrc.
 
 .. list-table:: Earlier nonoverlap bench, four gates and 20 fF a phase (schematic load)
    :header-rows: 1
@@ -353,22 +403,25 @@ Crossings).
      - 0.032
      - 0.34
 
-The macro's load moves the gap, the lead and the width by less than 0.05 ns,
-but the edge of the heaviest complement is about twice the earlier bench's,
-and the skew grows by 0.12 to 0.19 ns.
-At ss_cold p2b rises 0.340 ns after p2 falls, and p1b 0.334 ns after p1,
-against the limit of 0.3 ns. A complement rises through one 1 um PMOS of its
-nand2_1, because the other input is still high, while its phase falls through
-the two NMOS of an and2_2, and the complement carries the plates' 2 um PMOS
-gates. nonoverlap_skew is therefore missed at ss_cold and stands in the
-pending list. A stronger complement driver is the fix, and it has not been
-tried. Note that the logic bench and the flow still
-load every output with 36 fF, the earlier bench's load.
+The macro's load moved the gap, the lead and the width by less than 0.05 ns,
+but the edge of the heaviest complement was about twice the earlier bench's,
+and the skew grew by 0.12 to 0.19 ns. At ss_cold p2b rose 0.340 ns after p2
+fell, and p1b 0.334 ns after p1. The stronger drivers halve the p2b edge and
+bring the skew at ss_cold to 0.144 ns. They load the taps a little more, so
+the ss_cold width moves from 481.51 to 481.38 ns.
 
-The whole macro costs little more than the earlier load, because the
-generator's line still sets the time step. At tt the loaded deck took 126 s of
-CPU and the earlier one 112 s, run side by side on 2026-12-25 with six of the
-eight cores busy (user time of ngspice on the decks that signoff wrote).
+The logic bench and the flow load each phase with the macro's own load, set
+in flow/constraint.sdc: the gate charge of its switches in both integrators
+(from a scratch ngspice run of one nfet_01v8_lvt and one pfet_01v8_lvt of
+W/L 1/0.35 at tt, switched across vcm), the top level's 30 fF and the sum of
+integ2's extracted capacitances on the phase. The early pairs come to 35 or
+36 fF and keep the earlier 36 fF.
+
+With the stronger drivers and the shielded integ2 the bench took 162 s of
+user CPU at tt, 177 s at ss_cold and 189 s at ff_hot, with three runs side
+by side (the same runs as the table above). The power bench reads 242.40 uW at tt with the
+stronger drivers, against 241.97 uW before them (power, 2026-12-25, with
+the OTA2 before revision B and integ2's extracted layout).
 
 Logic bench
 ~~~~~~~~~~~
@@ -376,8 +429,8 @@ Logic bench
 The logic bench (scripts/logic_bench.tcl) simulates rtl/nonoverlap.sv, which
 is already gate level, with the kit's Verilog models in Icarus. The delays
 come from SDF files that OpenSTA writes from a Yosys netlist of the same RTL
-with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output load of
-the earlier nonoverlap bench (36 fF) and the schematic's estimated wire
+with the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty, with the output loads
+that it reads from flow/constraint.sdc and the schematic's estimated wire
 loads. The script fixes the SDF header for Icarus, and fails on a missing
 tool, a failed run, an unexpected line of simulator output (an SDF warning
 among them) or a missing result.
@@ -415,32 +468,40 @@ net was known before clk was.
      - 0
      - 0
    * - smallest gap (ns)
-     - 15.399
-     - 5.685
+     - 15.530
+     - 5.712
    * - smallest early lead (ns)
-     - 9.210
-     - 3.402
+     - 9.263
+     - 3.427
    * - smallest width (ns)
-     - 482.13
-     - 493.81
+     - 481.88
+     - 493.76
    * - largest complement skew (ns)
-     - 0.141
-     - 0.034
+     - 0.173
+     - 0.041
    * - line cell, rising and falling (ns)
-     - 0.901 and 0.767
-     - 0.323 and 0.283
+     - 0.908 and 0.771
+     - 0.324 and 0.285
    * - unknown outputs after two periods
      - 0
      - 0
 
-The reset test at zero delay also gives 0 unknown outputs. One run with the
-ss_100C_1v60 and ff_100C_1v95 Liberty in their place (a scratch copy of the
-script) gave 0 failures, a width of 484.27 ns and a gap of 6.196 ns.
+The figures are from one run on 2026-12-25, with the and2_4 and nand2_2
+drivers and the macro's loads. The reset test at zero delay also gives 0
+unknown outputs. With the earlier and2_2 and nand2_1 drivers the slow skew
+was 0.141 ns under 36 fF on every output, and 0.229 ns under the macro's
+loads (a scratch copy of the project, same day). The Liberty's skew stays
+below the 0.340 ns that ngspice gave those drivers at ss_cold, so this bench
+alone would not have caught the miss. One run with the ss_100C_1v60 and
+ff_100C_1v95 Liberty in their place (a scratch copy of the script, earlier
+drivers and 36 fF) gave 0 failures, a width of 484.27 ns and a gap of
+6.196 ns.
 
 The planted logic fault (tests/faults/early_copy_next_tap.patch) takes p1e
 and p1eb from line02. Applied to a scratch copy of the project and run with
 the same command, it gave 24 failures at each SDF corner (48 in all), while
-the fast corner's lead was still 3.125 ns, above its limit.
+the fast corner's lead was still 3.151 ns, above its limit (2026-12-25, with
+the and2_4 and nand2_2 drivers and the macro's loads).
 
 Leaving X
 ~~~~~~~~~
@@ -459,12 +520,289 @@ o21a flag that clk clears while high, so that 17 cells carry two passes at the
 other edge. Each edge then needs its own loop, so such a generator saves no
 cells over the plain line.
 
+OTA2
+----
+
+OTA2 is a two-stage Miller amplifier with a cascoded pfet_01v8_lvt input
+pair, an NMOS mirror, an NMOS common-source second stage and an LVT PMOS
+current-source load. This is revision B. It replaced the NMOS-pair design
+for two reasons. The old output device ran out of drain voltage at
+vout = 1.35 V with the supply at 1.62 V (see the design failures), and its
+pair's flicker noise was the second largest term of the in-band noise.
+pfet_01v8_lvt's flicker coefficient is about eight times lower than
+nfet_01v8's.
+
+.. list-table:: OTA2 devices (cells/ota2.spice)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um), fingers
+     - Drain, gate, source, bulk
+     - Current at tt
+   * - xmref
+     - nfet_01v8
+     - 4/1, 1
+     - ib ib vss vss
+     - ib (about 5 uA)
+   * - xmbn
+     - nfet_01v8
+     - 4/1, 1
+     - pb ib vss vss
+     - ib
+   * - xmbp
+     - pfet_01v8_lvt
+     - 80/2, 8
+     - pb pb vdd vdd
+     - ib
+   * - xmtail
+     - pfet_01v8_lvt
+     - 160/2, 16
+     - tail pb vdd vdd
+     - 2 ib
+   * - xmload
+     - pfet_01v8_lvt
+     - 880/2, 44
+     - out pb vdd vdd
+     - 11 ib
+   * - xmcp
+     - pfet_01v8_lvt
+     - 40/2, 4
+     - vcp pb vdd vdd
+     - ib/2
+   * - xmcn
+     - nfet_01v8
+     - 20/8, 2
+     - vcp vcp vss vss
+     - ib/2
+   * - xm1, xm2
+     - pfet_01v8_lvt
+     - 600/1, 24
+     - c1 inn tail tail, c2 inp tail tail
+     - ib each
+   * - xmc1, xmc2
+     - pfet_01v8_lvt
+     - 100/1, 4
+     - d1 vcp c1 tail, d2 vcp c2 tail
+     - ib each
+   * - xm3, xm4
+     - nfet_01v8
+     - 40/8, 4
+     - d1 d1 vss vss, d2 d1 vss vss
+     - ib each
+   * - xm5
+     - nfet_01v8
+     - 56/2, 4
+     - out d2 vss vss
+     - 11 ib
+   * - xrz
+     - res_high_po
+     - 0.69/30
+     - d2 rc (body vss)
+     -
+   * - xcc
+     - cap_mim_m3_1
+     - 46 x 46 (4.2 pF)
+     - rc out
+     -
+
+The bias current ib enters a diode of the old size, and xmbn copies it into
+the PMOS diode xmbp, whose gate pb sets the tail, the load and the cascode
+bias. Every device on pb has l = 2 um, so the ratios hold. The cascodes
+share the pair's well, which sits on the tail so that the pair has no body
+effect. The PMOS diode branch and the cascode bias are new current paths,
+and the loop bench's supply current (OTA2 and the bias block) reads 96.0 uA
+at tt against 81.0 uA for the old design.
+
+Input-stage headroom
+~~~~~~~~~~~~~~~~~~~~
+
+With the inputs at vcm (0.9 V), vcm + Vsg(pair) + Vdsat(tail) must fit
+within 1.57 V at ss, -40 C and 1.62 V, with high and with low resistance
+(design review, case 30). The ota2_gain bench prints the pair's and the
+tail's operating point at vout = 0.9 V at every corner it runs, with
+stack_v = vcm + Vsg + Vdsat(tail) and the tail's margin Vsd - Vdsat. From
+`signoff sim` of ota2_gain on the schematic (2026-12-25), in volts:
+
+.. list-table:: Pair and tail at vout = 0.9 V (ota2_gain, schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ff_hot
+     - ff_hot at 1.62 V
+   * - Tail current, uA
+     - 10.7
+     - 6.07
+     - 9.54
+     - 17.2
+     - 16.0
+   * - Pair Vsg
+     - 0.341
+     - 0.546
+     - 0.568
+     - 0.166
+     - 0.161
+   * - Pair Vsd (Vdsat)
+     - 0.156 (0.046)
+     - 0.145 (0.034)
+     - 0.128 (0.036)
+     - 0.154 (0.059)
+     - 0.158 (0.058)
+   * - Tail Vsd (Vdsat)
+     - 0.559 (0.088)
+     - 0.174 (0.059)
+     - 0.152 (0.069)
+     - 0.914 (0.123)
+     - 0.559 (0.121)
+   * - stack_v
+     - 1.329
+     - 1.504
+     - 1.537
+     - 1.189
+     - 1.182
+
+The worst case is ss_cold_lowrc, where the bias current is highest among the
+cold, slow cases. There the stack comes to 1.537 V, 33 mV under the 1.57 V
+bound, and the tail keeps 83 mV above its Vdsat. ss_cold_lowrc is run from
+benches/crossings/corners.toml.
+
+Figures
+~~~~~~~
+
+From `signoff sim` on the schematic (2026-12-25), with the split of the Noise
+section (B of 60 units) in the loop and gain benches:
+
+.. list-table:: OTA2 revision B (schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - DC gain, worst of vout 0.5 to 1.35 V, dB (ota2_gain)
+     - 85.9
+     - 82.1
+     - 84.1
+     - 70 at least
+   * - DC gain at vdd = 1.62 V, dB (ota2_gain --at vdd=1.62)
+     - 82.9
+     - 82.1
+     - 80.0
+     - 70 at least (ff_hot)
+   * - Phase margin, worse phase, deg (ota2_loop)
+     - 72.5
+     - 79.4
+     - 63.0
+     - 55 at least
+   * - Loop unity-gain frequency, MHz (ota2_loop)
+     - 3.91
+     - 2.07
+     - 6.33
+     -
+   * - Offset, mean and 3 sigma of 10 samples, mV (ota_offset)
+     - -1.44 to 1.96
+     - -1.42 to 2.02
+     - -1.38 to 1.96
+     - 6.25 at most
+   * - Supply current of bench, uA (ota2_loop, OTA2 and bias)
+     - 96.0
+     - 59.5
+     - 149.9
+     -
+
+The old design read a loop unity-gain frequency of 2.50, 2.09 and 3.04 MHz
+and a phase margin of 66.8, 73.8 and 61.5 degrees on the same bench
+(2026-12-25, at HEAD before this change, with its own split). The new one is
+at least as fast at every corner, so the integrator settles as before.
+
+At the crossings (benches/crossings/corners.toml, schematic, 2026-12-25,
+one run each, offsets with 10 samples):
+
+.. list-table:: OTA2 revision B at the crossings (schematic, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_lowv
+     - ff_hot_lowv
+     - ff_cold
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - tt_cold
+     - tt_hot
+   * - DC gain, worst level, dB
+     - 82.9
+     - 80.0
+     - 85.3
+     - 82.1
+     - 85.2
+     - 84.5
+     - 85.8
+   * - Phase margin, deg
+     - 72.7
+     - 64.7
+     - 73.4
+     - 74.1
+     - 71.5
+     - 77.3
+     - 68.5
+   * - Offset, 3 sigma bound, mV
+     - 1.97
+     - 1.96
+     - 1.95
+     - 1.98
+     - 1.99
+     - 1.98
+     - 1.96
+   * - stack_v, V
+     - 1.302
+     - 1.182
+     - 1.378
+     - 1.537
+     - 1.139
+     - 1.439
+     - 1.241
+
+The power bench at tt reads 268.85 uW against 241.97 uW for the old OTA2
+and split (schematic of integ2 in both, `signoff sim ... power --corner tt
+--schematic`, 2026-12-25), against the 360 uW limit.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run on the schematic on 2026-12-25 with the benches above.
+
+- A first cut had a 300/1 pair, the tail at 4 ib (160/2 on a 40/2 diode), a
+  440/2 load and Cc of 60 x 60 um. It gave 87.7, 83.9 and 85.5 dB, 78.6 dB at
+  ff_hot with 1.62 V, a phase margin of 82.2, 89.2 and 75.1 degrees with the
+  old split, an OTA2 noise term of 18.1, 16.9 and 19.8 uV, and 290.1 uW at
+  tt. Its input stack was 1.584 V at ss_cold and 1.618 V at ss_cold_lowrc,
+  where the tail kept 2 mV above its Vdsat (see the design failures).
+- The tail at 2 ib (diode 80/2) and a 600/1 pair brought the stack to 1.504
+  and 1.537 V. With Cc still at 60 x 60 um the loop's unity-gain frequency
+  fell to 0.99 MHz at ss_cold, half the old design's.
+- Cc of 42 to 50 um a side and Rz of 20 to 50 um were swept on the loop
+  bench at ff_hot and ss_cold. Rz of 50 um put the zero too low and the
+  margin fell to 44 to 48 degrees at ff_hot, Cc of 42 um left 57 degrees.
+  Cc of 46 um with Rz of 30 um is the kept design.
+- The bias devices at l = 1 (tail 80/1, load 440/1) would save most of the
+  load's area. They gave 75.6 dB at ff_hot with 1.62 V and an OTA2 noise term
+  of 28.2 uV at ff_hot, which left the stretch at 49.5 uV, so they were not
+  kept.
+
+
 Noise
 -----
 
-The noise bench gives an estimate, because .noise sees no sampled charge. Its
-figures below are from `signoff sim` of the noise bench at each corner on the
-schematic (2026-12-24, after the OTA1 load change), in uV in band:
+The noise bench gives an estimate, because .noise sees no sampled charge.
+Its figures below are from `signoff sim` of the noise bench at each corner
+on the schematic (2026-12-25), in uV in band. The first three columns are the
+kept design (OTA2 revision B, C1a 3, C1b 3, C1c 18, B 60), and the last
+three the old OTA2 with the old split (C1a 2, C1b 1, C1c 13, B 20), run on a
+copy of the design before this change.
 
 .. list-table::
    :header-rows: 1
@@ -473,11 +811,20 @@ schematic (2026-12-24, after the OTA1 load change), in uV in band:
      - tt
      - ss_cold
      - ff_hot
+     - tt, old
+     - ss_cold, old
+     - ff_hot, old
    * - OTA1
      - 14.5
      - 12.6
      - 16.9
+     - 14.5
+     - 12.6
+     - 16.9
    * - OTA2
+     - 21.8
+     - 19.6
+     - 24.6
      - 34.0
      - 28.7
      - 39.9
@@ -485,39 +832,108 @@ schematic (2026-12-24, after the OTA1 load change), in uV in band:
      - 17.0
      - 14.9
      - 18.5
+     - 17.0
+     - 14.9
+     - 18.5
    * - C1b's sampled charge
+     - 29.3
+     - 25.9
+     - 32.1
      - 50.8
      - 44.8
      - 55.5
    * - In band
+     - 42.8
+     - 37.9
+     - 47.6
      - 65.1
      - 56.7
      - 72.8
 
-The 50 uV stretch is unmet at every corner. The two large terms both come
-through the charge sharing. k2 = (C1a/Ctot)(C1b/B), and with C1b/B at the
-1:20 limit, C1a/Ctot must be 1/8, so OTA2's input noise reaches v1 with a gain
-of eight whatever the unit counts. Only a quieter OTA2 lowers that term. The
-charge that C1b samples twice a period goes into B, and with the whole split
-scaled its term falls as 1/sqrt(C1b). By that scaling, C1b of 3 units (C1a 3,
-C1c 18, B 60, 84 units) gives about 50.3 uV in band at tt, and C1b of 4 units
-(112 units) about 48.1 uV.
+The 50 uV stretch is met at every corner, with 2.4 uV to spare at ff_hot.
+The two large terms both come through the charge sharing. k2 =
+(C1a/Ctot)(C1b/B), and with C1b/B at the 1:20 limit, C1a/Ctot must be 1/8,
+so OTA2's input noise reaches v1 with a gain of eight whatever the unit
+counts. Only a quieter OTA2 lowers that term, and revision B's LVT PMOS pair
+takes it from 34.0 to 21.8 uV at tt. The charge that C1b samples twice a
+period goes into B, and with the whole split scaled its term falls as
+1/sqrt(C1b).
 
-One attempt at the stretch was simulated and not kept. It had C1b and C1a of
+The split is chosen by the rule of the Filter synthesis section. With the
+new OTA2, C1b of 2 units (C1a 2, C1c 12, B 40) would leave C1b's term at
+55.5/sqrt(2) = 39.3 uV at ff_hot and the total near 50.6 uV, so C1b of 3 is
+the smallest split that meets the stretch. It holds the binding rows that
+it touches (schematic, 2026-12-25):
+
+- k2 0.031% above 1/160 at tt, 0.123% above at ss_cold and 0.284% below
+  at ff_hot (integ2_coeff, schematic of integ2), against 0.24% low with the
+  old split at tt;
+- OTA1's phase margin 63.6, 67.6 and 59.6 degrees with C1a of 3 units on
+  v1 and vout on a source (ota1_loop), against 63.8, 67.7 and 59.8 with the
+  old split, and 68.6, 74.4 and 63.8 degrees with the loop closed through
+  OTA2 revision B (see Loop benches);
+- tr_dc gain at tt 0.0001 dB (tr_dc, schematic of integ2);
+- step_match at tt 0.024% of the step from the model and a drift of
+  0.0015% (schematic of integ2), with a 400-period rise of 86.745%;
+- OTA2's phase margin 72.5, 79.4 and 63.0 degrees (ota2_loop, B of 60
+  units), so B of 6 pF leaves 8 degrees above the limit at ff_hot;
+- the x reset settles C1a + C1b + C1c (2.4 pF) in 28.0 ns at ss_cold and
+  ss_cold_lowrc, against 30 ns (tgate bench, switch sizes unchanged), and in
+  17.6 ns at ss_hot_lowv;
+- power 268.85 uW at tt (power bench, schematic of integ2).
+
+The split's area in unit sites of 121.6 um2 (11.78 x 10.32 um, the site
+pitch of layout/integ2.tcl, no dummies):
+
+.. list-table:: Capacitor area of the split
+   :header-rows: 1
+
+   * - Design
+     - integ2 units
+     - integ2 area, um2
+     - Biquad units
+     - Biquad area, um2
+   * - Kept split, C1b 3
+     - 84
+     - 10,212
+     - 470
+     - 57,138
+   * - Old split, C1b 1
+     - 36
+     - 4,377
+     - 422
+     - 51,302
+   * - Plain second integrator
+     - 161
+     - 19,573
+     - 547 (E-type)
+     - 66,499
+   * - Plain F-type design
+     -
+     -
+     - 322 to 341
+     - 39,145 to 41,455
+
+The kept split adds 48 units to the old 422 (11%). It still saves 77 of the
+161 units that a plain second integrator needs, and the biquad 14% against
+the plain E-type design, and it needs 38 to 46% more than a plain F-type
+one. Power does not depend on the split. With revision B the power bench at
+tt reads 268.87 uW with the old split and 268.85 uW with the kept one
+(schematic of integ2, 2026-12-25), and the plain designs would carry the
+same OTAs, so the same power.
+
+One earlier attempt at the stretch, with the old OTA2, had C1b and C1a of
 4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
-gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it gave:
+gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it
+gave:
 
 - noise 48.1 uV at tt, 41.6 at ss_cold and 54.6 at ff_hot, so the stretch
   still missed at ff_hot;
-- k2 0.38% low at tt (integ2_coeff), against 0.24% with the kept split;
+- k2 0.38% low at tt (integ2_coeff), against 0.24% with the old split;
 - OTA2's switched-load phase margin at ff_hot 55.8 degrees against 61.5,
   0.8 degrees above its limit, because B of 8 pF loads vout;
 - integ2 at 112 units in place of 36, and the filter at 498 in place of 422
   (18% more capacitor area), with the same power.
-
-A plain second integrator of the same coefficient needs 161 units, so the
-attempt would also have given up most of the 125 units that the partial
-charge transfer saves. The split stays at C1a 2, C1b 1, C1c 13 and B 20.
 
 Offsets under mismatch
 ----------------------
@@ -584,12 +1000,17 @@ except for integ2, which is the extracted layout, and with the loop-free
 clock generator on extracted kit cells. The offset rows ran their 10
 mismatch samples. The OTA1 phase margin and the clock generator rows were run
 again on 2026-12-25 with the loaded benches (see Loop benches and Clock
-generator), which put integ2's extracted layout in the generator's load.
-Every row holds except two. OTA2's DC gain misses at ff_hot_lowv, where the
-output device runs out of drain voltage at vout = 1.35 V (see the design
-failures). That case is kept as the row ota2_dc_gain_low_supply (ff_hot with
-the supply at 1.62 V) and stands unmet in the pending list. The complement
-skew misses at ss_cold_lowrc, as it does at ss_cold.
+generator), which put integ2's extracted layout in the generator's load, and
+the clock generator rows once more on the same day with the and2_4 and
+nand2_2 drivers. The power row is from the earlier and2_2 and nand2_1
+drivers. Every row held except OTA2's DC gain at ff_hot_lowv, where the old
+output device ran out of drain voltage at vout = 1.35 V (see the design
+failures).
+
+The table predates OTA2 revision B and the split of 84 units. The OTA2 rows
+of revision B at every crossing are in the OTA2 section, and the switch
+bench with the new split reads 28.0 ns at ss_cold_lowrc. The power, switch
+and coefficient rows at the other crossings were not run again.
 
 .. list-table:: Crossings, schematic (`make crossings`, 2026-12-24)
    :header-rows: 1
@@ -699,37 +1120,37 @@ skew misses at ss_cold_lowrc, as it does at ss_cold.
      - 1.015
      - 0.991
    * - Non-overlap gap, ns
-     - 14.56
-     - 10.18
-     - 6.40
-     - 16.10
-     - 6.85
-     - 9.24
-     - 9.42
+     - 14.73
+     - 10.31
+     - 6.45
+     - 16.26
+     - 6.90
+     - 9.37
+     - 9.51
    * - Early lead, ns
-     - 8.68
-     - 6.05
-     - 3.78
-     - 9.54
-     - 4.17
-     - 5.48
-     - 5.66
+     - 8.71
+     - 6.06
+     - 3.79
+     - 9.55
+     - 4.18
+     - 5.49
+     - 5.68
    * - Phase width, ns
-     - 484.1
-     - 488.7
+     - 483.9
+     - 488.6
      - 493.0
-     - 481.5
+     - 481.4
      - 492.6
      - 489.5
-     - 489.8
+     - 489.7
    * - Complement skew, ns
-     - 0.209
-     - 0.261
-     - 0.193
-     - 0.342 (missed)
-     - 0.196
-     - 0.206
-     - 0.152
+     - 0.104
+     - 0.075
+     - 0.057
+     - 0.145
+     - 0.054
+     - 0.080
+     - 0.063
    * - Power, uW
      - 208.7
      - 320.9
@@ -771,9 +1192,9 @@ skew misses at ss_cold_lowrc, as it does at ss_cold.
      - 0.364
      - 0.401
 
-The gap and the lead are smallest at ff_cold (6.40 and 3.78 ns), where the
-line was tapped, and the phase width is smallest at ss_cold_lowrc (481.5 ns,
-1.5 ns above its limit), because the same line is more than twice as slow
+The gap and the lead are smallest at ff_cold (6.45 and 3.79 ns), where the
+line was tapped, and the phase width is smallest at ss_cold_lowrc (481.4 ns,
+1.4 ns above its limit), because the same line is more than twice as slow
 there.
 
 Benches
@@ -840,27 +1261,42 @@ schematic.
    :header-rows: 1
 
    * - Corner
-     - vout from OTA2, margin (deg)
-     - vout from OTA2, crossover (MHz)
+     - OTA2 revision B, margin (deg)
+     - OTA2 revision B, crossover (MHz)
+     - earlier OTA2, margin (deg)
+     - earlier OTA2, crossover (MHz)
      - vout on a source, margin (deg)
      - vout on a source, crossover (MHz)
    * - tt
+     - 68.62
+     - 2.01
      - 75.08
      - 1.88
      - 63.75
      - 2.19
    * - ss_cold
+     - 74.42
+     - 1.52
      - 77.14
      - 1.47
      - 67.73
      - 1.68
    * - ff_hot
+     - 63.83
+     - 2.71
      - 73.20
      - 2.45
      - 59.82
      - 2.92
 
-The margin grows by 9 to 13 degrees. We measured the impedance at vout once in
+The columns for OTA2 revision B use the split of 84 units (C1a 3, C1c 18, B
+60) and come from a run of each corner on 2026-12-25 after the two were
+merged. The other columns are the earlier OTA2 with the split of 36 units
+(same date). With revision B the margin gains 3 to 7 degrees over the bench
+with vout on a source, against 9 to 13 with the earlier OTA2. Revision B's
+output impedance near the crossover was not measured.
+
+With the earlier OTA2 the margin grew by 9 to 13 degrees. We measured the impedance at vout once in
 the loaded deck at tt, phase 1, with an AC current into vout (a scratch copy
 of the deck run with signoff's settings, not a committed bench). It is 0.89
 kOhm at +57 degrees at 1 MHz and 1.26 kOhm at +29 degrees at 2 MHz, so OTA2's
@@ -1241,11 +1677,13 @@ The switch set and OTA2 are the same in both, so the cell figures favour the
 plain design slightly, because a plain integrator needs only four switches.
 
 The whole biquad's capacitors, counted in unit sites of 121.6 um2 with no
-dummies, come to 51,302 um2 for this design (422 units), against 66,499 um2
-for a plain E-type Fleischer-Laker design (547 units) and 39,145 to 41,455
-um2 for a plain F-type one (322 to 341 units, the range of the design
-review, case 9). The PCT design saves 23% of capacitor area against the
-plain E-type design and needs 24 to 31% more than the plain F-type one.
+dummies, came to 51,302 um2 with the old split (422 units), against 66,499
+um2 for a plain E-type Fleischer-Laker design (547 units) and 39,145 to
+41,455 um2 for a plain F-type one (322 to 341 units, the range of the design
+review, case 9). That design saved 23% of capacitor area against the plain
+E-type design and needed 24 to 31% more than the plain F-type one. The kept
+split of 84 units brings the biquad to 470 units and 57,138 um2, 14% under
+the plain E-type design and 38 to 46% over the plain F-type one (see Noise).
 
 Simulation cost
 ---------------
@@ -1325,7 +1763,7 @@ given with their commands in the Model and Clock generator flow sections.
    * - nonoverlap
      - 3
      - 3 (whole macro at rest, 0.1 ns steps)
-     - 126 s (2026-12-25, see Clock generator)
+     - 162 s (2026-12-25, see Clock generator)
    * - logic
      - one, with two SDF corners
      - 14 in Icarus, no ngspice
@@ -1548,8 +1986,9 @@ outputs:
 
 The slack of a check is therefore its margin over the 5 ns or 3 ns of the
 nonoverlap rows. Every cell and net delay is derated by 0.95 on the early
-side and 1.05 on the late side. The outputs carry 36 fF and clk has a 0.8 ns
-transition, as in the logic bench.
+side and 1.05 on the late side. Each output carries the macro's load on its
+phase (see Clock generator) and clk has a 0.8 ns transition, as in the logic
+bench.
 
 The timing runs make clk a real, propagated clock, so the line is its network
 and each phase is a delayed copy of it. The two sides of a check share the
@@ -1568,8 +2007,9 @@ B, and on the rising edge the reverse.
 The script times the routed design (6_final.odb) in OpenROAD with one
 Liberty corner loaded at a time, in four runs. It extracts the wires again
 with the kit's minimum RC rules (rules.openrcx.sky130A.min.calibre), because
-every margin here grows with delay. On this small block the choice moves the
-fast slack by a few ps only: 0.118 ns with the minimum rules, 0.121 ns with
+every margin here grows with delay. On this small block the choice moved the
+fast slack by a few ps only, with the earlier and2_2 and nand2_1 drivers
+under 36 fF: 0.118 ns with the minimum rules, 0.121 ns with
 the flow's own rules and the kit's nominal ones, and 0.124 ns with the
 maximum ones (scratch runs on the same layout). The script does not take the
 flow's own final report, which loads both corners in one session and keeps
@@ -1583,21 +2023,21 @@ antenna rule in check_antennas on the routed design, and the signal nets
 without a wire. Antenna pin violations are not added, because every such pin
 is on a violating net.
 
-.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt --out build/signoff/flow``), routed layout with minimum-RC OpenRCX parasitics
+.. list-table:: flow bench (``signoff sim signoff/mulberry.toml flow --corner tt``), routed layout with minimum-RC OpenRCX parasitics
    :header-rows: 1
 
    * - Figure
      - Slow (ss_n40C_1v60)
      - Fast (ff_n40C_1v95)
    * - worst slack, clk falling (ns)
-     - 5.459
-     - 0.118
+     - 5.551
+     - 0.157
    * - worst slack, clk rising (ns)
-     - 6.891
-     - 0.359
+     - 7.032
+     - 0.343
    * - slack (ns)
-     - 5.459
-     - 0.118
+     - 5.551
+     - 0.157
    * - violations
      - 0
      - 0
@@ -1606,21 +2046,26 @@ is on a violating net.
      - 33 of 33
 
 At both corners the worst check is an early lead (p1e and p1eb against p1
-and p1b on the falling edge). The worst gap margin is 0.306 ns at the fast
-corner (p1b against the p2 family). Without the derate, a scratch run of the
-fast corner on the same layout (with the flow's own SPEF) gave a lead of
-3.305 ns, against 3.40 ns in the logic bench on the RTL.
+and p1b on the falling edge). The worst gap margin is 0.334 ns at the fast
+corner (p1b against the p2 family). The table is from one run on 2026-12-25
+with the and2_4 and nand2_2 drivers and the macro's loads. With the earlier
+and2_2 and nand2_1 drivers under 36 fF the slacks were 5.459 ns slow and
+0.118 ns fast, and the worst gap margin 0.306 ns. Without the derate, a
+scratch run of the fast corner with those drivers (with the flow's own SPEF)
+gave a lead of 3.305 ns, against 3.40 ns in the logic bench on the RTL.
 
-The bench took 54.6 s of CPU (45.1 s user and 9.5 s system) and 63.9 s of
-wall time on the shared machine, with the flow allowed two threads. Alone,
-`make flow` took 53 s of CPU and 51 s of wall time.
+The bench took 60.1 s of CPU (46.3 s user and 13.8 s system) and 59.9 s of
+wall time on the shared machine, with FLOW_CORES=1. With the earlier drivers
+and two threads it had taken 54.6 s of CPU and 63.9 s of wall time, and
+`make flow` alone 53 s of CPU and 51 s of wall time.
 
 The shortened line (tests/faults/short_line.patch, a deliberate test bug)
 drops cells 14 to 16, so both late taps come three cells earlier while the
 lead stays. `make flow-short` applies it to a copy of rtl, flow and lib in
 build/flow_short and passes only if a slack figure comes out negative. It gave
--0.532 ns at the fast corner (rising edge, -0.477 ns falling) and 5.461 ns at
-the slow one, with all 30 remaining cells kept and no violations.
+-0.537 ns at the fast corner (rising edge, -0.431 ns falling) and 5.570 ns at
+the slow one, with all 30 remaining cells kept and no violations (2026-12-25,
+and2_4 and nand2_2 drivers and the macro's loads).
 
 Trim procedure
 --------------

@@ -221,7 +221,25 @@ scratch copy:
 
 Weak inversion at that current needs about ten times the width, which the
 Miller loop cannot carry. The case is kept as the row ota2_dc_gain_low_supply
-and stands unmet in the pending list until OTA2 gets a new output stage.
+and stood unmet in the pending list until OTA2 got a new output stage.
+Revision B (see the design note, OTA2) drives vout from an NMOS common
+source with an LVT PMOS current-source load of 880/2 um, which reads 80.0 dB
+there (ota2_gain at ff_hot with vdd 1.62 V, schematic, 2026-12-25).
+
+OTA2 revision B's first cut without input headroom
+--------------------------------------------------
+
+The first cut of the PMOS-input OTA2 had a 300/1 um pfet_01v8_lvt pair on a
+tail of four times ib (160/2 um). At ss, -40 C and 1.62 V with the inputs at
+0.9 V the pair needed 0.609 V and the tail's Vdsat was 75 mV, so vcm + Vsg +
+Vdsat came to 1.584 V, above the 1.57 V bound. With low resistance the bias
+current rises by half, and the stack reached 1.618 V with the tail only 2 mV
+above its Vdsat (ota2_gain at ss_cold and ss_cold_lowrc, schematic,
+2026-12-25). Gain and phase margin still read well, because the tail was not
+yet out of saturation at vout = 0.9 V. The fix halves the tail current to
+2 ib on the same 160/2 device and doubles the pair to 600/1, which brings
+the stack to 1.504 and 1.537 V. The compensation capacitor then went from
+7.2 to 4.2 pF to keep the loop's unity-gain frequency at the old design's.
 
 First drawing of the second integrator far off in its couplings
 ---------------------------------------------------------------
@@ -323,9 +341,11 @@ AND and NAND drivers skewed at the slow corner
 Each phase comes from an and2 and its complement from a nand2 on the same
 two nets. The and2 has a second stage, and with and2_1 its rising output
 lagged the nand2's falling one by 0.34 ns in a scratch OpenSTA run with the
-kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases now use and2_2,
-whose larger output stage brings the skew to 0.14 ns there (logic bench,
-slow corner) and 0.151 ns in ss_cold in ngspice.
+kit's ss_n40C_1v60 Liberty, against the 0.3 ns limit. The phases then took
+and2_2, whose larger output stage brought the skew to 0.14 ns there (logic
+bench, slow corner) and 0.151 ns in ss_cold in ngspice, under the bench's
+light load of that time. The macro's own load later called for and2_4 and
+nand2_2 (see the note on complement skew below).
 
 Clock tree over the generator's line
 ------------------------------------
@@ -412,9 +432,15 @@ The nonoverlap bench first loaded each phase with four 1/1 um gates and
 8.42 um of PMOS gate, the top level's 30 fF and integ2's extracted tracks,
 about twice that load. With the bench moved into the whole macro at rest, the
 skew is 0.340 ns in ss_cold (p2b rising after p2 falls), against 0.3 ns. A
-complement rises through one 1 um PMOS of its nand2_1. The bench keeps the
-macro's load, and the row stands in the pending list until the complement
-drivers are made stronger.
+complement rises through one 1 um PMOS of its nand2_1, because the other
+input is still high.
+
+The bench keeps the macro's load, and the drivers were changed. nand2_2
+complements alone brought the rising edges together but let each complement
+fall up to 0.314 ns before its and2_2 phase rose. With and2_4 phases and
+nand2_2 complements the worst skew is 0.145 ns (ss_cold_lowrc), and 0.144 ns
+in ss_cold. The logic bench and the flow now load each phase with the
+macro's own load in place of 36 fF.
 
 OTA1's loop with vout on a source
 ---------------------------------
