@@ -23,10 +23,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/integ2.gds
 
-build/layout/integ2.gds: layout/integ2.tcl
+build/layout/integ2.gds: layout/integ2.tcl lib/biquad.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/integ2.tcl > integ2.log 2>&1
-	grep -E '^(ARRAY|AREA|UNIT_SITE|BIQUAD_CAPS|DRC_COUNT)' build/layout/integ2.log
+	grep -E '^(ARRAY|AREA|OTA2_AREA|UNIT_SITE|BIQUAD_CAPS|DRC_COUNT)' build/layout/integ2.log
 	test -f $@
 
 # the picture in the README, a generated file
@@ -37,7 +37,7 @@ layout-picture: build/layout/integ2.gds
 layout-plain:
 	mkdir -p build/layout
 	cd build/layout && INTEG2_VARIANT=plain $(MAGIC) ../../layout/integ2.tcl > integ2_plain.log 2>&1
-	grep -E '^(ARRAY|AREA|UNIT_SITE|ARRAY_AREA)' build/layout/integ2_plain.log
+	grep -E '^(ARRAY|AREA|OTA2_AREA|UNIT_SITE|ARRAY_AREA)' build/layout/integ2_plain.log
 
 # The generator's kit cells as drawn, with junction areas and their own wiring. Built, never
 # committed.

@@ -5,23 +5,34 @@ foreach {name key} {count_c1a C1a count_c1b C1b count_c1c C1c count_b B} {
 }
 
 # OTA2 DEVICES
-# OTA2 stands left of the array, next to the s2 exit. The input pair is one
-# four-finger device in ABBA order with a dummy on each side, and so is the
-# mirror. Dummies have every terminal on their bulk. A well of "own" gives a
-# PMOS whose bulk is not vdd its own n-well, spaced from its neighbours'.
+# OTA2 stands left of the array, next to the s2 exit, with its input pair
+# nearest the array so that the s2 track stays short. A well of "own" gives a
+# PMOS whose bulk is not vdd its own n-well, spaced from its neighbours'. The
+# pair and its cascodes have their wells on tail.
 # columns: name, kit device, w, l, nf, strip nets, gate nets, bulk, well
-set ota2_devices {
-    ota_mref              nfet_01v8     4  1 1  {ib2 vss}                              ib2         vss shared
-    ota_tail              nfet_01v8     4  1 2  {vss tail vss}                         ib2         vss shared
-    ota_sink              nfet_01v8     4  1 11 {vss vout vss vout vss vout vss vout vss vout vss vout} ib2 vss shared
-    ota_pair_dummy_left   nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
-    ota_pair              nfet_01v8     7  8 4  {d1 tail d2 tail d1}                   {s2 vcm vcm s2} vss shared
-    ota_pair_dummy_right  nfet_01v8     7  8 1  {vss vss}                              vss         vss shared
-    ota_mirror_dummy_left pfet_01v8_lvt 10 4 1  {vdd vdd}                              vdd         vdd shared
-    ota_mirror            pfet_01v8_lvt 10 4 4  {d1 vdd d2 vdd d1}                     d1          vdd shared
-    ota_mirror_dummy_right pfet_01v8_lvt 10 4 1 {vdd vdd}                              vdd         vdd shared
-    ota_m5                pfet_01v8_lvt 20 2 10 {vdd vout vdd vout vdd vout vdd vout vdd vout vdd} d2 vdd shared
+proc finger_strips {outer inner fingers} {
+    set nets [list $outer]
+    for {set index 0} {$index < $fingers} {incr index} {
+        lappend nets [expr {$index % 2 ? $outer : $inner}]
+    }
+    return $nets
 }
+set ota2_devices [list \
+    ota_mref   nfet_01v8     4  1 1  [finger_strips ib2 vss 1]   ib2 vss  shared \
+    ota_mbn    nfet_01v8     4  1 1  [finger_strips vss pb 1]    ib2 vss  shared \
+    ota_mcn    nfet_01v8     10 8 2  [finger_strips vss vcp 2]   vcp vss  shared \
+    ota_m5     nfet_01v8     14 2 4  [finger_strips vss vout 4]  d2  vss  shared \
+    ota_m3     nfet_01v8     10 8 4  [finger_strips vss d1 4]    d1  vss  shared \
+    ota_m4     nfet_01v8     10 8 4  [finger_strips vss d2 4]    d1  vss  shared \
+    ota_mbp    pfet_01v8_lvt 10 2 8  [finger_strips vdd pb 8]    pb  vdd  shared \
+    ota_mcp    pfet_01v8_lvt 10 2 4  [finger_strips vdd vcp 4]   pb  vdd  shared \
+    ota_mload  pfet_01v8_lvt 20 2 44 [finger_strips vdd vout 44] pb  vdd  shared \
+    ota_mtail  pfet_01v8_lvt 10 2 16 [finger_strips vdd tail 16] pb  vdd  shared \
+    ota_mc1    pfet_01v8_lvt 25 1 4  [finger_strips c1 d1 4]     vcp tail own \
+    ota_mc2    pfet_01v8_lvt 25 1 4  [finger_strips c2 d2 4]     vcp tail own \
+    ota_m1     pfet_01v8_lvt 25 1 24 [finger_strips tail c1 24]  s2  tail own \
+    ota_m2     pfet_01v8_lvt 25 1 24 [finger_strips tail c2 24]  vcm tail own \
+]
 
 # The plain variant is placed for its area only and is neither wired nor checked.
 set variant [expr {[info exists env(INTEG2_VARIANT)] ? $env(INTEG2_VARIANT) : "pct"}]
@@ -45,7 +56,16 @@ set pitch_y [expr {2 * $plate_y + $gap}]
 # TRACKS AND DEVICE ROW
 set track_pitch 2.0
 set track_w 0.4
+# The supply tracks carry OTA2's 140 uA from the pins and are wide, so the
+# drop along them stays near 1 mV.
+array set rail_w {vdd 3.0 vss 3.0}
+proc track_width {net} {
+    global rail_w track_w
+    return [expr {[info exists rail_w($net)] ? $rail_w($net) : $track_w}]
+}
 set device_gap 1.6
+set cc_side 46             ;# compensation capacitor, one cap_mim_m3_1
+set rz_length 30
 set well_gap 1.4           ;# each side of an own n-well, which reaches 0.27 um past the box
 
 proc grid_snap {value} {
@@ -329,14 +349,15 @@ foreach net $upper_band {
 set switch_top [expr {$y + $track_pitch - 1.5}]
 set y [expr {$switch_top - 5.5}]
 foreach net $lower_band {
-    set track_y($net) $y
-    set y [expr {$y - $track_pitch}]
+    set extra [expr {([track_width $net] - $track_w) / 2.0}]
+    set track_y($net) [expr {$y - $extra}]
+    set y [expr {$y - $track_pitch - 2 * $extra}]
 }
 set device_top [expr {$y + $track_pitch - 1.5}]
 set row_top $device_top
-# devices are generated on one line low enough for the tallest (the 40 um
-# capacitor), and transistors are then lifted to their row's top
-set device_bottom [expr {$device_top - 45.0}]
+# devices are generated on one line low enough for the tallest (the
+# compensation capacitor), and transistors are then lifted to their row's top
+set device_bottom [expr {$device_top - $cc_side - 6.0}]
 
 array set span {}
 proc reach {net x} {
@@ -500,7 +521,7 @@ foreach {name device w l nf strip_nets gate_nets bulk well} $ota2_devices {
 
 # nulling resistor, upright
 set x [expr {$cursor + 1.5}]
-lassign [place ota_rz $x $device_bottom sky130_fd_pr__res_high_po_0p69 w 0.69 l 37 viagr 100] width height groups
+lassign [place ota_rz $x $device_bottom sky130_fd_pr__res_high_po_0p69 w 0.69 l $rz_length viagr 100] width height groups
 set ring [lindex [lsort -real -index 2 $groups] end]
 set ends [lsort -real -index 1 [lsearch -all -inline -not -exact $groups $ring]]
 lassign [centre [lindex $ends 0]] ex ey
@@ -512,22 +533,23 @@ drop_to vss [expr {($a + $c) / 2.0}] [expr {$d - 0.4}] [expr {$c + 1.2}]
 set cursor [expr {$x + $width + 1.2 + 0.5 + $device_gap + 1.0}]
 
 # compensation capacitor, bottom plate on vout; the generator's 30 um limit
-# is lifted because the schematic holds one 40 x 40 um device
+# is lifted because the schematic holds one device
 set x [expr {$cursor + 1.0}]
-lassign [place ota_cc $x $device_bottom sky130_fd_pr__cap_mim_m3_1 w 40 l 40 wmax 40 lmax 40] width height groups
+lassign [place ota_cc $x $device_bottom sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side wmax $cc_side lmax $cc_side] \
+    width height groups
 lassign [layer_groups $last_def metal4] bbox plates
 lassign $bbox llx lly
 set plate [lindex [lsort -real -index 0 $plates] 0]
 lassign $plate a b c d
 set centre_x [expr {$x + (($a + $c) / 2.0 - $llx) * 0.005}]
 set centre_y [expr {$device_bottom + (($b + $d) / 2.0 - $lly) * 0.005}]
-set plate_top [expr {$centre_y + 20.2}]
-rect metal4 [expr {$centre_x - 5.0}] [expr {$centre_y + 18.0}] [expr {$centre_x - 3.0}] [expr {$plate_top + 2.0}]
+set plate_top [expr {$centre_y + $cc_side / 2.0 + 0.2}]
+rect metal4 [expr {$centre_x - 5.0}] [expr {$plate_top - 2.2}] [expr {$centre_x - 3.0}] [expr {$plate_top + 2.0}]
 via3 [expr {$centre_x - 4.0}] [expr {$plate_top + 1.5}]
 rect metal3 [expr {$centre_x - 4.2}] [expr {$plate_top + 1.5}] [expr {$centre_x - 3.8}] $track_y(rc)
 via2 [expr {$centre_x - 4.0}] $track_y(rc)
 reach rc [expr {$centre_x - 4.0}]
-rect metal3 [expr {$centre_x + 4.0}] [expr {$centre_y + 18.0}] [expr {$centre_x + 4.4}] $track_y(vout)
+rect metal3 [expr {$centre_x + 4.0}] [expr {$plate_top - 2.2}] [expr {$centre_x + 4.4}] $track_y(vout)
 via2 [expr {$centre_x + 4.2}] $track_y(vout)
 reach vout [expr {$centre_x + 4.2}]
 set cursor [expr {$x + $width + 0.5 + $device_gap}]
@@ -817,7 +839,8 @@ if {$variant ne "plain"} {
         if {![info exists span($net)]} {error "net $net has no connection"}
         lassign $span($net) low high
         set y $track_y($net)
-        rect metal2 [expr {$low - 0.3}] [expr {$y - $track_w / 2}] [expr {$high + 0.3}] [expr {$y + $track_w / 2}]
+        set half [expr {[track_width $net] / 2.0}]
+        rect metal2 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
         box [grid_snap $low]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$low + 0.2}]]um [grid_snap [expr {$y + 0.1}]]um
         if {[string match *_guard $net]} continue
         label $net c metal2
@@ -846,14 +869,32 @@ set site [expr {$site_x * $site_y}]
 puts [format "UNIT_SITE %.2f x %.2f um = %.1f um2" $site_x $site_y $site]
 puts [format "ARRAY_AREA %s %d sites = %.0f um2" $top [expr {$columns * $rows}] [expr {$columns * $rows * $site}]]
 
+# OTA2 alone, the bounding box of its devices
+set ota_names [concat [lmap {name - - - - - - - -} $ota2_devices {set name}] ota_rz ota_cc]
+set ota_box {}
+foreach name $ota_names {
+    select cell $name
+    lassign [box values] a b c d
+    if {$ota_box eq ""} {set ota_box [list $a $b $c $d]}
+    lassign $ota_box e f g h
+    set ota_box [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+}
+select top cell
+lassign $ota_box a b c d
+set ota_w [expr {($c - $a) * 0.005}]
+set ota_h [expr {($d - $b) * 0.005}]
+puts [format "OTA2_AREA %.1f x %.1f um = %.0f um2" $ota_w $ota_h [expr {$ota_w * $ota_h}]]
+
 # Whole-biquad capacitor area at this site pitch, dummies left out. The plain
 # F-type count is the range of the design review, finding 9.
+set biquad_units [tcl::mathop::+ {*}[dict values $biquad::units]]
 foreach {design units} {
-    pct_e_type 422
+    pct_e_type BIQUAD
     plain_e_type 547
     plain_f_type_low 322
     plain_f_type_high 341
 } {
+    if {$units eq "BIQUAD"} {set units $biquad_units}
     puts [format "BIQUAD_CAPS %s %d units = %.0f um2" $design $units [expr {$units * $site}]]
 }
 
