@@ -168,15 +168,16 @@ Area
 ----
 
 The capacitors of the whole biquad, counted in unit sites of 121.6 um2 with
-no dummies, take 51,302 um2 (422 units). A plain E-type Fleischer-Laker
+no dummies, take 57,138 um2 (470 units). A plain E-type Fleischer-Laker
 design of the same response needs 547 units (66,499 um2) and a plain F-type
 one 322 to 341 units (39,145 to 41,455 um2). The partial charge transfer
-saves 23% of capacitor area against the plain E-type design and needs 24 to
-31% more than the plain F-type one. The drawn second integrator is 351.6 x
-187.3 um (65,865 um2), against 407.7 x 257.6 um (105,007 um2) for a plain
-integrator of the same coefficient placed by the same script (`make layout`
-and `make layout-plain`, drawn layout, as recorded in the design note's
-Area section).
+saves 14% of capacitor area against the plain E-type design and needs 38 to
+46% more than the plain F-type one. The drawn second integrator is 655.5 x
+217.8 um (142,795 um2), of which OTA2 takes 491.6 x 52.5 um, against
+667.2 x 277.8 um (185,316 um2) for a plain integrator of the same
+coefficient placed by the same script with the same OTA2 (`make layout` and
+`make layout-plain`, drawn layout, 2026-12-25, as recorded in the design
+note's Area section).
 
 Noise cost of the charge sharing
 --------------------------------

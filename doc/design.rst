@@ -1318,8 +1318,8 @@ generators) for every capacitor unit, switch and OTA2 device, wires them,
 labels every port on metal2 in the top cell, and writes
 build/layout/integ2.gds. Nothing it writes is committed.
 
-The script reads the unit counts from lib/biquad.tcl (C1a 2, C1b 1, C1c 13,
-B 20), the same place that the bank generator and the bench scripts read, and
+The script reads the unit counts from lib/biquad.tcl (C1a 3, C1b 3, C1c 18,
+B 60), the same place that the bank generator and the bench scripts read, and
 draws and wires any split from them. The inner block is the squarest
 rectangle of at least three rows that C1a, C1b and C1c fill exactly and that
 is at least 2 C1b + 2 sites wide. B fills the squarest rectangle around it
@@ -1329,19 +1329,21 @@ exist, because a dummy inside B would need wiring of its own. C1b units sit
 on the inner block's middle row from its second column, every other site, so
 each has C1c on all four sides. C1a units sit on the row above, on C1b's
 diagonals from the rightmost leftwards, and never beside a C1b. With the
-present counts the array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an
-11.78 x 10.32 um site, with rows counted from the bottom:
+present counts the array is a 14 x 9 grid of 6.92 um cap_mim_m3_1 units on
+an 11.78 x 10.32 um site (8 x 3 inner block, B in 12 x 7, 42 dummies), with
+rows counted from the bottom:
 
 ::
 
-    row 7   D  D  D  D  D  D  D  D
-    row 6   D  B  B  B  B  B  B  D
-    row 5   D  B  a  c  a  c  B  D
-    row 4   D  B  c  b  c  c  B  D
-    row 3   D  B  c  c  c  c  B  D
-    row 2   D  B  c  c  c  c  B  D
-    row 1   D  B  B  B  B  B  B  D
-    row 0   D  D  D  D  D  D  D  D
+    row 8   D  D  D  D  D  D  D  D  D  D  D  D  D  D
+    row 7   D  B  B  B  B  B  B  B  B  B  B  B  B  D
+    row 6   D  B  B  B  B  B  B  B  B  B  B  B  B  D
+    row 5   D  B  B  c  c  a  c  a  c  a  c  B  B  D
+    row 4   D  B  B  c  b  c  b  c  b  c  c  B  B  D
+    row 3   D  B  B  c  c  c  c  c  c  c  c  B  B  D
+    row 2   D  B  B  B  B  B  B  B  B  B  B  B  B  D
+    row 1   D  B  B  B  B  B  B  B  B  B  B  B  B  D
+    row 0   D  D  D  D  D  D  D  D  D  D  D  D  D  D
 
     a C1a, b C1b, c C1c, B B, D dummy with both plates on vss
 
@@ -1350,8 +1352,9 @@ present counts the array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an
   them, bottom plates by metal3 links between neighbours. x has bars in every
   other channel from the lowest and in the channel over the C1b row. A bar in
   the channel under the C1b row is cut from each C1b's bt tab to its bb tab,
-  so that no x metal crosses bb there. With the present counts x has bars
-  only in the two inner channels, and none runs in the channel under C1b.
+  so that no x metal crosses bb there. With the present counts the inner
+  block has three rows, so x has bars in both inner channels, and the lower
+  one is cut at each of the three C1b units.
   Every B unit tabs into the channels on both sides except into the vcm
   frame, and bars run under and over the B rectangle.
 - Every net leaves the array downwards on metal2 under the bottom plates,
@@ -1382,46 +1385,66 @@ present counts the array is an 8 x 8 grid of 6.92 um cap_mim_m3_1 units on an
   contacts and metal1, because a full-width metal1 strip beside the gate
   carries most of the gate's coupling into that node (0.055 fF against 0.014
   fF for the 2/0.35 um PMOS of the x reset, extracted alone).
-- OTA2 stands left of the array, next to the s2 exit. It is drawn from one
-  device table (name, kit device, w, l, nf, strip nets, gate nets, bulk and
-  well), and every net of the table that has no track gets one in the lower
-  band. A PMOS whose bulk is not vdd is marked "own" and gets its own n-well,
-  spaced 1.4 um further from each neighbour. Its input pair is one
-  four-finger device in ABBA order and its mirror likewise, each with a
-  dummy device on either side whose terminals all sit on its bulk. The
-  compensation capacitor is one 40 x 40 um cap_mim_m3_1, for which the
-  script lifts the generator's 30 um limit.
-
-For the split C1a 3, C1b 3, C1c 18, B 60, in a scratch copy outside the
-repository (lib/biquad.tcl, the C1b bank and the schematic's C1b edited, OTA2
-as above), the script placed a 14 x 9 grid (8 x 3 inner block, B in 12 x 7,
-42 dummies, 396.0 x 197.6 um) with zero Magic DRC errors, and `signoff
-extract signoff/integ2.toml integ2` matched it to the schematic (2026-12-25,
-extracted layout). The coupling bench read 0.0276 fF from the largest phase
-into S2 and 0.0331 fF into x on that extraction. A build with two 10/1 um
-pfet_01v8_lvt pairs added to the table as "own", bulk on tail, not
-committed, placed with zero Magic DRC errors, and Magic's flat extraction
-gave both their bulk on tail, apart from vdd.
+- OTA2 (revision B) stands left of the array, next to the s2 exit. It is
+  drawn from one device table (name, kit device, w and l of a finger, nf,
+  strip nets, gate nets, bulk and well) with every device of the schematic at
+  its own nf, and every net of the table that has no track gets one in the
+  lower band. The bias devices come first, then the second stage, the mirror
+  and the PMOS load, tail and cascodes, and the input pair stands last,
+  nearest the array, so that the s2 track stays short. A PMOS whose bulk is
+  not vdd is marked "own" and gets its own n-well, spaced 1.4 um further from
+  each neighbour: the two 600/1 um halves of the pair and the two cascodes,
+  each with its well on tail. The two halves of the pair, the two cascodes
+  and the two mirror devices are drawn as separate devices side by side, not
+  interleaved. The nulling resistor is a res_high_po_0p69 of 30 um, and the
+  compensation capacitor one 46 x 46 um cap_mim_m3_1, for which the script
+  lifts the generator's 30 um limit.
+- The vdd and vss tracks are 3 um wide. Their pins are labelled at the left
+  ends, and OTA2 lies within 492 um of them, which is at most 164 squares of
+  metal2 (about 20 Ohm at 0.125 Ohm a square), under 3 mV at the 140 uA of
+  the design review (case 35) even if all of it were drawn at the far end.
+  This is an estimate from the drawn geometry, because the extraction holds
+  capacitance only.
 
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
 three corners and three rows: coefficient_extracted, which runs integ2_coeff
 on the extracted netlist, and the two phase-coupling rows below. The whole
-`signoff run signoff/integ2.toml -j 2` on the present drawing with the
-general array wiring (2026-12-25, 30 minutes of CPU) passed: zero DRC
-errors, an LVS match of 60 devices and 14 ports, 1068 fF of extracted
-wiring, an area of 65,846 um2, and the dummy-ring fault caught by LVS. Its
-integ2_coeff figures on the extracted layout were 0.200% at tt
-(k2 = 0.0062375), 0.232% at ss_cold (0.0062355) and 0.273% at ff_hot
-(0.0062329), all low, against 1.0%. The largest phase coupled 0.0276 fF into
-S2 (p2e) and 0.0331 fF into x (p2b), as on the drawing before it.
+`signoff run signoff/integ2.toml -j 2` on the present drawing (2026-12-25,
+50 minutes of CPU, 31 minutes of wall time) found zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match of 114 devices and
+14 ports, 3083 fF of extracted wiring and an area of 142,759 um2, and LVS
+caught the dummy-ring fault. The largest phase coupled 0.0276 fF into S2
+(p2e) and 0.0331 fF into x (p2b). The run failed on its coefficient row:
+integ2_coeff on the extracted layout read k2 1.643% low at tt
+(k2 = 0.0061473), 1.570% low at ss_cold (0.0061519) and 1.878% low at
+ff_hot (0.0061326), against 1.0%. The cause is the wiring on x and bt (see
+the design failures), and the row stands in the pending list. Each corner
+took 15 to 19 minutes of wall time on its own core.
 
-The same run on the drawing before the general wiring, with both C1a units
-in one column, read 0.133% at tt (k2 = 0.0062417), 0.201% at ss_cold and
-0.216% at ff_hot, and a rerun of integ2_coeff at tt on that drawing gave the
-same 0.133% (`signoff sim signoff/integ2.toml integ2_coeff --corner tt`,
-2026-12-25). Both C1a units now sit in the top row of the inner block, where
-each has an x tab on one side only, and the extraction puts 0.21 fF less
-from ab to x, about 0.1% of C1a and of the order of the shift.
+.. list-table:: Drawn figures of integ2 (make layout, 2026-12-25)
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Whole cell (array, OTA2, switches, tracks)
+     - 655.5 x 217.8 um, 142,795 um2
+   * - Capacitor array, 126 sites
+     - 15,318 um2
+   * - OTA2, bounding box of its devices with Rz and Cc
+     - 491.6 x 52.5 um, 25,822 um2
+   * - vdd and vss tracks
+     - 3 um of metal2 each
+   * - Other tracks
+     - 0.4 um of metal2 on a 2 um pitch
+
+The drawing before this one held the split C1a 2, C1b 1, C1c 13, B 20 and
+the OTA2 before revision B, with the same array script. Its whole sign-off
+run passed (2026-12-25, 30 minutes of CPU): an LVS match of 60 devices and
+14 ports, 1068 fF of wiring, 65,846 um2, and integ2_coeff 0.200% low at tt,
+0.232% at ss_cold and 0.273% at ff_hot, with the same phase couplings. The
+drawing before the general array wiring, with both C1a units in one column,
+read 0.133%, 0.201% and 0.216%. It had 0.21 fF more from ab to x, about
+0.1% of C1a and of the order of the shift.
 
 The earlier layout without the shielding passed `signoff run
 signoff/integ2.toml --only lock,drc,lvs,pex,faults` with zero DRC errors in the
@@ -1450,7 +1473,12 @@ The extraction of the present drawing (`signoff extract signoff/integ2.toml
 integ2`, build/extracted/integ2.spice, 2026-12-25) holds these couplings
 between the sensitive nets. Every MIM unit also carries about 5.3 fF from its
 top to its bottom plate in Magic's extraction, which is the same for every
-unit and leaves the ratios alone, so it is listed apart.
+unit and leaves the ratios alone, so it is listed apart. The weights were
+8% of k2 per fF from ab (Design review, case 16), 1% per fF from x to S2 or
+bb and from bt to bb, and 0.5% per fF from ab to x with the single C1b and
+two C1a units of the old split, and they fall in proportion with C1b and C1a
+of 3 units. The last column is the drawing of the split C1a 2, C1b 1,
+C1c 13, B 20 with the OTA2 before revision B, extracted the same way.
 
 .. list-table:: Couplings in the extracted netlist
    :header-rows: 1
@@ -1458,24 +1486,31 @@ unit and leaves the ratios alone, so it is listed apart.
    * - Nets
      - Extracted
      - Weight on k2
+     - Split of 36 units
    * - ab to bb
+     - 0.022 fF
+     - 2.7% per fF
      - 0.011 fF
-     - 8% per fF
    * - ab to s2
+     - 0.054 fF
+     - 2.7% per fF
      - 0.038 fF
-     - 8% per fF
    * - x to s2
+     - 0.114 fF
+     - 0.33% per fF
      - 0.062 fF
-     - 1% per fF
    * - x to bb
+     - 1.44 fF
+     - 0.33% per fF
      - 0.40 fF
-     - 1% per fF
    * - bt to bb
-     - 5.76 fF, of which about 5.3 fF is C1b's own unit term
-     - 1% per fF
+     - 15.99 fF, of which about 15.9 fF is the three C1b units' own term
+     - 0.33% per fF
+     - 5.76 fF
    * - ab to x
-     - 11.46 fF, of which about 10.6 fF is the two C1a units' own term
-     - 0.5% per fF
+     - 16.48 fF, of which about 15.9 fF is the three C1a units' own term
+     - 0.33% per fF
+     - 11.46 fF
 
 Phase coupling and excursion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1567,6 +1602,12 @@ What is left comes from the switches whose own terminal is the node (sbs on
 s2, sbx and sxr on x, sbbr and sbs on bb), between the gate and the metal of
 that terminal. The model's own gate overlap is not in these figures.
 
+The table's after columns are the drawing of the split C1a 2, C1b 1, C1c 13,
+B 20. On the present drawing the coupling bench of the sign-off run
+(2026-12-25, extracted layout) read the same figure for every phase and
+node except two into x: p1 now couples nothing and p2 couples 0.0284 fF.
+The largest phase into S2 is p2e at 0.0276 fF and into x p2b at 0.0331 fF.
+
 The bench excursion (benches/excursion.sp) holds vin at vcm and the trim at
 code 32, starts at rest by the 30-period shooting step, and reads vout's
 average over the period from 2 to 3 us less its value 5 ns before p1e falls,
@@ -1574,7 +1615,10 @@ where the ADC samples. The row output_excursion of signoff/mulberry.toml
 holds it within +-0.1 mV at every corner. The runs are `signoff sim
 signoff/mulberry.toml excursion --corner CORNER` on 2026-12-25, with the
 extracted integ2 and every other block from its schematic, before with the
-first drawing in build/layout/integ2.gds and after with the present one.
+first drawing in build/layout/integ2.gds and after with the shielded drawing
+of the split C1a 2, C1b 1, C1c 13, B 20. The last column is the present
+drawing (84-unit split, OTA2 revision B), each run taking 153 to 174 s of
+CPU.
 
 .. list-table:: Excursion at rest, extracted integ2
    :header-rows: 1
@@ -1582,18 +1626,22 @@ first drawing in build/layout/integ2.gds and after with the present one.
    * - Corner
      - Before
      - After
+     - 84-unit split
      - Limit
    * - tt
      - +0.419 mV
      - -0.027 mV
+     - -0.010 mV
      - +-0.1 mV
    * - ss_cold
      - +0.330 mV
      - -0.025 mV
+     - -0.009 mV
      - +-0.1 mV
    * - ff_hot
      - +0.524 mV
      - -0.035 mV
+     - -0.014 mV
      - +-0.1 mV
 
 The tt figure before matches the 0.41 mV that the trim_step deck read
@@ -1659,22 +1707,31 @@ coefficient, one input unit into a B of 160, on the same site pitch with the
 same switches and OTA2. It is placed only, for its area, and is neither
 wired nor checked.
 
-.. list-table:: Areas printed by the layout script (make layout, make layout-plain)
+.. list-table:: Areas printed by the layout script (make layout, make layout-plain, 2026-12-25)
    :header-rows: 1
 
    * - Drawing
      - Capacitor array
      - Whole cell
-   * - PCT second integrator (2 + 1 + 13 + 20 units, 28 dummies)
-     - 64 sites, 7,780 um2
-     - 351.6 x 187.3 um, 65,865 um2
+   * - PCT second integrator (3 + 3 + 18 + 60 units, 42 dummies)
+     - 126 sites, 15,318 um2
+     - 655.5 x 217.8 um, 142,795 um2
    * - Plain second integrator (1 + 160 units, 64 dummies), placed only
      - 225 sites, 27,353 um2
-     - 407.7 x 257.6 um, 105,007 um2
+     - 667.2 x 277.8 um, 185,316 um2
+   * - PCT second integrator of the old split (2 + 1 + 13 + 20 units, 28
+       dummies) with the OTA2 before revision B
+     - 64 sites, 7,780 um2
+     - 351.6 x 187.3 um, 65,865 um2
 
-The PCT array takes 28% of the plain one's area, and the whole cell 63%.
-The switch set and OTA2 are the same in both, so the cell figures favour the
-plain design slightly, because a plain integrator needs only four switches.
+The PCT array takes 56% of the plain one's area, and the whole cell 77%.
+OTA2 revision B alone takes 491.6 x 52.5 um (25,822 um2, the bounding box
+of its devices with Rz and Cc), and it sits on one row beside the switches,
+which leaves the corner above it empty. The plain variant carries the same
+OTA2. A plain integrator refers OTA2's noise to v1 with a gain of about 1
+and would not need this pair (Design review, case 36), so the whole-cell
+comparison against a plain design with an OTA2 sized for its own noise is
+still open.
 
 The whole biquad's capacitors, counted in unit sites of 121.6 um2 with no
 dummies, came to 51,302 um2 with the old split (422 units), against 66,499

@@ -286,6 +286,30 @@ the bt tab to the bb tab, and the same build gave 1.44 fF for three C1b
 units, against 0.40 fF for the single C1b of the split C1a 2, C1b 1, C1c 13,
 B 20.
 
+Coefficient 1.6 to 1.9% low on the drawing of the 84-unit split
+----------------------------------------------------------------
+
+The first drawing of OTA2 revision B and the split of 84 units passed DRC,
+LVS and both phase-coupling rows, but integ2_coeff on the extracted layout
+read k2 1.64% low at tt, 1.57% at ss_cold and 1.88% at ff_hot, against 1%.
+On the schematic the same bench reads within 0.3% (Design review, Review of
+the second integrator's revision B). The extraction puts 19.8 fF from x and
+15.9 fF from bt to the substrate, and bt joins x in p1, so about 36 fF sits
+on the 2.4 pF sharing node. A scratch copy of the tt deck with those two
+capacitors taken out read 0.25% low over its first two ramps, against 1.64%
+low from the same two ramps with them, which is the 0.04% per fF that the
+ratio gives. The old split carried about as much wiring for its 1.6 pF, but
+its C1b of one unit made the couplings that raise k2 (ab, x and bt into bb
+and S2, ab into x) three times as heavy. By the weights of the coupling
+table in the design note they raised k2 by about 1.7% there and cancel
+the loss, and by about 0.9% here, which leaves the shift that was read.
+
+Not fixed yet. The coefficient rows stand in the pending list. The levers
+are less wire on x and bt (the bt bus now runs on metal1 close to the
+substrate and could swap layers with the bb bus, whose load costs nothing,
+and the x exit and bars could be shortened) or a split that allows for the
+wiring.
+
 Layout script reused the previous run's cell
 --------------------------------------------
 

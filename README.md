@@ -92,12 +92,13 @@ except OTA2's gain at ff with 1.62 V and 85 C, which is the unmet row above.
 ## Layout of the second integrator
 
 The second integrator is drawn in Magic by layout/integ2.tcl from the kit's
-device generators: a common-centroid 8 x 8 array of cap_mim_m3_1 units with
-C1a and C1b at the centre, C1c as the inner ring, B as the outer ring and a
-ring of dummies, with OTA2 and the eight switches below it. `make layout`
-writes build/layout/integ2.gds, and signoff/integ2.toml checks it (zero DRC
-errors in KLayout and Magic, an LVS match in netgen) and runs its coefficient
-on the extracted netlist.
+device generators: a 14 x 9 array of cap_mim_m3_1 units with C1a, C1b and
+C1c in the inner block, B around it and a ring of dummies, with OTA2 and the
+switches below it. The script takes the unit counts from lib/biquad.tcl.
+`make layout` writes build/layout/integ2.gds, and signoff/integ2.toml checks
+it (zero DRC errors in KLayout and Magic, an LVS match in netgen) and runs
+its coefficient on the extracted netlist, which still reads 1.6 to 1.9% low
+against 1% (see signoff/pending).
 
 ![Second integrator layout, metal and MIM layers](doc/plots/integ2_layout.png)
 
