@@ -57,7 +57,7 @@ set pitch_y [expr {2 * $plate_y + $gap}]
 set track_pitch 2.0
 set track_w 0.4
 # The supply tracks carry OTA2's 140 uA from the pins and are wide, so the
-# drop along them stays near 1 mV.
+# drop along them stays under 3 mV.
 array set rail_w {vdd 3.0 vss 3.0}
 proc track_width {net} {
     global rail_w track_w
