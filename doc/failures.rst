@@ -304,11 +304,11 @@ and S2, ab into x) three times as heavy. By the weights of the coupling
 table in the design note they raised k2 by about 1.7% there and cancel
 the loss, and by about 0.9% here, which leaves the shift that was read.
 
-Not fixed yet. The coefficient rows stand in the pending list. The levers
-are less wire on x and bt (the bt bus now runs on metal1 close to the
-substrate and could swap layers with the bb bus, whose load costs nothing,
-and the x exit and bars could be shortened) or a split that allows for the
-wiring.
+Not fixed yet. The coefficient rows stand in the pending list. A scratch
+build with the bt bus on metal2 and the bb bus on metal1 took only 0.3 fF
+off bt's capacitance to the substrate and added 3.2 fF to vcm, so that swap
+is no lever. What is left is less wire on x and bt, whose parts have not
+been separated yet, or a split that allows for the wiring.
 
 Layout script reused the previous run's cell
 --------------------------------------------
