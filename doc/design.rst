@@ -1417,8 +1417,8 @@ caught the dummy-ring fault. The largest phase coupled 0.0276 fF into S2
 (p2e) and 0.0331 fF into x (p2b). The run failed on its coefficient row:
 integ2_coeff on the extracted layout read k2 1.643% low at tt
 (k2 = 0.0061473), 1.570% low at ss_cold (0.0061519) and 1.878% low at
-ff_hot (0.0061326), against 1.0%. The cause is the wiring on x and bt (see
-the design failures), and the row stands in the pending list. Each corner
+ff_hot (0.0061326), against 1.0%. The cause is the capacitance from x and
+bt to the substrate (see the design failures), and the row stands in the pending list. Each corner
 took 15 to 19 minutes of wall time on its own core.
 
 .. list-table:: Drawn figures of integ2 (make layout, 2026-12-25)

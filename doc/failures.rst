@@ -295,7 +295,9 @@ read k2 1.64% low at tt, 1.57% at ss_cold and 1.88% at ff_hot, against 1%.
 On the schematic the same bench reads within 0.3% (Design review, Review of
 the second integrator's revision B). The extraction puts 19.8 fF from x and
 15.9 fF from bt to the substrate, and bt joins x in p1, so about 36 fF sits
-on the 2.4 pF sharing node. A scratch copy of the tt deck with those two
+on the 2.4 pF sharing node. The part on x is 0.94 fF for each C1a and C1c
+unit, against 0.92 fF in the old drawing, so it comes with the units' metal
+(tabs, bars and exits) rather than with one long wire. A scratch copy of the tt deck with those two
 capacitors taken out read 0.25% low over its first two ramps, against 1.64%
 low from the same two ramps with them, which is the 0.04% per fF that the
 ratio gives. The old split carried about as much wiring for its 1.6 pF, but
@@ -307,8 +309,8 @@ the loss, and by about 0.9% here, which leaves the shift that was read.
 Not fixed yet. The coefficient rows stand in the pending list. A scratch
 build with the bt bus on metal2 and the bb bus on metal1 took only 0.3 fF
 off bt's capacitance to the substrate and added 3.2 fF to vcm, so that swap
-is no lever. What is left is less wire on x and bt, whose parts have not
-been separated yet, or a split that allows for the wiring.
+is no lever. What is left is less metal on x and bt outside the plates, whose
+parts have not been separated yet, or a split that allows for it.
 
 Layout script reused the previous run's cell
 --------------------------------------------
