@@ -297,10 +297,11 @@ the second integrator's revision B). The extraction puts 19.8 fF from x and
 15.9 fF from bt to the substrate, and bt joins x in p1, so about 36 fF sits
 on the 2.4 pF sharing node. The part on x is 0.94 fF for each C1a and C1c
 unit, against 0.92 fF in the old drawing, so it comes with the units' metal
-(tabs, bars and exits) rather than with one long wire. A scratch copy of the tt deck with those two
-capacitors taken out read 0.25% low over its first two ramps, against 1.64%
-low from the same two ramps with them, which is the 0.04% per fF that the
-ratio gives. The old split carried about as much wiring for its 1.6 pF, but
+(tabs, bars and exits) rather than with one long wire. A scratch copy of
+the tt deck with those two capacitors taken out read 0.25% low over its
+first two ramps, against 1.64% low from the same two ramps with them, which
+is the 0.04% per fF that the ratio gives. The old split carried about as
+much of this capacitance for its 1.6 pF, but
 its C1b of one unit made the couplings that raise k2 (ab, x and bt into bb
 and S2, ab into x) three times as heavy. By the weights of the coupling
 table in the design note they raised k2 by about 1.7% there and cancel
