@@ -37,7 +37,7 @@ rbleed x cm 1e10
 
 * INTEGRATOR 2
 * m copies of the unit share one mismatch draw, which the loop gain does not see
-xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=60
+xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=59
 xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
 xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=18
 xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3

@@ -253,16 +253,21 @@ if {$variant eq "plain"} {
     }
 
     # B: the squarest rectangle around it that B fills exactly, at least one
-    # site deep on every side, because a dummy inside B would need its own wiring
-    set best {}
-    for {set width [expr {$inner_w + 2}]} {$width <= $inner_w + 2 + $count_b} {incr width} {
-        for {set height [expr {$inner_h + 2}]} {$height <= $inner_h + 2 + $count_b} {incr height} {
-            if {$width * $height - $inner != $count_b} continue
-            set key [list [expr {abs($width - $height)}] $width $height]
-            if {$best eq "" || [lindex $key 0] < [lindex $best 0]} {set best $key}
+    # site deep on every side. Where none exists, B leaves its top-left corner
+    # to a dummy, which is wired to the dummy ring beside it.
+    foreach spare {0 1} {
+        set best {}
+        for {set width [expr {$inner_w + 2}]} {$width <= $inner_w + 2 + $count_b} {incr width} {
+            for {set height [expr {$inner_h + 2}]} {$height <= $inner_h + 2 + $count_b} {incr height} {
+                if {$width * $height - $inner != $count_b + $spare} continue
+                set key [list [expr {abs($width - $height)}] $width $height]
+                if {$best eq "" || [lindex $key 0] < [lindex $best 0]} {set best $key}
+            }
         }
+        if {$best ne ""} break
     }
-    if {$best eq ""} {error "no rectangle around the $inner_w x $inner_h inner block holds exactly $count_b units of B"}
+    if {$best eq ""} {error "no rectangle around the $inner_w x $inner_h inner block holds $count_b units of B"}
+    set b_spare $spare
     lassign $best - b_w b_h
     set columns [expr {$b_w + 2}]
     set rows [expr {$b_h + 2}]
@@ -280,6 +285,7 @@ if {$variant eq "plain"} {
             set site_role($column,$row) [expr {$inside ? "c1c" : "b"}]
         }
     }
+    if {$b_spare} {set site_role($b_c0,$b_r1) dummy}
 
     # C1b from the inner block's second column, every other site
     set c1b_row [expr {$inner_r0 + $inner_h / 2}]
@@ -660,7 +666,15 @@ if {$variant ne "plain"} {
     set y [expr {[cy [expr {$b_r0 - 1}]] + $channel_half}]
     rect metal4 [expr {[cx $b_c0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $ab_column] + $via_x - 1.2}] [expr {$y + 0.5}]
     rect metal4 [expr {[cx $ab_column] + $via_x + 1.2}] [expr {$y - 0.5}] [expr {[cx $b_c1] - 0.5}] [expr {$y + 0.5}]
-    bar metal4 $b_r1 $b_c0 $b_c1
+    if {$b_spare} {
+        # the corner dummy's top plate joins the ring's left column in the channel above it
+        bar metal4 $b_r1 [expr {$b_c0 + 1}] $b_c1
+        tab $b_c0 $b_r1 up
+        set y [expr {[cy $b_r1] + $channel_half}]
+        rect metal4 [expr {[cx 0] - 2.5}] [expr {$y - 0.5}] [expr {[cx $b_c0] - 0.5}] [expr {$y + 0.5}]
+    } else {
+        bar metal4 $b_r1 $b_c0 $b_c1
+    }
 
     # dummies
     set last_column [expr {$columns - 1}]

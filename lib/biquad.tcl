@@ -3,11 +3,15 @@ package provide biquad 1.0
 
 namespace eval biquad {
     # cap_mim_m3_1 units of each capacitor, the one place that sets them
-    variable units {G 1 C 1 E 225 D 159 C1a 3 C1b 3 C1c 18 B 60}
+    variable units {G 1 C 1 E 225 D 159 C1a 3 C1b 3 C1c 18 B 59}
+
+    # Drawn integ2 puts 0.39 unit of substrate capacitance on x and bt, which shares v1's
+    # charge like C1c, so B is one unit short of 20 C1b to keep k2 at 1/160.
+    variable x_substrate 0.39
 }
 
 # COEFFICIENTS FROM UNIT COUNTS
-# g = G/D, c = C/D, e = E/D and k2 = C1a C1b / ((C1a + C1b + C1c) B)
+# g = G/D, c = C/D, e = E/D and k2 = C1a C1b / ((C1a + C1b + C1c + Cx) B), Cx 0 unless given
 proc biquad::coefficients {counts} {
     foreach name {G C E D C1a C1b C1c B} {
         if {![dict exists $counts $name] || ![string is double -strict [dict get $counts $name]]} {
@@ -15,8 +19,16 @@ proc biquad::coefficients {counts} {
         }
         set $name [dict get $counts $name]
     }
+    set Cx [expr {[dict exists $counts Cx] ? [dict get $counts Cx] : 0.0}]
     dict create g [expr {double($G) / $D}] c [expr {double($C) / $D}] e [expr {double($E) / $D}] \
-        k2 [expr {double($C1a) * $C1b / (($C1a + $C1b + $C1c) * $B)}]
+        k2 [expr {double($C1a) * $C1b / (($C1a + $C1b + $C1c + $Cx) * $B)}]
+}
+
+# COEFFICIENTS OF THE DRAWN MACRO
+proc biquad::design {} {
+    variable units
+    variable x_substrate
+    coefficients [dict merge $units [dict create Cx $x_substrate]]
 }
 
 # GAIN IN DB

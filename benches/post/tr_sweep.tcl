@@ -9,7 +9,7 @@ set frequencies {1000.0 2000.0}
 
 # The start carries what is left of the offset's and the start's ringing. It
 # dies at the poles of the ideal equation, so they are fitted with the tones.
-set design [biquad::coefficients $biquad::units]
+set design [biquad::design]
 lassign [measure::tone_gains [file join $folder tones_source.txt] [file join $folder tones_vout.txt] \
     $period {1 2} [biquad::modes $design]] low high
 
