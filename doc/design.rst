@@ -1419,7 +1419,10 @@ integ2_coeff on the extracted layout read k2 1.643% low at tt
 (k2 = 0.0061473), 1.570% low at ss_cold (0.0061519) and 1.878% low at
 ff_hot (0.0061326), against 1.0%. The cause is the capacitance from x and
 bt to the substrate (see the design failures), and the row stands in the pending list. Each corner
-took 15 to 19 minutes of wall time on its own core.
+took 15 to 19 minutes of wall time on its own core. The biquad's
+configuration reads the same k2 at tt on the extracted layout (`signoff sim
+signoff/mulberry.toml integ2_coeff --corner tt`, 2026-12-25, 1.643% low),
+so its coefficient row is pending too.
 
 .. list-table:: Drawn figures of integ2 (make layout, 2026-12-25)
    :header-rows: 1
