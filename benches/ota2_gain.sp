@@ -58,6 +58,29 @@ let stack_v = v(cm) + pair_vsg + tail_vdsat
 let tail_margin_mv = (tail_vsd - tail_vdsat) * 1e3
 print pair_vsg pair_vsd pair_vdsat tail_vsd tail_vdsat stack_v tail_margin_mv
 
+* TAIL CURRENT AGAINST VCM
+* BSIM's vdsat lies under the knee in moderate inversion, so the tail's own current is read with vcm
+* 50 and 200 mV lower. tail_droop_pct is the current lost from 0.85 to 0.90 V.
+let vcm_nominal = v(cm)
+set vcm_nominal = "$&vcm_nominal"
+alter vcm dc = 0.70
+op
+let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+set tail_ua_vcm070 = "$&tail_ua"
+alter vcm dc = 0.85
+op
+let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+set tail_ua_vcm085 = "$&tail_ua"
+alter vcm dc = 0.90
+op
+let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let tail_ua_vcm070 = $tail_ua_vcm070
+let tail_ua_vcm085 = $tail_ua_vcm085
+let tail_ua_vcm090 = tail_ua
+let tail_droop_pct = (1 - tail_ua_vcm090 / tail_ua_vcm085) * 100
+print tail_ua_vcm070 tail_ua_vcm085 tail_ua_vcm090 tail_droop_pct
+alter vcm dc = $vcm_nominal
+
 * UNITY-GAIN FREQUENCY AT MID SWING
 ac dec 20 10 100meg
 let open_mag = mag(v(out)/v(inn))

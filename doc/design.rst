@@ -663,11 +663,40 @@ stack_v = vcm + Vsg + Vdsat(tail) and the tail's margin Vsd - Vdsat. From
      - 1.537
      - 1.189
      - 1.182
+   * - Tail current at vcm 0.70, 0.85 and 0.90 V, uA
+     - 10.87, 10.73, 10.67
+     - 6.36, 6.18, 6.07
+     - 10.04, 9.77, 9.54
+     - 17.43, 17.28, 17.21
+     - 16.25, 16.08, 16.01
+   * - Tail current lost from vcm 0.85 to 0.90 V, %
+     - 0.58
+     - 1.82
+     - 2.38
+     - 0.39
+     - 0.45
 
 The worst case is ss_cold_lowrc, where the bias current is highest among the
-cold, slow cases. There the stack comes to 1.537 V, 33 mV under the 1.57 V
-bound, and the tail keeps 83 mV above its Vdsat. ss_cold_lowrc is run from
+cold, slow cases. There the stack comes to 1.537 V by BSIM's vdsat, 33 mV
+under the 1.57 V bound. ss_cold_lowrc is run from
 benches/crossings/corners.toml.
+
+BSIM's vdsat lies under the knee in moderate inversion, so the bench also
+reads the tail's current with vcm moved down (the last two rows, from a
+later run of the same bench on the same day). At tt the tail loses 0.58% over
+the last 50 mV, which is its channel-length modulation. At ss_cold it loses
+1.8% and at ss_cold_lowrc 2.4%, three to four times that, so the tail sits
+just under its saturation knee there. Read from the current, the tail needs
+0.17 to 0.20 V at ss_cold_lowrc, and the stack comes to about 1.64 to
+1.67 V, above 1.57 V (design review, case 35). The rule is therefore unmet
+at ss_cold and ss_cold_lowrc, and it stands in the pending list as
+ota2-input-headroom. No row of the specification fails on it, because the
+loss is gradual: the gain there is 82.1 dB and the phase margin 74.1
+degrees. A wider tail does not clear it (a 640/2 tail on its own diode, a
+scratch run of the review), and about 70 mV less Vsg would need some
+sixteen times the pair's width. Meeting the rule needs a lower input common
+mode for OTA2 or the NMOS pair, each a change of architecture with its own
+review.
 
 Figures
 ~~~~~~~
@@ -717,7 +746,8 @@ section (B of 60 units) in the loop and gain benches:
 The old design read a loop unity-gain frequency of 2.50, 2.09 and 3.04 MHz
 and a phase margin of 66.8, 73.8 and 61.5 degrees on the same bench
 (2026-12-25, at HEAD before this change, with its own split). The new one is
-at least as fast at every corner, so the integrator settles as before.
+faster at tt and ff_hot and 1% slower at ss_cold (2.07 against 2.09 MHz),
+and integ2_coeff at ss_cold shows that the integrator still settles.
 
 At the crossings (benches/crossings/corners.toml, schematic, 2026-12-25,
 one run each, offsets with 10 samples):
@@ -861,7 +891,7 @@ period goes into B, and with the whole split scaled its term falls as
 
 The split is chosen by the rule of the Filter synthesis section. With the
 new OTA2, C1b of 2 units (C1a 2, C1c 12, B 40) would leave C1b's term at
-55.5/sqrt(2) = 39.3 uV at ff_hot and the total near 50.6 uV, so C1b of 3 is
+55.5/sqrt(2) = 39.3 uV at ff_hot and the total near 52.7 uV, so C1b of 3 is
 the smallest split that meets the stretch. It holds the binding rows that
 it touches (schematic, 2026-12-25):
 
@@ -919,8 +949,12 @@ The kept split adds 48 units to the old 422 (11%). It still saves 77 of the
 the plain E-type design, and it needs 38 to 46% more than a plain F-type
 one. Power does not depend on the split. With revision B the power bench at
 tt reads 268.87 uW with the old split and 268.85 uW with the kept one
-(schematic of integ2, 2026-12-25), and the plain designs would carry the
-same OTAs, so the same power.
+(schematic of integ2, 2026-12-25). The table counts capacitor units only.
+OTA2 revision B's gate and Cc area is about 6,760 um2 against 2,440 um2 for
+the old OTA2 (design review, case 36), some 35 unit sites. A plain second
+integrator refers OTA2's noise to v1 with a gain of about 1 rather than 8,
+so it would not need such a pair, and its OTA2 could be smaller and draw
+less. integ2's whole drawn area is given in the layout section.
 
 One earlier attempt at the stretch, with the old OTA2, had C1b and C1a of
 4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
