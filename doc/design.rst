@@ -956,6 +956,17 @@ integrator refers OTA2's noise to v1 with a gain of about 1 rather than 8,
 so it would not need such a pair, and its OTA2 could be smaller and draw
 less. integ2's whole drawn area is given in the layout section.
 
+The drawn array puts about 36 fF from x and bt to the substrate (extracted
+layout, see the design failures). That capacitance shares v1's charge in p1
+as C1c does and counts as 0.39 unit of C1c, so k2 read 1.6 to 1.9% low with
+B of 60 units. B is therefore drawn with 59 units, and k2 =
+C1a C1b / ((C1a + C1b + C1c + 0.39) B) = 1/159.9. This is the one place
+where the split leaves the rule B = 20 C1b. The schematic of integ2 alone,
+which carries no substrate capacitance, reads k2 about 1.7% high, so
+integ2_coeff is meaningful on the extracted layout only. The biquad then
+holds 469 units. The figures above with B of 60 units were not run again,
+except those of the layout section and of the whole CI run.
+
 One earlier attempt at the stretch, with the old OTA2, had C1b and C1a of
 4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
 gates at 1.68/1.68 um. On the schematic, before the OTA1 load change, it
@@ -1353,24 +1364,27 @@ labels every port on metal2 in the top cell, and writes
 build/layout/integ2.gds. Nothing it writes is committed.
 
 The script reads the unit counts from lib/biquad.tcl (C1a 3, C1b 3, C1c 18,
-B 60), the same place that the bank generator and the bench scripts read, and
+B 59), the same place that the bank generator and the bench scripts read, and
 draws and wires any split from them. The inner block is the squarest
 rectangle of at least three rows that C1a, C1b and C1c fill exactly and that
-is at least 2 C1b + 2 sites wide. B fills the squarest rectangle around it
-exactly, at least one site deep on every side, and a ring of dummies
-surrounds the whole. The script stops with an error when no such rectangles
-exist, because a dummy inside B would need wiring of its own. C1b units sit
+is at least 2 C1b + 2 sites wide. B fills the squarest rectangle around it,
+at least one site deep on every side, and a ring of dummies surrounds the
+whole. Where no rectangle holds B exactly, as for 59 units, B leaves the
+rectangle's top-left site to a dummy, whose top plate joins the dummy ring's
+left column by a metal4 link in the channel above it and whose bottom plate
+joins the ring's by metal3. The script stops with an error when neither
+rectangle exists. C1b units sit
 on the inner block's middle row from its second column, every other site, so
 each has C1c on all four sides. C1a units sit on the row above, on C1b's
 diagonals from the rightmost leftwards, and never beside a C1b. With the
 present counts the array is a 14 x 9 grid of 6.92 um cap_mim_m3_1 units on
-an 11.78 x 10.32 um site (8 x 3 inner block, B in 12 x 7, 42 dummies), with
-rows counted from the bottom:
+an 11.78 x 10.32 um site (8 x 3 inner block, B in 12 x 7 less its corner,
+43 dummies), with rows counted from the bottom:
 
 ::
 
     row 8   D  D  D  D  D  D  D  D  D  D  D  D  D  D
-    row 7   D  B  B  B  B  B  B  B  B  B  B  B  B  D
+    row 7   D  D  B  B  B  B  B  B  B  B  B  B  B  D
     row 6   D  B  B  B  B  B  B  B  B  B  B  B  B  D
     row 5   D  B  B  c  c  a  c  a  c  a  c  B  B  D
     row 4   D  B  B  c  b  c  b  c  b  c  c  B  B  D
@@ -1443,20 +1457,22 @@ rows counted from the bottom:
 signoff/integ2.toml (kind analog) holds the layout with its own copy of the
 three corners and three rows: coefficient_extracted, which runs integ2_coeff
 on the extracted netlist, and the two phase-coupling rows below. The whole
-`signoff run signoff/integ2.toml -j 2` on the present drawing (2026-12-25,
-50 minutes of CPU, 31 minutes of wall time) found zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match of 114 devices and
-14 ports, 3083 fF of extracted wiring and an area of 142,759 um2, and LVS
-caught the dummy-ring fault. The largest phase coupled 0.0276 fF into S2
-(p2e) and 0.0331 fF into x (p2b). The run failed on its coefficient row:
-integ2_coeff on the extracted layout read k2 1.643% low at tt
-(k2 = 0.0061473), 1.570% low at ss_cold (0.0061519) and 1.878% low at
-ff_hot (0.0061326), against 1.0%. The cause is the capacitance from x and
-bt to the substrate (see the design failures), and the row stands in the pending list. Each corner
-took 15 to 19 minutes of wall time on its own core. The biquad's
-configuration reads the same k2 at tt on the extracted layout (`signoff sim
-signoff/mulberry.toml integ2_coeff --corner tt`, 2026-12-25, 1.643% low),
-so its coefficient row is pending too.
+`signoff run signoff/integ2.toml -j 2` on the drawing with B of 60 units
+(2026-12-25, 50 minutes of CPU, 31 minutes of wall time) found zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match of
+114 devices and 14 ports, 3083 fF of extracted wiring and an area of
+142,759 um2, and LVS caught the dummy-ring fault. The largest phase coupled
+0.0276 fF into S2 (p2e) and 0.0331 fF into x (p2b). It failed on its
+coefficient row: k2 read 1.643% low at tt, 1.570% at ss_cold and 1.878% at
+ff_hot, against 1.0%, because of the capacitance from x and bt to the
+substrate (see the design failures).
+
+B now has 59 units, which answers that capacitance (see the Noise section's
+split and the design failures). The same run with `-j 3` on that drawing
+(2026-12-25, extracted layout) passed DRC, LVS, the fault and both coupling
+rows with the same figures, and read k2 0.0062517 at tt (0.027% above
+1/160), 0.0062562 at ss_cold (0.099% above) and 0.0062368 at ff_hot (0.211%
+below). Each corner took about 15 minutes of wall time on its own core.
 
 .. list-table:: Drawn figures of integ2 (make layout, 2026-12-25)
    :header-rows: 1
@@ -1750,7 +1766,7 @@ wired nor checked.
    * - Drawing
      - Capacitor array
      - Whole cell
-   * - PCT second integrator (3 + 3 + 18 + 60 units, 42 dummies)
+   * - PCT second integrator (3 + 3 + 18 + 59 units, 43 dummies)
      - 126 sites, 15,318 um2
      - 655.5 x 217.8 um, 142,795 um2
    * - Plain second integrator (1 + 160 units, 64 dummies), placed only

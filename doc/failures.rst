@@ -307,11 +307,20 @@ and S2, ab into x) three times as heavy. By the weights of the coupling
 table in the design note they raised k2 by about 1.7% there and cancel
 the loss, and by about 0.9% here, which leaves the shift that was read.
 
-Not fixed yet. The coefficient rows stand in the pending list. A scratch
-build with the bt bus on metal2 and the bb bus on metal1 took only 0.3 fF
-off bt's capacitance to the substrate and added 3.2 fF to vcm, so that swap
-is no lever. What is left is less metal on x and bt outside the plates, whose
-parts have not been separated yet, or a split that allows for it.
+A scratch build with the bt bus on metal2 and the bb bus on metal1 took
+only 0.3 fF off bt's capacitance to the substrate and added 3.2 fF to vcm,
+so that swap is no lever.
+
+The fix takes the capacitance into the split. Capacitance from x or bt to
+the substrate is reset with x in p2 and shares v1's charge in p1 exactly as
+C1c does, so it counts as 0.39 unit of C1c (lib/biquad.tcl holds it as
+x_substrate). B of 59 units in place of 60 raises k2 by 1.7% and brings it
+to 1/159.9 with that capacitance. 59 units fill no rectangle round the
+inner block, so B leaves one corner site to a dummy. The whole `signoff run
+signoff/integ2.toml -j 3` (2026-12-25, extracted layout) then read k2 0.027%
+above 1/160 at tt, 0.099% above at ss_cold and 0.211% below at ff_hot, with
+the couplings unchanged. The schematic of integ2 alone, which has no
+substrate capacitance, now reads k2 about 1.7% high.
 
 Layout script reused the previous run's cell
 --------------------------------------------

@@ -97,8 +97,9 @@ C1c in the inner block, B around it and a ring of dummies, with OTA2 and the
 switches below it. The script takes the unit counts from lib/biquad.tcl.
 `make layout` writes build/layout/integ2.gds, and signoff/integ2.toml checks
 it (zero DRC errors in KLayout and Magic, an LVS match in netgen) and runs
-its coefficient on the extracted netlist, which still reads 1.6 to 1.9% low
-against 1% (see signoff/pending).
+its coefficient on the extracted netlist. B has 59 units rather than 60,
+because the drawn array puts about 0.39 unit of substrate capacitance on the
+charge-sharing node (see the design note).
 
 ![Second integrator layout, metal and MIM layers](doc/plots/integ2_layout.png)
 
