@@ -495,3 +495,164 @@ We found nothing that blocks drawing. These held:
      - Both statements are corrected. integ2_coeff at ss_cold shows that
        the settling holds.
      - The design note.
+
+Review of the compensated split
+-------------------------------
+
+The split with B of 59 units (C1a 3, C1b 3, C1c 18, B 59, OTA2 revision B)
+was reviewed from the specification, the plan, the design note, the
+failures note, the phases of the integ2 netlist and its extraction, before
+anything is built on it. The extraction was made from `make layout` with
+`signoff extract signoff/integ2.toml`, and the drawing before the change was
+extracted the same way from a scratch copy for comparison. Runs were made
+with `signoff sim` on 2026-12-25: ota2_loop at ff_hot on the schematic, and
+integ2_coeff with --schematic at tt and ff_hot with B of 59 and, from the
+scratch copy, with B of 60. The extracted integ2_coeff figures below come
+from the whole run of the block's configuration on this change (tt,
+ss_cold, ff_hot), which we read and did not repeat. Hand calculations use the extracted
+capacitances and the kit's unit of 99.97 fF at tt, 114.5 fF with high
+capacitance and 86.6 fF with low. ota2_gain, noise, step_match, tr_dc and
+the model benches were not run.
+
+We found one case that blocks the change as it stands (case 38). These held:
+
+- Charge sharing. In p1 and p1e, ab steps by v1 - vcm while x and bt are
+  joined and bb is held at vcm, so every capacitance from x or bt to a node
+  that stands still over the period (vss, vcm, vdd, vout and the phases)
+  adds to C1c exactly. In p2 bt returns to vcm through its own switch, so
+  its charge to the substrate goes to vcm and never reaches S2. ab is driven
+  in both phases, so its 31 fF to other nets loads only v1. bb is at vcm in
+  p1 and at S2 in p2, so its 36 fF to vss and vcm moves charge only by S2's
+  departure from vcm, which is an offset term and not part of k2. The
+  couplings from x and ab into bb act as C1b, and those from S2 to x, bt
+  and ab cancel over a period for a steady v1. Counting every extracted
+  capacitance this way gives k2 1.68% under the counts' ratio at tt with B
+  of 60, against 1.55% to 1.67% from the runs (1.643% extracted, against
+  0.092% low on the schematic in the biquad's configuration or 0.031% high
+  in the design note). The substrate alone (35.8 fF, 0.358 unit) takes
+  1.41% off k2. Wiring from x and bt to vcm, vout and vdd beyond the units'
+  own terms (22.3 fF) takes 0.85% more, and x to bb (1.43 fF) with ab to x
+  and bb gives back 0.58%, so the whole acts as about 0.41 unit of C1c. One
+  unit off B (1.69%) answers all of it, although the change's comment
+  names only the substrate (case 41).
+- Corners. The extraction holds the same wiring at every corner while the
+  unit follows the capacitance corner, so the wiring alone takes 1.68% off
+  k2 at tt, 1.48% with high and 1.92% with low capacitance, a spread of
+  0.44%. The extracted runs with B of 60 read 1.643%, 1.570% and 1.878% low
+  at tt, ss_cold and ff_hot, a spread of 0.31%, so other corner terms offset
+  part of it, and we did not separate them. Scaling those runs by 60/59
+  predicts 0.024% high at tt, 0.099% high at ss_cold and 0.216% low at
+  ff_hot. The run read 0.027% high at tt (k2 = 0.0062517), 0.099% high at
+  ss_cold (0.0062562) and 0.211% low at ff_hot (0.0062368) against 1/160.
+  The compensation keeps the spread of 0.31% and adds none, and the
+  schematic runs scale by 1.0170 from B of 60 to 59 at both corners.
+- Ratio. B/C1b is 19.67, inside the specification's 20:1.
+- Noise. B does not enter C1b's sampled charge referred to v1, nor OTA2's
+  gain of 8 to v1, so the noise estimate does not move beyond the small
+  change of k2 (case 42).
+- OTA2 loop. ota2_loop at ff_hot reads 63.10 degrees and 6.32 MHz with B of
+  59 (schematic), against 63.0 degrees and 6.33 MHz with B of 60. The
+  ota2_gain deck carries B of 59 like the loop deck, and it was not run.
+- Spare dummy. The extracted netlist holds 43 dummy units with both plates
+  on vss, against 42 before. Against the drawing before the change, only
+  three capacitances move by more than 0.005 fF: S2 to vout by -5.66 fF (one
+  unit's own term), vout to vss by -1.89 fF and S2 to vss by -0.89 fF.
+  Nothing on x, bt, ab or bb moves, and the largest phase couplings stay
+  0.0276 fF into S2 (p2e) and 0.0331 fF into x (p2b). make layout reports no
+  Magic DRC error, and the run's LVS and DRC passed. The empty corner of the
+  12 x 7 ring moves B's centroid by about 1.2 um, which is negligible
+  against any gradient of the plates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The post of integ2_coeff now compares k2 with a fixed 1/160 and
+       calls it the specification's k2. The specification gives roughly
+       1/159, and its binding row (and the biquad's locked row) holds the
+       extracted coefficient within 1.0% of its capacitor-ratio value. The
+       counts' ratio with B of 59 is 9/(24 x 59) = 1/157.33, and against it
+       the extracted k2 reads 1.64% low at tt, 1.57% at ss_cold and 1.87%
+       at ff_hot. The parasitic is unchanged, so the miss is the same as
+       before, and the change meets the row only by moving its reference.
+       That eases the gate, and the run now reports that nothing fails
+       under the pending row and asks for its removal.
+     - serious
+     - The post compares with the coefficient of the counts again, and both
+       coefficient rows stay pending with their reason. The row is met only
+       by taking metal off x and bt (0.04% per fF, so at least 17 fF of the
+       58 fF outside the plates, more for margin over the corners) or by a
+       larger sharing node, and B is then set again from what is left. Until
+       then B of 59 serves only the filter's response.
+     - integ2_coeff read against biquad::coefficients of the counts, in
+       coefficient_extracted and the biquad's coefficient row.
+   * - 39
+     - The schematic of integ2 now reads k2 1.60% above 1/160 at tt and
+       2.19% above at ff_hot (integ2_coeff with --schematic in the biquad's
+       configuration), beyond the 1% that the row allows, because the
+       0.41 unit of wiring that B of 59 answers exists only in the drawing.
+       Every schematic figure of integ2 and every --schematic run of the
+       biquad now describes a k2 that the macro does not have, and f0 moves
+       about 0.85% with it. The same runs with B of 60 read 0.092% low and
+       0.483% high, not the 0.031% high and 0.284% low that the design note
+       gives for the schematic, and the note does not say which
+       configuration made its figures.
+     - moderate
+     - The design note states that the schematic of integ2 carries k2 1.7%
+       high by design, which figures come from it, and the configuration of
+       each schematic k2. Otherwise the schematic of integ2 carries the
+       extracted wiring of x and bt as an estimated load, so that both
+       views share one k2.
+     - integ2_coeff with --schematic at every corner, recorded in the
+       design note.
+   * - 40
+     - The departure from B = 20 C1b is stated only in a comment of
+       lib/biquad.tcl. The design note still gives k2 = 3 x 3 / (24 x 60),
+       "exactly 20:1", B = 20 C1b, B of 60 in the layout section and
+       3 + 3 + 18 + 60 units with 42 dummies in the area table. B/C1b of
+       19.67 is inside the specification's limit, so the departure is sound
+       for the ratio.
+     - moderate
+     - The design note gives the counts, k2 with the wiring term, its
+       reason and its size (one unit of B is 1.69% of k2), and the layout
+       section and area table give B of 59 with 43 dummies.
+     - The design note.
+   * - 41
+     - lib/biquad.tcl calls its 0.39 unit the substrate capacitance of x and
+       bt. The substrate is 0.358 unit at tt, and the term is the whole
+       wiring of the sharing node less the couplings that raise k2 (0.41
+       unit at tt). Because the wiring does not follow the capacitance
+       corner, the substrate part alone is 0.31 unit with high and 0.41
+       unit with low capacitance.
+     - minor
+     - The comment names the wiring of x and bt, the extracted run and the
+       corner that the value comes from.
+     - The extracted netlist of integ2 and integ2_coeff at tt.
+   * - 42
+     - biquad::coefficients of the counts now gives 1/157.33. The noise post
+       still uses it, so its sampled terms read 0.2% low (36.93 against
+       37.01 uV at 85 C, from lib/noise.tcl called by hand).
+       tests/biquad.test holds only the old split, and nothing tests
+       biquad::design.
+     - minor
+     - The noise post takes biquad::design, and a test holds
+       biquad::design of the committed counts within 0.1% of 1/160.
+     - tests/biquad.test and the noise bench.
+   * - 43
+     - The compensation rests on one integer unit of B (1.69% of k2) set
+       against the wiring of one drawing. A redrawing of x or bt moves k2
+       by 0.04% per fF, and nothing compares the wiring of the extracted
+       sharing node with the value in lib/biquad.tcl. The later 100 Hz
+       variant cannot reuse the count, because the wiring does not scale
+       with the units.
+     - minor
+     - The coupling bench prints the wiring of x and bt in units beside the
+       value in lib/biquad.tcl, and a difference of more than 0.05 unit
+       fails.
+     - The coupling bench on the extracted integ2.
