@@ -509,10 +509,10 @@ with `signoff sim` on 2026-12-25: ota2_loop at ff_hot on the schematic, and
 integ2_coeff with --schematic at tt and ff_hot with B of 59 and, from the
 scratch copy, with B of 60. The extracted integ2_coeff figures below come
 from the whole run of the block's configuration on this change (tt,
-ss_cold, ff_hot), which we read and did not repeat. Hand calculations use the extracted
-capacitances and the kit's unit of 99.97 fF at tt, 114.5 fF with high
-capacitance and 86.6 fF with low. ota2_gain, noise, step_match, tr_dc and
-the model benches were not run.
+ss_cold, ff_hot), which we read and did not repeat. Hand calculations use
+the extracted capacitances and the kit's unit of 99.97 fF at tt, 114.5 fF
+with high capacitance and 86.6 fF with low. ota2_gain, noise, step_match,
+tr_dc and the model benches were not run.
 
 We found one case that blocks the change as it stands (case 38). These held:
 
