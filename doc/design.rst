@@ -956,16 +956,28 @@ integrator refers OTA2's noise to v1 with a gain of about 1 rather than 8,
 so it would not need such a pair, and its OTA2 could be smaller and draw
 less. integ2's whole drawn area is given in the layout section.
 
-The drawn array puts about 36 fF from x and bt to the substrate (extracted
-layout, see the design failures). That capacitance shares v1's charge in p1
-as C1c does and counts as 0.39 unit of C1c, so k2 read 1.6 to 1.9% low with
-B of 60 units. B is therefore drawn with 59 units, and k2 =
-C1a C1b / ((C1a + C1b + C1c + 0.39) B) = 1/159.9. This is the one place
-where the split leaves the rule B = 20 C1b. The schematic of integ2 alone,
-which carries no substrate capacitance, reads k2 about 1.7% high, so
-integ2_coeff is meaningful on the extracted layout only. The biquad then
-holds 469 units. The figures above with B of 60 units were not run again,
-except those of the layout section and of the whole CI run.
+The drawn array puts about 58 fF of wiring on x and bt, 36 fF of it to the
+substrate (extracted layout, see the design failures and the design review,
+case 38 onwards). That capacitance shares v1's charge in p1 as C1c does and
+counts as about 0.41 unit of C1c at tt, so the drawn k2 read 1.6 to 1.9% low
+with B of 60 units. B is therefore drawn with 59 units, and the macro's k2 =
+C1a C1b / ((C1a + C1b + C1c + 0.41) B) = 1/160.0 (lib/biquad.tcl, x_wiring).
+This is the one place where the split leaves the rule B = 20 C1b. B/C1b is
+19.67, inside 20:1, and one unit of B moves k2 by 1.69%.
+
+The change serves the response only. The coefficient row holds the
+extracted k2 within 1% of its capacitor-ratio value, 9 / (24 x 59) =
+1/157.33, and that reading is unchanged at 1.6 to 1.9% low, so the row stays
+pending until the wiring is cut. The schematic of integ2 alone carries none
+of the wiring, so it reads k2 about 1.7% above 1/160 and within its own
+ratio: a scratch run of integ2_coeff with --schematic in the biquad's
+configuration (design review, case 39) read 1.60% above 1/160 at tt and
+2.19% above at ff_hot with B of 59. The schematic k2 figures given above for
+the split of 84 units (B of 60) do not name their configuration. The same
+scratch runs in the biquad's configuration with --schematic and B of 60
+read 0.092% low at tt and 0.483% high at ff_hot. The biquad holds 469 units. The figures above with B of 60
+units were not run again, except those of the layout section and of the
+whole CI run.
 
 One earlier attempt at the stretch, with the old OTA2, had C1b and C1a of
 4 units, C1c 24 and B 80, the C1a and x-reset gates at 2/4 um and C1b's four
@@ -1467,12 +1479,16 @@ coefficient row: k2 read 1.643% low at tt, 1.570% at ss_cold and 1.878% at
 ff_hot, against 1.0%, because of the capacitance from x and bt to the
 substrate (see the design failures).
 
-B now has 59 units, which answers that capacitance (see the Noise section's
-split and the design failures). The same run with `-j 3` on that drawing
-(2026-12-25, extracted layout) passed DRC, LVS, the fault and both coupling
-rows with the same figures, and read k2 0.0062517 at tt (0.027% above
-1/160), 0.0062562 at ss_cold (0.099% above) and 0.0062368 at ff_hot (0.211%
-below). Each corner took about 15 minutes of wall time on its own core.
+B now has 59 units, which answers that capacitance for the filter's
+response (see the Noise section's split and the design failures). The same
+run with `-j 3` on that drawing (2026-12-25, extracted layout) passed DRC,
+LVS, the fault and both coupling rows with the same figures, and read k2
+0.0062517 at tt, 0.0062562 at ss_cold and 0.0062368 at ff_hot. That is
+0.027% above, 0.099% above and 0.211% below 1/160, but 1.64%, 1.57% and
+1.87% below the capacitor-ratio value of B of 59 units (1/157.33), which is
+what the coefficient row holds to 1%. Both coefficient rows therefore stay
+in the pending list. Each corner took about 15 minutes of wall time on its
+own core.
 
 .. list-table:: Drawn figures of integ2 (make layout, 2026-12-25)
    :header-rows: 1

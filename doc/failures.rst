@@ -311,16 +311,18 @@ A scratch build with the bt bus on metal2 and the bb bus on metal1 took
 only 0.3 fF off bt's capacitance to the substrate and added 3.2 fF to vcm,
 so that swap is no lever.
 
-The fix takes the capacitance into the split. Capacitance from x or bt to
-the substrate is reset with x in p2 and shares v1's charge in p1 exactly as
-C1c does, so it counts as 0.39 unit of C1c (lib/biquad.tcl holds it as
-x_substrate). B of 59 units in place of 60 raises k2 by 1.7% and brings it
-to 1/159.9 with that capacitance. 59 units fill no rectangle round the
-inner block, so B leaves one corner site to a dummy. The whole `signoff run
-signoff/integ2.toml -j 3` (2026-12-25, extracted layout) then read k2 0.027%
-above 1/160 at tt, 0.099% above at ss_cold and 0.211% below at ff_hot, with
-the couplings unchanged. The schematic of integ2 alone, which has no
-substrate capacitance, now reads k2 about 1.7% high.
+Capacitance from x or bt to any node that stands still over the period is
+reset with x in p2 and shares v1's charge in p1 exactly as C1c does. The
+review of the compensated split (Design review, case 38 onwards) counted the
+whole wiring of the sharing node, about 58 fF, as 0.41 unit of C1c at tt.
+B of 59 units in place of 60 raises k2 by 1.7%, and the whole `signoff run
+signoff/integ2.toml -j 3` (2026-12-25, extracted layout) read k2 0.027%
+above 1/160 at tt, 0.099% above at ss_cold and 0.211% below at ff_hot. That
+serves the filter's response, but the row holds the extracted k2 within 1%
+of its own capacitor-ratio value, which with B of 59 is 1/157.33, and there
+the reading is unchanged (1.64%, 1.57% and 1.87% low). The coefficient rows
+therefore stay in the pending list. They need at least 17 fF less metal on x
+and bt, or a larger sharing node, after which B is set again.
 
 Layout script reused the previous run's cell
 --------------------------------------------

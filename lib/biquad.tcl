@@ -5,9 +5,10 @@ namespace eval biquad {
     # cap_mim_m3_1 units of each capacitor, the one place that sets them
     variable units {G 1 C 1 E 225 D 159 C1a 3 C1b 3 C1c 18 B 59}
 
-    # Drawn integ2 puts 0.39 unit of substrate capacitance on x and bt, which shares v1's
-    # charge like C1c, so B is one unit short of 20 C1b to keep k2 at 1/160.
-    variable x_substrate 0.39
+    # The drawn array's wiring on x and bt (substrate, vcm, vout and vdd, less the couplings
+    # into bb) shares v1's charge like 0.41 unit of C1c at tt, extracted. B is one unit short
+    # of 20 C1b so that the drawn macro's k2 comes near 1/160.
+    variable x_wiring 0.41
 }
 
 # COEFFICIENTS FROM UNIT COUNTS
@@ -27,8 +28,8 @@ proc biquad::coefficients {counts} {
 # COEFFICIENTS OF THE DRAWN MACRO
 proc biquad::design {} {
     variable units
-    variable x_substrate
-    coefficients [dict merge $units [dict create Cx $x_substrate]]
+    variable x_wiring
+    coefficients [dict merge $units [dict create Cx $x_wiring]]
 }
 
 # GAIN IN DB

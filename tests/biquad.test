@@ -9,6 +9,10 @@ test coefficients-design {the plan's counts give k2 = 1/160 and c = g = 1/159} -
     list [expr {abs([dict get $k k2] - 1.0 / 160) < 1e-15}] [expr {[dict get $k g] == [dict get $k c]}]
 } -result {1 1}
 
+test coefficients-drawn {the committed counts with the drawn wiring on x give k2 within 0.1% of 1/160} -body {
+    expr {abs([dict get [biquad::design] k2] * 160 - 1.0) < 1e-3}
+} -result 1
+
 test gain-dc {unit DC gain for G = C} -body {
     expr {abs([biquad::gain_db [biquad::coefficients $design] 0.0 1e6]) < 1e-9}
 } -result 1

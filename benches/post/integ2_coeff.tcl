@@ -9,8 +9,7 @@ if {![info exists env(SIGNOFF_VCM)]} {
     error "SIGNOFF_VCM is not set"
 }
 set vcm $env(SIGNOFF_VCM)
-# the specification's k2, which the units meet with x's substrate capacitance
-set nominal [expr {1.0 / 160}]
+set nominal [dict get [biquad::coefficients $biquad::units] k2]
 
 set rows {}
 foreach ramp {1 2 3 4} {

@@ -11,7 +11,7 @@ set clock 1e6
 set band 1e3
 set unit 1e-13
 set counts $biquad::units
-set coefficients [biquad::coefficients $counts]
+set coefficients [biquad::design]
 set split [dict filter $counts key C1?]
 
 # OTA1 reaches vout as (1 + G/C) times its input. OTA2 reaches v1 as
