@@ -16,20 +16,21 @@ Block diagram
 
 ::
 
-                 G (1u)                     PCT: C1a 2u, C1b 1u, C1c 13u
-    vin --1k--> --||-- S1 -[OTA1]- v1 --> C1a -x- C1b --> S2 -[OTA2]-+- vout --> ADC (2 pF)
-                D (159u) v1..S1          C1c: x..vcm     B (20u)     |
-       vout --C (1u)--> S1                                           |
-       vout --E (225u, unswitched)--> S1 <---------------------------+
-       trim[5:0] --> trim_dac --> OTA1 first-stage load (trima, trimb)
-       clk --> nonoverlap (sky130_fd_sc_hd) --> p1 p1e p2 p2e and complements
-       bias (beta multiplier, start-up) --> OTA1, OTA2, trim_dac
+G (1u)                     PCT: C1a 3u, C1b 3u, C1c 18u vin --1k--> --||--
+S1 -[OTA1]- v1 --> C1a -x- C1b --> S2 -[OTA2]-+- vout --> ADC (2 pF) D
+(159u) v1..S1          C1c: x..vcm     B (59u)     | vout --C (1u)--> S1
+| vout --E (225u, unswitched)--> S1 <---------------------------+ trim[5:0]
+--> trim_dac --> OTA1 first-stage load (trima, trimb) clk --> nonoverlap
+(sky130_fd_sc_hd) --> p1 p1e p2 p2e and complements bias (beta multiplier,
+start-up) --> OTA1, OTA2, trim_dac
 
-The capacitors are cap_mim_m3_1 units of 6.92 x 6.92 um (0.100 pF), 422 in
-all. The first integrator, the bias, the trim DAC and the clock generator are
-hand-written SPICE on the kit's devices and cells. The second integrator
-(its OTA, its eight switches and its 36 capacitor units in a common-centroid
-array with dummies) is drawn in Magic and extracted.
+The capacitors are cap_mim_m3_1 units of 6.92 x 6.92 um (0.100 pF), 469 in
+all. B has 59 units rather than 20 C1b, because the drawn array adds about
+0.41 unit of wiring capacitance to the charge-sharing node, so that the
+drawn coefficient comes to 1/160. The first integrator, the bias, the trim
+DAC and the clock generator are hand-written SPICE on the kit's devices and
+cells. The second integrator (its OTA, its eight switches and its 83
+capacitor units in an array with dummies) is drawn in Magic and extracted.
 
 .. image:: plots/integ2_layout.png
    :alt: Layout of the second integrator, metal and MIM layers
@@ -51,7 +52,7 @@ Pins
      - G (0.1 pF) sampled in p1; characterised through 1 kOhm with 1 ns edges
    * - vout
      - output
-     - vcm +- 0.4 V, valid during p1
+     - vcm +- 0.4 V, valid during p1 and sampled by the ADC at its end
      - drives the ADC's 2 pF; OTA2 is stable with it at every corner
    * - vcm
      - input
@@ -104,21 +105,28 @@ integrators take their charge. vout is valid during p1, when the ADC samples
 it. The output follows vin with unit gain at DC and the response of a
 second-order Butterworth low-pass with its -3 dB point at 1.00 kHz.
 
+The output offset is vout less vcm with vin at vcm, taken at the ADC's
+sampling instant, the end of p1. Every offset in this datasheet is that
+level unless it says otherwise. Within a period vout moves by less than
+0.1 mV at rest (row output_excursion), so the whole-period average that a
+tester reads lies within 0.1 mV of the sampled level.
+
 The output offset is trimmed once at 27 C by the production procedure in
 trim/trim.tcl. It holds vin at vcm, averages vout over whole clock periods
 after settling, and binary-searches the six-bit code from its top bit,
 keeping the code with the smallest offset. The code is then held on the trim
 pins over the whole temperature range. A higher code moves vout down by
-about 0.5 mV a code at tt, and the codes reach about 15 mV either side of
-the untrimmed output (trim_step at tt, schematic with extracted integ2, in
-the clean-clone CI run of 2026-12-24).
+about 0.53 mV a code at tt, and the codes reach 16.5 and 16.8 mV below and
+above the untrimmed output (trim_step at tt, clean-clone CI run of
+2026-12-25, commit 376544a).
 
-Note that the whole-period average that the procedure takes is not the
-level that the ADC samples in p1. On the transistors at tt the average read
-0.39 to 0.46 mV above the output in p1 at codes 0, 32 and 63 of three
-mismatch samples (trim record and trim_step, schematic with extracted
-integ2), so after trim the sampled output sits about 0.4 mV below zero. The
-trim record in doc/trim_record.rst gives the search on those three samples.
+The trim record in doc/trim_record.rst gives the search on three mismatch
+samples at tt. It was made on the earlier drawing of the second integrator,
+before its phase tracks were shielded, when the whole-period average that
+the procedure takes read 0.39 to 0.46 mV above the level in p1. It has not
+been run again on the present drawing, whose average lies within
+0.014 mV of the sampled level at every corner (output_excursion,
+clean-clone CI run of 2026-12-25, commit 376544a).
 
 Figures
 -------
@@ -133,19 +141,32 @@ is drawn, so every bench that holds it simulates its extracted netlist
 the real-number model, whose parameters come from block benches at the same
 corner, temperature and sample.
 
+The offset rows read these levels. The model's rows (offset_untrimmed,
+offset_trimmed, offset_held and trim_headroom) give the model's output in
+p1, which is the sampled level. trim_step reads the transistors' vout in
+p1, about 50 ns before its end. output_excursion is the whole-period average
+less the sampled level. ota1_offset_sigma and ota2_offset are input-referred
+offsets of the OTAs alone.
+
 .. include:: datasheet_figures.rst
 
 The model's offset does not yet follow the transistors closely. Without
-mismatch at tt it reads -0.15 mV at code 32 (`make model-offset-codes`,
-model) against -1.18 mV in p1 on the transistors (trim_step in the
-clean-clone CI run of 2026-12-24, schematic with extracted integ2), and its
-trim reaches -15.1 mV at code 63 against -18.0 mV. The offset rows keep a wide margin, and the gap
-stands as an open item of the design note (Model, Model offset against the
-transistors).
+mismatch at tt the transistors read -1.18 mV in p1 at code 32 and -17.93 mV
+at code 63 (trim_step, clean-clone CI run of 2026-12-25, commit 376544a).
+The model read -0.15 and -15.1 mV there in the last run of `make
+model-offset-codes` (2026-12-24), which was made with the OTA2 and the split
+before revision B and has not been run again. The offset rows keep a wide
+margin, and the gap stands as an open item of the design note (Model, Model
+offset against the transistors).
 
-The 50 uV noise stretch is missed at every corner, and OTA2's gain at ff_hot
-with the supply at 1.62 V (ota2_dc_gain_low_supply) is unmet at 62.9 dB
-after three recorded attempts, with 64.8 dB the best.
+OTA2's gain holds 70 dB over the output swing at every corner and at ff_hot
+with the supply at 1.62 V (ota2_dc_gain_low_supply), and the in-band noise
+meets the 50 uV stretch at every corner (noise), both with OTA2 revision B
+and the split of 83 units. OTA2's input stage fits within the supply at the
+slow, cold corners by BSIM's saturation voltage but not by the tail's own
+current, which loses 2.4% over the last 50 mV of its drain voltage at
+ss_cold_lowrc. No row fails on it, and it stands as an open item of the
+design note.
 
 Main curves
 -----------
@@ -168,7 +189,7 @@ Area
 ----
 
 The capacitors of the whole biquad, counted in unit sites of 121.6 um2 with
-no dummies, take 57,138 um2 (470 units). A plain E-type Fleischer-Laker
+no dummies, take 57,016 um2 (469 units). A plain E-type Fleischer-Laker
 design of the same response needs 547 units (66,499 um2) and a plain F-type
 one 322 to 341 units (39,145 to 41,455 um2). The partial charge transfer
 saves 14% of capacitor area against the plain E-type design and needs 38 to
@@ -186,12 +207,11 @@ The in-band noise is an estimate from .noise with the sampled kT/C terms
 added, because ngspice has no periodic noise analysis. Two of its terms come
 through the charge sharing. C1a is one eighth of the split, so OTA2's input
 noise reaches v1 with a gain of 8, and the charge that C1b samples twice a
-period goes into B. At tt these terms are 34.0 uV (OTA2) and 50.8 uV (C1b)
-of the 65.1 uV in band (noise bench at tt, schematic, clean-clone CI run of
-2026-12-24). A plain integrator of the same coefficient would
-bring them to about 4.3 and 6.4 uV and the total to about 24 uV. These two
-figures are an estimate by scaling the simulated terms, not a simulation.
-The 50 uV stretch goal is not met at any corner.
+period goes into B. At tt these terms are 21.8 uV (OTA2) and 29.3 uV (C1b)
+of the 42.8 uV in band (noise at tt, clean-clone CI run of 2026-12-25,
+commit 376544a). OTA2 revision B's LVT PMOS pair and C1b of three units were
+chosen for these two terms, and the 50 uV stretch is met at every corner
+(47.6 uV at worst, at ff_hot).
 
 Departures
 ----------

@@ -1903,6 +1903,40 @@ given with their commands in the Model and Clock generator flow sections.
      - operating point, AC and .noise
      - 1 to 2 s each
 
+The clean-clone CI run of 2026-12-25 (commit 376544a) took 81 minutes of
+wall time on 8 cores. Its run folders give the wall time of each run, which
+bounds its CPU time from above, because each run holds one thread. With OTA2 revision B drawn in integ2 (a larger
+extracted netlist) and the loaded clock generator, the runs at tt took:
+
+.. list-table:: Wall time of the runs at tt in the CI run of 2026-12-25
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - tr_sweep
+     - 3,515 s
+   * - step_match (command, all its decks)
+     - 2,004 s
+   * - integ2_coeff (extracted, 908 s at ss_cold)
+     - 799 s
+   * - integ1_coeff
+     - 602 s
+   * - trim_step, each of its six runs
+     - 415 to 441 s
+   * - model, one sample
+     - 334 s
+   * - tr_dc
+     - 270 s
+   * - nonoverlap
+     - 229 s
+   * - excursion
+     - 147 s
+   * - power
+     - 121 s
+
+tr_sweep alone holds one core for 59 minutes, so it sets most of CI's wall
+time. The integ2 configuration took 16 minutes before it.
+
 The three benches that were shortened read as follows at tt, before and
 after. The earlier tr_dc and integ2_coeff were run again with `signoff sim`
 (--out build/signoff/tr_dc_old_tt and integ2_coeff_old_tt). The earlier

@@ -11,9 +11,9 @@ Circuits Based on Charge Distribution and Partial Charge Transfer" (Sections
 ratio above 20:1. Supply is 1.62 to 1.98 V and temperature -40 to 85 C.
 
 ```
-            G (1u)                         PCT: C1a 2u, C1b 1u, C1c 13u
+            G (1u)                         PCT: C1a 3u, C1b 3u, C1c 18u
  vin ──1k──▶──┤├── S1 ─[OTA1]─ v1 ──▶ C1a ─x─ C1b ─▶ S2 ─[OTA2]─┬─ vout ──▶ ADC (2 pF)
-              D (159u) v1..S1          C1c: x..vcm     B (20u)   │
+              D (159u) v1..S1          C1c: x..vcm     B (59u)   │
    vout ──C (1u)──▶ S1                                           │
    vout ──E (225u, unswitched)──▶ S1 ◀───────────────────────────┘
    trim[5:0] ─▶ trim_dac ─▶ OTA1 first-stage load (trima, trimb)
@@ -24,70 +24,79 @@ ratio above 20:1. Supply is 1.62 to 1.98 V and temperature -40 to 85 C.
 Every block is a hand-written SPICE subcircuit on the kit's devices, except
 the clock generator and the capacitor banks, whose netlists are typed out by
 scripts from their sources. The unit capacitor is a 6.92 x 6.92 um
-cap_mim_m3_1 (0.100 pF), and the filter holds 422 of them.
+cap_mim_m3_1 (0.100 pF), and the filter holds 469 of them.
 
 ## Results
 
 Every figure below comes from the last whole `.ci/run` on a clean clone
-(2026-12-24, commit bf4e3d3, 8 cores, 82 minutes of wall time), which wrote
+(2026-12-25, commit 376544a, 8 cores, 81 minutes of wall time), which wrote
 them to build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec.
-The second integrator is drawn, so every bench that includes it
-(integ2_coeff, step_match, the model's block benches and the whole-circuit
-benches) simulates its extracted netlist, capacitance only. signoff's table
-calls those figures "on the schematic", but the run folders hold integ2's
-extracted netlist. Every other block is simulated from its schematic, with
-estimated wire loads and the clock generator's kit cells as extracted from
-the kit's layout. The logic rows come from the generator's gate-level RTL in
-Icarus, and the flow rows from its routed layout. The model rows come from
-the real-number SystemVerilog model (model/), whose coefficients, leaks,
-offsets and trim step come from block benches that the model bench runs at
-each corner and mismatch sample, the offsets at -40, 27 and 85 C. The
-datasheet (doc/datasheet.rst) gives every row at every corner.
+That run failed only on its fault check, because the planted damping fault no
+longer applied to the bank generator. The next commit redraws that patch and
+changes no circuit, bench or limit. The second integrator is
+drawn, so every bench that includes it (integ2_coeff, step_match, the
+model's block benches and the whole-circuit benches) simulates its extracted
+netlist, capacitance only. signoff's table calls those figures "on the
+schematic", but the run folders hold integ2's extracted netlist. Every other
+block is simulated from its schematic, with estimated wire loads and the
+clock generator's kit cells as extracted from the kit's layout. The logic
+rows come from the generator's gate-level RTL in Icarus, and the flow rows
+from its routed layout. The model rows come from the real-number
+SystemVerilog model (model/), whose coefficients, leaks, offsets and trim
+step come from block benches that the model bench runs at each corner and
+mismatch sample, the offsets at -40, 27 and 85 C. The offsets are taken at
+the ADC's sampling instant, the end of p1, except where a row says
+otherwise. The datasheet (doc/datasheet.rst) gives every row at every
+corner.
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, transistors | tr_sweep | 999.93 Hz | tt only | 980 to 1020 Hz |
-| -3 dB frequency, model, 10 samples a corner | model | 999.26 to 1001.48 Hz | 998.29 Hz, ss_cold | 980 to 1020 Hz |
-| DC gain, model | model | -0.015 to +0.013 dB | +0.015 dB, ss_cold | -0.1 to 0.1 dB |
-| Attenuation at 10 kHz, model | model | 40.02 dB at least | 40.02 dB, tt | 38 dB at least |
-| Transistor step against the model, 400 periods | step_match | 0.233% | 0.233%, tt | 1% at most |
-| Trim headroom over the untrimmed offset, model | model | 13.82 mV at least | 13.38 mV, ss_cold | 0 mV at least |
-| Output offset before trim, model, 27 C | model | -1.19 to +0.52 mV | -1.48 mV, ff_hot | reported |
-| Output offset after trim at 27 C, model | model | 0.217 mV at most | 0.217 mV, tt | 1.0 mV at most (0.5 stretch, met) |
-| Output offset with the code held, -40 to 85 C, model | model | 0.338 mV at most | 0.554 mV, ff_hot | 3.0 mV at most |
-| DC gain, transistors | tr_dc | +0.0001 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
-| Power, whole macro | power | 242.2 uW | tt only | 360 uW at most |
-| PCT coefficient k2 against 1/160, extracted | integ2_coeff | 0.37% low | 0.37%, tt | 1.0% at most |
-| First integrator's g, c and e against G/D, C/D and E/D | integ1_coeff | +0.017, +0.040 and -0.027% | -0.058, -0.062 and -0.031%, ss_cold | 1.0% at most each |
-| vout drift over the 50 periods before the step | step_match | 0.0011% | 0.0011%, tt | 0.1% at most |
-| OTA1 phase margin, worse phase, switched load | ota1_loop | 63.8 deg | 59.8 deg, ff_hot | 55 deg at least |
-| OTA2 phase margin, worse phase, switched load | ota2_loop | 66.8 deg | 61.5 deg, ff_hot | 55 deg at least |
+| -3 dB frequency, transistors | tr_sweep | 1000.5 Hz | tt only | 980 to 1020 Hz |
+| -3 dB frequency, model, 10 samples a corner | model | 998.59 to 1000.83 Hz | 997.68 Hz, ss_cold | 980 to 1020 Hz |
+| DC gain, model | model | -0.008 to +0.024 dB | +0.030 dB, ff_hot | -0.1 to 0.1 dB |
+| Attenuation at 10 kHz, model | model | 39.98 dB at least | 39.98 dB, ss_cold | 38 dB at least |
+| Transistor step against the model, 400 periods | step_match | 0.187% | 0.475%, ff_hot | 1% at most |
+| Trim headroom over the untrimmed offset, model | model | 13.17 mV at least | 12.57 mV, ss_cold | 0 mV at least |
+| Output offset before trim, model, 27 C | model | -1.83 to +1.26 mV | -1.85 mV, ss_cold | reported |
+| Output offset after trim at 27 C, model | model | 0.207 mV at most | 0.240 mV, ff_hot | 1.0 mV at most (0.5 stretch, met) |
+| Output offset with the code held, -40 to 85 C, model | model | 0.547 mV at most | 0.547 mV, ff_hot | 3.0 mV at most |
+| Whole-period average less the sampled output, at rest | excursion | -0.010 mV | -0.014 mV, ff_hot | 0.1 mV at most in magnitude |
+| DC gain, transistors | tr_dc | -0.0006 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
+| Power, whole macro | power | 269.3 uW | tt only | 360 uW at most |
+| PCT coefficient k2 against its capacitor-ratio value, extracted | integ2_coeff | 1.64% low | 1.87%, ff_hot | 1.0% at most, unmet |
+| Largest phase coupling into S2 and into x, extracted | coupling | 0.0276 and 0.0331 fF | same at every corner | 0.05 fF at most |
+| First integrator's g, c and e against G/D, C/D and E/D | integ1_coeff | +0.017, +0.075 and -0.030% | -0.065% (g, ss_cold), +0.075% (c, tt) | 1.0% at most each |
+| vout drift over the 50 periods before the step | step_match | 0.0024% | 0.0024%, tt | 0.1% at most |
+| OTA1 phase margin, worse phase, loop through OTA2 | ota1_loop | 68.6 deg | 63.8 deg, ff_hot | 55 deg at least |
+| OTA2 phase margin, worse phase, switched load | ota2_loop | 72.6 deg | 63.1 deg, ff_hot | 55 deg at least |
 | OTA1 DC gain at mid swing | ota1_gain | 82.5 dB | 81.4 dB, ff_hot | 60 dB at least |
-| OTA2 DC gain, worst of vout 0.5 to 1.35 V | ota2_gain | 80.4 dB | 74.4 dB, ff_hot | 70 dB at least |
-| OTA2 DC gain at ff_hot with the supply at 1.62 V | ota2_gain | | 62.9 dB | 70 dB at least, unmet |
+| OTA2 DC gain, worst of vout 0.5 to 1.35 V | ota2_gain | 85.9 dB | 82.1 dB, ss_cold | 70 dB at least |
+| OTA2 DC gain at ff_hot with the supply at 1.62 V | ota2_gain | | 80.0 dB | 70 dB at least |
 | OTA1 offset sigma, 10 samples, DAC at code 32 | ota_offset | 0.465 mV | 0.521 mV, ss_cold | 0.7 mV at most |
-| OTA2 offset, mean and 3 sigma, 10 samples | ota_offset | 1.73 mV | 1.99 mV, ff_hot | 6.25 mV at most |
+| OTA2 offset, mean and 3 sigma, 10 samples | ota_offset | -1.44 to 1.96 mV | 2.02 mV, ss_cold | 6.25 mV at most |
 | Bias current after a 1, 10 or 100 us ramp, against the forced state | bias_startup | 0.99999 | 0.99998, ss_cold | 0.95 to 1.05 |
-| Trim step at vout | trim_step | 0.53 mV | 0.67 mV, ff_hot | 1.0 mV at most |
-| Trim reach below and above code 32 | trim_step | 16.5 and 16.8 mV | 11.0 and 13.1 mV, ss_cold | 8 mV at least |
-| Trim headroom over the untrimmed offset, 5 samples | trim_step | 15.24 mV at worst | tt only | 0 mV at least |
-| Worst switch settling constant (Ron C) | tgate | 5.8 ns | 18.7 ns, ss_cold | 30 ns at most |
-| Clock non-overlap and early lead | nonoverlap | 9.31 and 5.52 ns | 6.86 and 4.15 ns, ff_hot | 5 and 3 ns at least |
-| Shorter phase width and complement skew | nonoverlap | 489.7 and 0.050 ns | 481.6 and 0.151 ns, ss_cold | 480 ns at least, 0.3 ns at most |
+| Trim step at vout | trim_step | 0.53 mV | 0.66 mV, ff_hot | 1.0 mV at most |
+| Trim reach below and above code 32 | trim_step | 16.5 and 16.8 mV | 11.1 and 13.2 mV, ss_cold | 8 mV at least |
+| Trim headroom over the untrimmed offset, 5 samples | trim_step | 12.78 mV at worst | tt only | 0 mV at least |
+| Worst switch settling constant (Ron C) | tgate | 8.6 ns | 28.0 ns, ss_cold | 30 ns at most |
+| Clock non-overlap and early lead | nonoverlap | 9.45 and 5.56 ns | 6.90 and 4.18 ns, ff_hot | 5 and 3 ns at least |
+| Shorter phase width and complement skew | nonoverlap | 489.6 and 0.071 ns | 481.4 and 0.144 ns, ss_cold | 480 ns at least, 0.3 ns at most |
 | Logic bench failures and unknown outputs, slow and fast SDF | logic | 0 and 0 | | 0 |
-| Clock generator after the stock OpenROAD flow: violations, and gap and lead slack with a 5% derate | flow | 0, 5.459 ns slow and 0.118 ns fast | | 0, and 0 ns at least |
-| In-band output noise, an estimate from .noise | noise | 65.1 uV | 72.8 uV, ff_hot | 50 uV stretch, unmet |
+| Clock generator after the stock OpenROAD flow: violations, and gap and lead slack with a 5% derate | flow | 0, 5.551 ns slow and 0.157 ns fast | | 0, and 0 ns at least |
+| In-band output noise, an estimate from .noise | noise | 42.8 uV | 47.6 uV, ff_hot | 50 uV stretch, met |
 
 The trim search on the transistor biquad (`make trim-record`, three
-mismatch samples at tt, outside CI) kept codes 33, 31 and 34 and left
-+0.178, +0.038 and -0.035 mV as whole-period averages (doc/trim_record.rst).
-The model's offset does not yet follow the transistors' closely (about
-0.6 mV apart at code 32 at tt without mismatch), which stands in
-signoff/pending and is set out in the design note.
+mismatch samples at tt, outside CI, 2026-12-24) kept codes 33, 31 and 34 and
+left +0.178, +0.038 and -0.035 mV as whole-period averages
+(doc/trim_record.rst). It ran on the OTA2 and the drawing before revision B
+and has not been run again. The model's offset does not yet follow the
+transistors' closely, which stands in signoff/pending and is set out in the
+design note.
 
 The crossings of the supply, temperature and process ranges beyond the three
-corners are in the design note (`make crossings`). Every row holds there
-except OTA2's gain at ff with 1.62 V and 85 C, which is the unmet row above.
+corners are in the design note (`make crossings`, 2026-12-24, with the OTA2
+before revision B). OTA2 revision B's rows were run at every crossing
+(schematic, 2026-12-25) and hold, and the other rows were not run again.
 
 ## Layout of the second integrator
 
@@ -98,8 +107,10 @@ switches below it. The script takes the unit counts from lib/biquad.tcl.
 `make layout` writes build/layout/integ2.gds, and signoff/integ2.toml checks
 it (zero DRC errors in KLayout and Magic, an LVS match in netgen) and runs
 its coefficient on the extracted netlist. B has 59 units rather than 60,
-because the drawn array puts about 0.39 unit of substrate capacitance on the
-charge-sharing node (see the design note).
+because the drawn array puts about 0.41 unit of wiring capacitance on the
+charge-sharing node (see the design note). That centres the response, but
+the extracted coefficient still reads 1.6 to 1.9% below its
+capacitor-ratio value against 1%, which stands in signoff/pending.
 
 ![Second integrator layout, metal and MIM layers](doc/plots/integ2_layout.png)
 
