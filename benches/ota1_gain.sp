@@ -1,4 +1,5 @@
 ota1 open-loop gain, bandwidth and input pair
+.include cells/capbanks.spice
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -12,8 +13,8 @@ xdac 0 0 0 0 0 vdd trima trimb ibdac vdd 0 trim_dac
 * LOAD AS IN INTEGRATOR 1
 * D in series with E and the PCT sampling branch, as seen from v1
 * sx needs a DC path, because a failed operating point turns silently into a transient one
-xd sx out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=159
-xe sx cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
+xd sx out cap_d
+xe sx cm cap_e
 rsx sx cm 1e12
 cpct out cm 0.18p
 cwire out 0 20f

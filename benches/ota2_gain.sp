@@ -1,4 +1,5 @@
 ota2 open-loop gain over the output range
+.include cells/capbanks.spice
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -9,9 +10,8 @@ xdut cm inn out ib vdd 0 ota2
 
 * LOAD AS IN INTEGRATOR 2
 * B on the driven input, E to s1 held at vcm, and the ADC
-* m copies of the unit share one mismatch draw, which the gain does not see
-xb inn out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=59
-xe cm out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
+xb inn out cap_b
+xe cm out cap_e
 cadc out 0 2p
 cwire out 0 20f
 

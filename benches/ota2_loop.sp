@@ -1,4 +1,5 @@
 ota2 loop gain in integrator 2, both clock phases
+.include cells/capbanks.spice
 .include cells/switch_sizes.spice
 .param phase1=1
 
@@ -36,11 +37,10 @@ ldc vout s2 1e12
 rbleed x cm 1e10
 
 * INTEGRATOR 2
-* m copies of the unit share one mismatch draw, which the loop gain does not see
-xb s2 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=59
-xc1a x ab sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
-xc1c x cm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=18
-xc1b bt bb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=3
+xb s2 vout cap_b
+xc1a x ab cap_c1a
+xc1c x cm cap_c1c
+xc1b bt bb cap_c1b
 xsav ab v1 p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsacm ab cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xsxr x cm p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
@@ -51,7 +51,7 @@ xsbs bb s2 p2 p2b vdd 0 tgate wn={split_wn} wp={split_wp}
 
 * OUTPUT LOAD
 * E back to s1, C into s1 in p2, and the ADC
-xe s1 vout sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=225
+xe s1 vout cap_e
 xc cb ca sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xscr ca cm p1 p1b vdd 0 tgate wn={plate_wn} wp={plate_wp}
 xscout ca vout p2 p2b vdd 0 tgate wn={plate_wn} wp={plate_wp}
