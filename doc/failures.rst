@@ -324,6 +324,17 @@ the reading is unchanged (1.64%, 1.57% and 1.87% low). The coefficient rows
 therefore stay in the pending list. They need at least 17 fF less metal on x
 and bt, or a larger sharing node, after which B is set again.
 
+Planted damping fault no longer applied
+---------------------------------------
+
+The fault check of the clean-clone CI run of 2026-12-25 (commit 376544a)
+stopped with an error, because the planted damping fault still patched a
+bank table with unit counts in scripts/capbanks.tcl. The counts had moved to
+lib/biquad.tcl earlier, so the hunk no longer matched, and no test applied
+the patches outside signoff. The fault is now a wrong key in the bank table
+(E's bank typed with D's count). A faults-only run on a clean clone applied
+it, and integ1_e read 29.3% low at tt, ss_cold and ff_hot.
+
 Layout script reused the previous run's cell
 --------------------------------------------
 
