@@ -114,8 +114,12 @@ tester reads lies within 0.1 mV of the sampled level.
 The output offset is trimmed once at 27 C by the production procedure in
 trim/trim.tcl. It holds vin at vcm, averages vout over whole clock periods
 after settling, and binary-searches the six-bit code from its top bit,
-keeping the code with the smallest offset. The code is then held on the trim
-pins over the whole temperature range. A higher code moves vout down by
+keeping the code with the smallest offset. With its defaults (40 settling
+periods and 8 averaged) the search fails on a part that carries its state
+from code to code, as a part on a tester does, because 40 periods are a small
+part of the output's settling. The part must be at rest at code 32, with vin
+at vcm, before the first call. The code is then held on the trim pins over
+the whole temperature range. A higher code moves vout down by
 about 0.53 mV a code at tt, and the codes reach 16.5 and 16.8 mV below and
 above the untrimmed output (trim_step at tt, clean-clone CI run of
 2026-12-25, commit 376544a).
@@ -150,11 +154,13 @@ offsets of the OTAs alone.
 
 .. include:: datasheet_figures.rst
 
-The model's offset does not yet follow the transistors closely. Without
-mismatch at tt the transistors read -1.18 mV in p1 at code 32 and -17.93 mV
-at code 63 (trim_step, clean-clone CI run of 2026-12-25, commit 376544a).
-The model read -0.15 and -15.1 mV there in the last run of `make
-model-offset-codes` (2026-12-24), which was made with the OTA2 and the split
+trim_step runs at ngspice's default tolerance, at which its absolute
+offsets are not settled, while its step and reach are, so this datasheet
+quotes only its step and reach. The model's trim reach does not yet follow
+the transistors closely. Without mismatch at tt, vout at code 63 lies
+16.8 mV below its level at code 32 on the transistors (trim_step, clean-clone
+CI run of 2026-12-25, commit 376544a) and 14.9 mV below it on the model in
+the last run of `make model-offset-codes` (2026-12-24), which was made with the OTA2 and the split
 before revision B and has not been run again. The offset rows keep a wide
 margin, and the gap stands as an open item of the design note (Model, Model
 offset against the transistors).

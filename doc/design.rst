@@ -2247,6 +2247,8 @@ the two codes on either side of zero, which the plain binary search does not.
 Codes 32 and 63 are not measured twice, so a search takes at most 8 device
 calls.
 The defaults are 40 periods of settling and 8 averaged periods.
+They are too short for a part that carries its state from code to code, on
+which the search fails (signoff/pending).
 
 .. list-table:: Device call and log
    :header-rows: 1
@@ -2761,15 +2763,17 @@ are each taken from the sample's own ramps.
 Model offset against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset rows judge the model, and the model's offset does not yet follow
-the transistor biquad closely. Without mismatch at tt, trim_step (schematic
-with integ2 extracted, the rest output in p1, clean-clone CI run of
-2026-12-24) reads -1.18 mV at code 32, +15.34 mV at code 0 and -17.95 mV at
-code 63, with a step of 0.528 mV. The model reads -0.15, +15.22 and -15.06 mV
-there, with steps of 0.480 to 0.483 mV (`make model-offset-codes`). The
-whole-period average that the trim search takes sits about 0.4 mV above the
-p1 value on the transistors (see Trim procedure), which still leaves the
-model about 0.6 mV above them at code 32.
+The offset rows judge the model. trim_step runs at ngspice's default
+tolerance, at which its absolute offsets are not settled, while its step and
+reach are, so only its step and reach are compared with the model. Without
+mismatch at tt, trim_step (schematic with integ2 extracted, the rest output
+in p1, clean-clone CI run of 2026-12-24) gives a step of 0.528 mV, and vout
+moves 16.5 mV up at code 0 and 16.8 mV down at code 63 from its level at
+code 32. The model reads -0.15, +15.22 and -15.06 mV at codes 32, 0 and 63,
+a reach of 15.4 mV up and 14.9 mV down, with steps of 0.480 to 0.483 mV
+(`make model-offset-codes`). The model's reach falls short of the
+transistors' by 1.1 mV at code 0 and 1.9 mV at code 63, about two and three
+and a half trim steps.
 
 Sample by sample the two do not line up either. The three samples of `make
 trim-record` read +0.71, -0.51 and +0.98 mV at code 32 (whole-period

@@ -376,6 +376,13 @@ single kit devices, before any of them was built.
      - The DAC moves into integ1's schematic with its drawing, or stays a
        drawn cell of its own.
      - The drawing of integ1, which is not started.
+   * - 44
+     - Later runs: case 27's -1.18 mV is ngspice's default-tolerance error,
+       and with its defaults the search kept code 63, leaving 16.7 mV, on a
+       transistor part carrying its state.
+     - serious
+     - Figure withdrawn; settling as case 25.
+     - Pending as trim-tester-settle.
 
 Review of the second integrator's revision B
 --------------------------------------------

@@ -91,7 +91,8 @@ lappend text "The trim search ran on the transistor biquad at tt, one mismatch s
     "is its extracted layout. The command was \`$command\`" \
     "([join [lsort -unique $dates] {, }]). A sample whose offset after trim exceeds the" \
     "specification's $limit mV, or whose run failed, is a miss. CPU time is that of" \
-    "the ngspice runs." ""
+    "the ngspice runs. Each call started from its code's rest state, found by a" \
+    "shooting step, not from the state at which the previous call ended." ""
 lappend text [table "Trim search, transistors" \
     {Sample Code {Offset before, mV} {Offset after, mV} {Device calls} Periods {CPU, s} Result} $rows] ""
 

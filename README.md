@@ -58,7 +58,7 @@ corner.
 | Transistor step against the model, 400 periods | step_match | 0.187% | 0.475%, ff_hot | 1% at most |
 | Trim headroom over the untrimmed offset, model | model | 13.17 mV at least | 12.57 mV, ss_cold | 0 mV at least |
 | Output offset before trim, model, 27 C | model | -1.83 to +1.26 mV | -1.85 mV, ss_cold | reported |
-| Output offset after trim at 27 C, model | model | 0.207 mV at most | 0.240 mV, ff_hot | 1.0 mV at most (0.5 stretch, met) |
+| Output offset after trim at 27 C, model, each code read from rest; the search fails on a part that carries its state (pending) | model | 0.207 mV at most | 0.240 mV, ff_hot | 1.0 mV at most (0.5 stretch, met) |
 | Output offset with the code held, -40 to 85 C, model | model | 0.547 mV at most | 0.547 mV, ff_hot | 3.0 mV at most |
 | Whole-period average less the sampled output, at rest | excursion | -0.010 mV | -0.014 mV, ff_hot | 0.1 mV at most in magnitude |
 | DC gain, transistors | tr_dc | -0.0006 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
@@ -86,7 +86,8 @@ corner.
 | In-band output noise, an estimate from .noise | noise | 42.8 uV | 47.6 uV, ff_hot | 50 uV stretch, met |
 
 The trim search on the transistor biquad (`make trim-record`, three
-mismatch samples at tt, outside CI, 2026-12-24) kept codes 33, 31 and 34 and
+mismatch samples at tt, outside CI, 2026-12-24, each call started from its
+own code's rest state) kept codes 33, 31 and 34 and
 left +0.178, +0.038 and -0.035 mV as whole-period averages
 (doc/trim_record.rst). It ran on the OTA2 and the drawing before revision B
 and has not been run again. The model's offset does not yet follow the
