@@ -160,8 +160,8 @@ quotes only its step and reach. The model's trim reach does not yet follow
 the transistors closely. Without mismatch at tt, vout at code 63 lies
 16.8 mV below its level at code 32 on the transistors (trim_step, clean-clone
 CI run of 2026-12-25, commit 376544a) and 14.9 mV below it on the model in
-the last run of `make model-offset-codes` (2026-12-24), which was made with the OTA2 and the split
-before revision B and has not been run again. The offset rows keep a wide
+the last run of `make model-offset-codes` (2026-12-24), which was made with
+the OTA2 and the split before revision B and has not been run again. The offset rows keep a wide
 margin, and the gap stands as an open item of the design note (Model, Model
 offset against the transistors).
 
