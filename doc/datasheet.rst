@@ -154,16 +154,17 @@ offsets of the OTAs alone.
 
 .. include:: datasheet_figures.rst
 
-trim_step runs at ngspice's default tolerance, at which its absolute
-offsets are not settled, while its step and reach are, so this datasheet
-quotes only its step and reach. The model's trim reach does not yet follow
-the transistors closely. Without mismatch at tt, vout at code 63 lies
-16.8 mV below its level at code 32 on the transistors (trim_step, clean-clone
-CI run of 2026-12-25, commit 376544a) and 14.9 mV below it on the model in
-the last run of `make model-offset-codes` (2026-12-24), which was made with
-the OTA2 and the split before revision B and has not been run again. The offset rows keep a wide
-margin, and the gap stands as an open item of the design note (Model, Model
-offset against the transistors).
+trim_step runs at ngspice's default tolerance, at which its absolute offsets
+are not settled, while its step and reach are, so this datasheet quotes only
+its step and reach. The model's trim reach does not yet follow the
+transistors closely. Without mismatch at tt, vout at code 63 lies 16.8 mV
+below its level at code 32 on the transistors (trim_step, schematic with
+integ2 extracted, clean-clone CI run of 2026-12-25, commit 376544a) and 14.9
+mV below it on the model in the last run of `make model-offset-codes`
+(2026-12-24), which was made with the OTA2 and the split before revision B
+and has not been run again. The offset rows keep a wide margin, and the gap
+stands as an open item of the design note (Model, Model offset against the
+transistors).
 
 OTA2's gain holds 70 dB over the output swing at every corner and at ff_hot
 with the supply at 1.62 V (ota2_dc_gain_low_supply), and the in-band noise
