@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/mulberry.toml
-GENERATED := cells/capbanks.spice cells/nonoverlap.spice
+GENERATED := cells/capbanks.spice cells/nonoverlap.spice benches/nonoverlap_taps.spice benches/taps.ngspice
 PDK_ROOT ?= /opt/pdk
 KIT_CELLS = $(sort $(patsubst sky130_fd_sc_hd__%,%,$(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' rtl/nonoverlap.sv)))
 EXTRACTED := build/cells/sky130_fd_sc_hd.spice
@@ -17,6 +17,12 @@ cells/capbanks.spice: scripts/capbanks.tcl lib/biquad.tcl
 
 cells/nonoverlap.spice: rtl/nonoverlap.sv scripts/sv2spice.tcl
 	tclsh scripts/sv2spice.tcl rtl/nonoverlap.sv $@
+
+# the block benches' generator, with pulses in place of most of its line
+benches/nonoverlap_taps.spice benches/taps.ngspice &: cells/nonoverlap.spice cells/mulberry_lowpass.spice \
+		scripts/nonoverlap_taps.tcl
+	tclsh scripts/nonoverlap_taps.tcl cells/nonoverlap.spice cells/mulberry_lowpass.spice \
+		benches/nonoverlap_taps.spice benches/taps.ngspice
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -87,9 +93,23 @@ signoff: netlists layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, because the smaller ones would
+# otherwise wait in front of the biquad's long benches. All but the last
+# print their logs once they end.
 test: check-generated layout
-	@status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; mkdir -p build; \
+	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config: log in build/$$name.log, printed when it ends"; \
+		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+	done; \
+	$(SIGNOFF) run $(lastword $(CONFIGS)) || status=1; \
+	wait; \
+	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		cat build/$$name.log; \
+		[ "$$(cat build/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; \
 	tclsh tests/run.tcl || status=1; \
 	exit $$status

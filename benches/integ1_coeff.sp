@@ -3,6 +3,7 @@ mulberry-lowpass first integrator coefficients
 .include cells/switch_sizes.spice
 .include cells/integ1.spice
 .include cells/integ2.spice
+.include benches/nonoverlap_taps.spice
 
 * Four short runs of known vin and vout, fitted as
 * dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + offset,
@@ -33,12 +34,12 @@ evout vout 0 vol='vcm + outlevel + outrate * v(stair)'
 
 * DUT AND ITS LOAD
 * integ2 loads v1 and the phases as in the biquad, into its own output
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap
 xbias ib1 ib2 ib3 vdd 0 bias
 xdac 0 0 0 0 0 vdd trima trimb ib3 vdd 0 trim_dac
 xdut vin vout v1 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 trima trimb vdd 0 integ1
 xload v1 vout2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 integ2
 cout2 vout2 0 2p
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap_taps
 cwv1 v1 0 20f
 cwp1 p1 0 30f
 cwp1b p1b 0 30f
@@ -57,6 +58,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(vout) v(vin)
+set tapgen = xclk
+source $ROOT/benches/taps.ngspice
+
 * 12 periods a run after two for the start, 48 steps in all
 let tfirst = 2.45u
 let tlast = 14.45u

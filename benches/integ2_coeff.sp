@@ -3,8 +3,8 @@ mulberry-lowpass second integrator coefficient
 .include cells/switch_sizes.spice
 .include cells/integ2.spice
 * neighbours, for configurations that do not list them
-.include cells/nonoverlap.spice
 .include cells/bias.spice
+.include benches/nonoverlap_taps.spice
 
 * Four short ramps, v1 at +-0.1 V with vout starting on either side of vcm,
 * so that the fit can tell the coefficient from the finite-gain leak.
@@ -24,7 +24,6 @@ vclk clksrc 0 pulse(0 {vdd} 1n 1n 1n 499n 1u)
 rclk clksrc clk 1k
 
 * DUT AND ITS NEIGHBOURS
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap
 xbias ib1 ib2 ib3 vdd 0 bias
 xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,6 +31,7 @@ xdut v1 vout vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 integ2
 * E returns vout to the first integrator's virtual ground, held here at vcm
 xe vcm vout cap_e
 cadc vout 0 2p
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap_taps
 
 * START IN P2
 .ic v(vout)={vcm+start}
@@ -40,6 +40,9 @@ cadc vout 0 2p
 .control
 set noaskquit
 save v(vout) v(v1)
+set tapgen = xclk
+source $ROOT/benches/taps.ngspice
+
 * 20 periods a ramp, 80 steps in all, hold the fit's scatter well under the
 * coefficient row's 1%
 let cycles = 20

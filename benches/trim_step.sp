@@ -3,7 +3,7 @@ mulberry-lowpass trim step at the output
 .include cells/switch_sizes.spice
 .include cells/integ1.spice
 .include cells/integ2.spice
-.include cells/mulberry_lowpass.spice
+.include benches/nonoverlap_taps.spice
 
 * vin is held at vcm and each code's rest output comes from one shooting
 * step over 30 periods, as in the step bench.
@@ -23,7 +23,7 @@ vt2 t2 0 {b2*vdd}
 vt3 t3 0 {b3*vdd}
 vt4 t4 0 {b4*vdd}
 vt5 t5 0 {b5*vdd}
-xdut vin vout vcm clk t0 t1 t2 t3 t4 t5 vdd 0 mulberry_lowpass
+xdut vin vout vcm clk t0 t1 t2 t3 t4 t5 vdd 0 mulberry_lowpass_taps
 cadc vout 0 2p
 
 * REST STATE AT T = 0, IN P2
@@ -36,6 +36,8 @@ cadc vout 0 2p
 .control
 set noaskquit
 save v(vout) v(xdut.v1) v(vin)
+set tapgen = xdut.xclk
+source $ROOT/benches/taps.ngspice
 
 let codes = vector(3)
 let codes[0] = 0

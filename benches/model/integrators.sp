@@ -2,6 +2,7 @@ mulberry-lowpass model block bench, both integrators behind one clock generator
 .include cells/capbanks.spice
 .include cells/switch_sizes.spice
 .include cells/integ1.spice
+.include benches/nonoverlap_taps.spice
 
 * Four short runs. The first integrator sees a known vin and a known vout
 * (a level and a step a period), and feeds its v1 to the second integrator,
@@ -31,11 +32,11 @@ evout vout 0 vol='vcm + outlevel + outrate * v(stair)'
 
 * BLOCKS
 * the DAC at code 32, the untrimmed code
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap
 xbias ib1 ib2 ib3 vdd 0 bias
 xdac 0 0 0 0 code4 code5 trima trimb ib3 vdd 0 trim_dac
 xint1 vin vout v1 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 trima trimb vdd 0 integ1
 xint2 v1 out2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 integ2
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap_taps
 
 * LOADS
 * E returns the second output to the first integrator's virtual ground, held here at vcm
@@ -62,6 +63,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(vout) v(vin) v(out2)
+set tapgen = xclk
+source $ROOT/benches/taps.ngspice
+
 * two steps a run after two periods for the start
 let tfirst = 2.45u
 let tlast = 4.45u

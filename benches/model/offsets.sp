@@ -2,6 +2,7 @@ mulberry-lowpass model block bench, integrator offsets at code 32
 .include cells/capbanks.spice
 .include cells/switch_sizes.spice
 .include cells/integ1.spice
+.include benches/nonoverlap_taps.spice
 
 * vin, the first integrator's vout and the start of v1 and of the second
 * output all sit at vcm, so each integrator moves by its own offset a period.
@@ -20,11 +21,11 @@ vcode5 code5 0 {vdd}
 btemp temp_c 0 v=temper
 
 * BLOCKS
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap
 xbias ib1 ib2 ib3 vdd 0 bias
 xdac 0 0 0 0 0 code5 trima trimb ib3 vdd 0 trim_dac
 xint1 vin vout v1 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 trima trimb vdd 0 integ1
 xint2 v1 out2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdd 0 integ2
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 nonoverlap_taps
 
 * LOADS
 xe2 vcm out2 cap_e
@@ -50,6 +51,9 @@ cwp2eb p2eb 0 30f
 .control
 set noaskquit
 save v(v1) v(out2) v(temp_c)
+set tapgen = xclk
+source $ROOT/benches/taps.ngspice
+
 * one step after two periods for the start
 * The stop lies 10 ns past the second sample, because ngspice refuses a run
 * no longer than its print step.
