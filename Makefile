@@ -54,7 +54,7 @@ check-generated:
 	git diff --exit-code -- $(GENERATED)
 
 # MAIN JOB
-typical: netlists
+typical: netlists layout
 	$(SIGNOFF) sim $(CONFIG) tr_sweep --corner tt
 
 # TESTS

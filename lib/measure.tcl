@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_columns linfit tone_fit tone_gains f3db
+    namespace export read_columns linfit tone_fit tone_gains segment_fit segment_gains f3db
 }
 
 # READ NGSPICE WRDATA
@@ -170,6 +170,31 @@ proc measure::f3db {f1 db1 f2 db2} {
 # leaves the tones alone. Returns dc and, in the order of harmonics, each
 # tone's amplitude and phase (of a sine).
 proc measure::tone_fit {samples period harmonics {modes {}}} {
+    check_tones $period $harmonics $modes
+    set count [llength $samples]
+    if {$count < $period} {
+        error "need at least one common period of $period samples, got $count"
+    }
+    set count [expr {$count / $period * $period}]
+
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [lindex $samples $n]
+        if {![string is double -strict $value]} {
+            error "sample $n '$value' is not a number"
+        }
+        set row [concat [list $value 1.0] [tone_terms $n $period $harmonics]]
+        foreach mode $modes {
+            lappend row {*}[mode_terms $n $mode]
+        }
+        lappend rows $row
+    }
+    set fit [linfit $rows]
+    dict replace [tone_parts $fit $harmonics] used $count
+}
+
+# TONES AND MODES OF A FIT
+proc measure::check_tones {period harmonics modes} {
     if {![string is integer -strict $period] || $period < 4} {
         error "common period of '$period' samples is not usable"
     }
@@ -191,33 +216,25 @@ proc measure::tone_fit {samples period harmonics {modes {}}} {
             error "mode '$mode' is not a decaying {radius angle}"
         }
     }
-    set count [llength $samples]
-    if {$count < $period} {
-        error "need at least one common period of $period samples, got $count"
-    }
-    set count [expr {$count / $period * $period}]
+}
 
-    set pi [expr {acos(-1)}]
-    set rows {}
-    for {set n 0} {$n < $count} {incr n} {
-        set value [lindex $samples $n]
-        if {![string is double -strict $value]} {
-            error "sample $n '$value' is not a number"
-        }
-        set row [list $value 1.0]
-        foreach harmonic $harmonics {
-            set angle [expr {2.0 * $pi * $harmonic * ($n % $period) / $period}]
-            lappend row [expr {sin($angle)}] [expr {cos($angle)}]
-        }
-        foreach mode $modes {
-            lassign $mode radius angle
-            set decay [expr {pow($radius, $n)}]
-            lappend row [expr {$decay * cos($angle * $n)}] [expr {$decay * sin($angle * $n)}]
-        }
-        lappend rows $row
+proc measure::tone_terms {n period harmonics} {
+    set terms {}
+    foreach harmonic $harmonics {
+        set angle [expr {2.0 * acos(-1) * $harmonic * ($n % $period) / $period}]
+        lappend terms [expr {sin($angle)}] [expr {cos($angle)}]
     }
-    set fit [linfit $rows]
+    return $terms
+}
 
+proc measure::mode_terms {n mode} {
+    lassign $mode radius angle
+    set decay [expr {pow($radius, $n)}]
+    list [expr {$decay * cos($angle * $n)}] [expr {$decay * sin($angle * $n)}]
+}
+
+# dc, then each tone's amplitude and phase from its sine and cosine terms
+proc measure::tone_parts {fit harmonics} {
     set amplitudes {}
     set phases {}
     foreach harmonic $harmonics {
@@ -227,7 +244,86 @@ proc measure::tone_fit {samples period harmonics {modes {}}} {
         lappend amplitudes [expr {hypot($a, $b)}]
         lappend phases [expr {atan2($b, $a)}]
     }
-    dict create dc [lindex $fit 0] amplitude $amplitudes phase $phases used $count
+    dict create dc [lindex $fit 0] amplitude $amplitudes phase $phases
+}
+
+# SEGMENT FIT
+# The tone fit over segments of one common period that were simulated apart.
+# Sample j of segment k stands at index stride k + j, where the tones are
+# fitted. Each segment rings from its own start, so the modes are fitted for
+# each segment alone, in its own index j. Returns what tone_fit does and the
+# rms of the residual.
+proc measure::segment_fit {segments stride period harmonics {modes {}}} {
+    check_tones $period $harmonics $modes
+    if {![string is integer -strict $stride] || $stride < 1} {
+        error "segment stride of '$stride' samples is not usable"
+    }
+    if {[llength $segments] == 0} {
+        error "no segments to fit"
+    }
+    set length [llength [lindex $segments 0]]
+    set k 0
+    foreach segment $segments {
+        if {[llength $segment] == 0} {
+            error "segment $k holds no samples"
+        }
+        if {[llength $segment] != $length} {
+            error "segment $k holds [llength $segment] samples, segment 0 holds $length"
+        }
+        incr k
+    }
+    if {$length > $stride} {
+        error "segments of $length samples overlap at a stride of $stride"
+    }
+
+    set modeCount [llength $modes]
+    set rows {}
+    set k 0
+    foreach segment $segments {
+        set before [lrepeat [expr {2 * $modeCount * $k}] 0.0]
+        set after [lrepeat [expr {2 * $modeCount * ([llength $segments] - $k - 1)}] 0.0]
+        set j 0
+        foreach value $segment {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "sample $j of segment $k '$value' is not a number"
+            }
+            set row [concat [list $value 1.0] [tone_terms [expr {$stride * $k + $j}] $period $harmonics] $before]
+            foreach mode $modes {
+                lappend row {*}[mode_terms $j $mode]
+            }
+            lappend rows [concat $row $after]
+            incr j
+        }
+        incr k
+    }
+    set fit [linfit $rows]
+    dict replace [tone_parts $fit $harmonics] used [llength $rows] rms [fit_rms $rows $fit]
+}
+
+# SEGMENT GAINS
+# Gain in dB of each tone from the input to the output segments, each a list
+# of samples once a clock period from the same instant. Only the output is
+# fitted with the modes, because the input carries no transient. Returns the
+# gains and the output fit's residual rms.
+proc measure::segment_gains {inputs outputs stride period harmonics {modes {}}} {
+    if {[llength $inputs] != [llength $outputs]} {
+        error "[llength $inputs] input segments and [llength $outputs] output segments"
+    }
+    foreach input $inputs output $outputs {
+        if {[llength $input] != [llength $output]} {
+            error "input and output segments hold different sample counts"
+        }
+    }
+    set inputFit [segment_fit $inputs $stride $period $harmonics]
+    set outputFit [segment_fit $outputs $stride $period $harmonics $modes]
+    set gains {}
+    foreach harmonic $harmonics in [dict get $inputFit amplitude] out [dict get $outputFit amplitude] {
+        if {$in <= 1e-9} {
+            error "no input tone at harmonic $harmonic"
+        }
+        lappend gains [expr {20.0 * log10($out / $in)}]
+    }
+    dict create gain $gains rms [dict get $outputFit rms]
 }
 
 # TONE GAINS

@@ -178,6 +178,90 @@ test gains-no-input {a record without the input tone fails} -setup {
     removeFile flat_vout.txt
 } -returnCodes error -match glob -result {no input tone at harmonic 2*}
 
+# SEGMENT FIT
+proc segments_of {samples stride length} {
+    set result {}
+    for {set start 0} {$start < [llength $samples]} {incr start $stride} {
+        lappend result [lrange $samples $start [expr {$start + $length - 1}]]
+    }
+    return $result
+}
+
+proc segment_ringing {segments radius angle sizes} {
+    lmap segment $segments size $sizes {
+        set n 0
+        lmap value $segment {
+            set value [expr {$value + $size * pow($radius, $n) * cos($angle * $n + 0.3 * $size / abs($size))}]
+            incr n
+            set value
+        }
+    }
+}
+
+set mode {0.99557 0.004444}
+set ringSizes {0.002 -0.0015 0.0008 0.0025}
+set segmentSamples [segment_ringing [segments_of [tones 1000 1000 {1 0.14 0.2 2 0.024 0.5} 0.9] 250 250] \
+    {*}$mode $ringSizes]
+
+test segment-known {tones, phases and dc of segments that each ring from their own start} -body {
+    set fit [measure::segment_fit $segmentSamples 250 1000 {1 2} [list $mode]]
+    lassign [dict get $fit amplitude] low high
+    lassign [dict get $fit phase] lowPhase highPhase
+    list [near $low 0.14 1e-9] [near $high 0.024 1e-9] [near $lowPhase 0.2 1e-9] [near $highPhase 0.5 1e-9] \
+        [near [dict get $fit dc] 0.9 1e-9] [expr {[dict get $fit rms] < 1e-12}] [dict get $fit used]
+} -result {1 1 1 1 1 1 1000}
+
+test segment-gap {segments shorter than their stride stand at their own start} -body {
+    set samples [segment_ringing [segments_of [tones 1000 1000 {1 0.14 0.2 2 0.024 0.5} 0.9] 250 200] \
+        {*}$mode $ringSizes]
+    set fit [measure::segment_fit $samples 250 1000 {1 2} [list $mode]]
+    list [near [lindex [dict get $fit amplitude] 0] 0.14 1e-9] [near [lindex [dict get $fit phase] 1] 0.5 1e-9]
+} -result {1 1}
+
+test segment-order {segments out of order misread the tones} -body {
+    lassign $segmentSamples first second third fourth
+    set fit [measure::segment_fit [list $first $third $second $fourth] 250 1000 {1 2} [list $mode]]
+    expr {abs([lindex [dict get $fit amplitude] 0] / 0.14 - 1) > 0.01}
+} -result 1
+
+test segment-sign {an inverted tone shows a phase of pi} -body {
+    set fit [measure::segment_fit [segments_of [tones 1000 1000 {1 -0.3 0}] 250 250] 250 1000 {1}]
+    list [near [lindex [dict get $fit amplitude] 0] 0.3 1e-9] [near [expr {abs([lindex [dict get $fit phase] 0])}] [expr {acos(-1)}] 1e-9]
+} -result {1 1}
+
+test segment-own-modes {the joined segments with one set of modes misread the tones} -body {
+    set fit [measure::tone_fit [concat {*}$segmentSamples] 1000 {1 2} [list $mode]]
+    expr {abs([lindex [dict get $fit amplitude] 0] / 0.14 - 1) > 1e-4}
+} -result 1
+
+test segment-gains-corner {segments of known gains at 1 and 2 kHz give the known corner} -body {
+    set inputs [segments_of [tones 1000 1000 {1 0.2 0 2 0.1 0} 0.9] 250 250]
+    set outputs [segment_ringing [segments_of [tones 1000 1000 \
+        [list 1 [expr {0.2 * $lowGain}] -0.4 2 [expr {0.1 * $highGain}] -0.9] 0.9] 250 250] {*}$mode $ringSizes]
+    set gains [dict get [measure::segment_gains $inputs $outputs 250 1000 {1 2} [list $mode]] gain]
+    near [measure::f3db 1000 [lindex $gains 0] 2000 [lindex $gains 1]] 993.6 1e-4
+} -result 1
+
+test segment-missing {a segment without samples fails} -body {
+    measure::segment_fit [lreplace $segmentSamples 2 2 {}] 250 1000 {1 2} [list $mode]
+} -returnCodes error -result {segment 2 holds no samples}
+
+test segment-short {a segment cut short fails} -body {
+    measure::segment_fit [lreplace $segmentSamples 3 3 [lrange [lindex $segmentSamples 3] 0 199]] 250 1000 {1 2}
+} -returnCodes error -result {segment 3 holds 200 samples, segment 0 holds 250}
+
+test segment-garbled {a garbled sample fails} -body {
+    measure::segment_fit [lreplace $segmentSamples 1 1 [lreplace [lindex $segmentSamples 1] 7 7 nan]] 250 1000 {1 2}
+} -returnCodes error -result {sample 7 of segment 1 'nan' is not a number}
+
+test segment-overlap {segments longer than their stride fail} -body {
+    measure::segment_fit $segmentSamples 200 1000 {1 2}
+} -returnCodes error -match glob -result {*overlap*}
+
+test segment-gains-count {input and output segments of different counts fail} -body {
+    measure::segment_gains [lrange $segmentSamples 0 2] $segmentSamples 250 1000 {1 2}
+} -returnCodes error -result {3 input segments and 4 output segments}
+
 # LINEAR FIT
 test linfit-known {recovers k2, the leak and the offset with their signs} -body {
     set rows {}

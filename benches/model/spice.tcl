@@ -15,8 +15,10 @@ proc spice::subcircuits {path} {
 # puts them ahead of a plain deck. An include of the deck whose subcircuits
 # the cells already hold is dropped, so that a drawn cell is simulated from
 # its extraction. The header's .temp stands unless a temperature is given, in
-# which case a later .temp replaces it at the same process and supply.
-proc spice::deck {template folder {temperature {}}} {
+# which case a later .temp replaces it at the same process and supply. Each
+# name of parameters sets its value on the template's .param lines, where it
+# must stand once.
+proc spice::deck {template folder {temperature {}} {parameters {}}} {
     variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || ![file readable $::env($name)]} {
@@ -30,7 +32,13 @@ proc spice::deck {template folder {temperature {}}} {
         lappend deck ".temp $temperature"
     }
     lappend deck ".include \"$::env(SIGNOFF_NETLIST)\""
+    set found [dict map {name value} $parameters {expr 0}]
     foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            dict for {name value} $parameters {
+                dict incr found $name [regsub -all "(\\s)$name=(\\{\[^\}\]*\\}|\\S+)" $line "\\1$name=$value" line]
+            }
+        }
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line - include]} {
             set path [file join $root $include]
             set defined [subcircuits $path]
@@ -46,6 +54,11 @@ proc spice::deck {template folder {temperature {}}} {
             set line ".include \"$path\""
         }
         lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    dict for {name count} $found {
+        if {$count != 1} {
+            error "$template sets $name on $count .param lines, not once"
+        }
     }
     file mkdir $folder
     set path [file join $folder deck.sp]
@@ -63,12 +76,40 @@ proc spice::deck {template folder {temperature {}}} {
 # echo, fails the run. Returns the log.
 proc spice::run {path done} {
     set folder [file dirname $path]
-    set log [file join $folder run.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    set text [files::slurp $log]
     if {$status} {
         error "ngspice failed in $folder: $message"
     }
+    check $folder $done
+}
+
+# RUNS AT ONCE
+# One ngspice for each deck, all started together, each checked as by
+# spice::run. Every run is waited for before any failure is raised. Returns
+# the logs in the order of the decks.
+proc spice::run_all {paths done} {
+    set script {status=0}
+    set index 0
+    foreach path $paths {
+        set folder [file dirname $path]
+        append script "\ncd '$folder' && ngspice -b deck.sp > run.log 2>&1 &\nrun$index=\$!"
+        incr index
+    }
+    set index 0
+    foreach path $paths {
+        append script "\nwait \$run$index || { echo 'ngspice failed in [file dirname $path]'; status=1; }"
+        incr index
+    }
+    append script "\nexit \$status"
+    if {[catch {exec sh -c $script} message]} {
+        error $message
+    }
+    lmap path $paths {check [file dirname $path] $done}
+}
+
+# LOG CHECK
+proc spice::check {folder done} {
+    set text [files::slurp [file join $folder run.log]]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small} $line]} {
             error "ngspice in $folder: $line"

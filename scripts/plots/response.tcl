@@ -44,7 +44,7 @@ foreach frequency [lindex $columns 0] tt [lindex $columns 1] ss [lindex $columns
 set data [plot::write_data response.dat $rows]
 
 # TRANSISTOR POINTS AT TT
-set log [file join $run spec tr_sweep tt post.log]
+set log [file join $run spec tr_sweep tt command.log]
 if {![file readable $log]} {
     error "no tr_sweep run at tt: $log"
 }
