@@ -95,13 +95,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, because the smaller ones would
 # otherwise wait in front of the biquad's long benches. All but the last
-# print their logs once they end.
+# take two cores and print their logs once they end.
 test: check-generated layout
 	@status=0; mkdir -p build; \
 	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config: log in build/$$name.log, printed when it ends"; \
-		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+		( $(SIGNOFF) run -j 2 $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
 	done; \
 	$(SIGNOFF) run $(lastword $(CONFIGS)) || status=1; \
 	wait; \

@@ -1268,13 +1268,17 @@ one at each level and the trim bench one for each code. The simulator rings
 on vin by up to 0.4 mV from one time step to the next, so the input level is
 averaged over the 30 periods.
 
-- tr_sweep: one transient with tones of 0.2 V at 1 kHz and 0.1 V at 2 kHz,
-  whose common period is 1,000 clock periods. It starts at the circuit's own
-  rest state (one shooting step at vin = vcm, which carries the offset) plus
-  the ideal equation's steady state for both tones. After 5 periods, one
-  common period of vout, sampled once a clock period, is fitted with its dc,
-  both tones and the ideal equation's decaying pole pair, which takes up what
-  is left of the start. The input tones are read at the source. f3db comes
+- tr_sweep: tones of 0.2 V at 1 kHz and 0.1 V at 2 kHz, whose common period
+  is 1,000 clock periods, in a command bench (benches/tr_sweep.tcl). One
+  shooting step at vin = vcm finds the circuit's own rest state, which
+  carries the offset. The common period then runs as four segments of 250
+  periods at once, each in its own ngspice. Each starts at the rest state
+  plus the ideal equation's steady state of both tones at its own start,
+  with the tones' phases turned to that start, and after 5 periods records
+  vout once a clock period. The four records are fitted together with their
+  dc and both tones in absolute time, and with the ideal equation's decaying
+  pole pair from each segment's own start, which takes up what is left of
+  that start. The input tones are read at the source. f3db comes
   from the line through the two points on log(|H|^-2 - 1) against log f,
   which is straight for a Butterworth response, referred to the nominal
   K = 1. The corner follows the 1 kHz gain almost alone.
@@ -1284,7 +1288,7 @@ averaged over the 30 periods.
   either side of vcm, fitted as dvout = k2 (v1 - vcm) - leak (vout - vcm) +
   offset.
 - integ1_coeff: the first integrator with OTA1, the trim DAC at code 32 and
-  integ2 as its load, behind the clock generator, over four 12-period runs of
+  integ2 as its load, behind the pulsed line (below), over four 12-period runs of
   known vin and vout (vout steps once a period in p2, as OTA2 moves it),
   fitted as dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + offset,
   where vout' is the level that vout settles to in p2. At tt on the schematic
@@ -1297,6 +1301,94 @@ averaged over the 30 periods.
   v1. The part above the band is folded flat into 0 to fs/2. The sampled terms
   of G and C (4 kT u a period at S1) and of C1b (2 kT u a period into B) are
   added.
+
+Block benches on a pulsed line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator's 33-cell line holds about three quarters of the CPU time of
+every simulated period, and the block benches need only the phases that its
+drivers make. integ1_coeff, integ2_coeff, trim_step and the model's
+integrators and offsets decks therefore place nonoverlap_taps, or for
+trim_step mulberry_lowpass_taps, the macro's top level with that generator.
+scripts/nonoverlap_taps.tcl types both out (benches/nonoverlap_taps.spice)
+from the generator's netlist and the top level, with the control script
+that times them (benches/taps.ngspice). The generator keeps its inverters
+and phase drivers, the line's first four cells, and each tap's own cell and
+the one after it, so every driver input is a kit cell's output that carries
+its own load. Pulses through 1 kOhm stand in for the other 24 cells at
+line12 and line30.
+
+Before its own runs each deck times cell 3 (line02 to line03) in a run of
+0.53 us at its own corner and temperature, places the line12 pulse 9 cells
+after line03 with line03's edge rates, times line13 in a second short run,
+and places the line30 pulse 17 cells after line13. The cells after a tap are
+slowed by its load, so a pulse timed from line02 alone came 0.4 ns early at
+line31. The script follows the line from clk, so a line of another length
+moves the pulses with it. The whole-circuit benches (tr_sweep, tr_dc,
+step_match's transistor step, excursion, power and nonoverlap) keep the
+whole line.
+
+The macro's top level places the generator last. ngspice draws the kit's
+mismatch in device order, so a deck with the pulsed line draws the same
+mismatch for every other device as the whole macro with the same seed.
+
+At tt on the schematic with integ2 extracted (`signoff sim ... --corner tt
+--samples 0`, 2026-12-26, six to ten runs sharing the eight cores), each
+bench read as follows with the whole line and with the pulsed line.
+
+.. list-table:: Block benches with the whole line and the pulsed line, tt
+   :header-rows: 1
+
+   * - Figure
+     - Whole line
+     - Pulsed line
+   * - line13, line31 and line33 rise (ns after clk, second period)
+     - 8.62, 18.15, 19.26
+     - 8.60, 18.06, 19.16
+   * - line13, line31 and line33 fall (ns after the falling clk)
+     - 7.79, 16.07, 17.05
+     - 7.79, 15.99, 16.96
+   * - integ2_coeff error_pct (k2)
+     - 1.6399 (0.0062517)
+     - 1.6618 (0.0062503)
+   * - integ1_coeff g, c and e error (%)
+     - 0.0172, 0.0746, -0.0298
+     - 0.0161, 0.0452, -0.0302
+   * - trim_step offset at codes 0, 32 and 63 (mV)
+     - 15.342, -1.176, -17.933
+     - 15.428, -1.210, -17.931
+   * - trim_step step (mV a code)
+     - 0.5282
+     - 0.5295
+   * - model block benches g, c, e and k2
+     - 0.006289775, 0.006289346, 1.414774, 0.006252537
+     - 0.006289959, 0.006290256, 1.414788, 0.006251923
+   * - model block benches b1 and b2 (uV a period)
+     - -0.389, -4.143
+     - -0.156, -4.259
+   * - offsets deck, v1's steady step at reltol 1e-4 and 1e-5 (uV a period)
+     - -0.52 and -0.05
+     - -0.21 and -0.06
+   * - offsets deck, the second output's step at reltol 1e-4 and 1e-5 (uV a period)
+     - -5.70 and -5.71
+     - -5.73 and -5.72
+   * - CPU time of integ2_coeff, integ1_coeff and trim_step
+     - 1,652, 1,267 and 1,092 s
+     - 454, 427 and 395 s
+
+Every coefficient moves by 0.03% or less, and the trim step by 0.25%. The
+offsets decks were run for six steps in place of one, at reltol 1e-4 and
+at 1e-5 (scratch copies of the model's deck at nominal tt). At 1e-4 the
+first integrator's step differs by 0.3 uV a period between the two lines,
+but at 1e-5 both read -0.05 to -0.06 uV, so the difference comes from the
+tolerance and not from the line. At 1e-4 the tolerance moves it by 0.47 uV
+on the whole line, which is 75 uV at vout, and by 0.15 uV on the pulsed
+line. A first cut that drove the taps themselves with pulses cost about 40%
+less in integ2_coeff, but it read the second integrator's step 0.30 uV a
+period more negative at 1e-5, and its taps came up to 0.5 ns early.
+The whole-line CPU times are from other runs. integ1_coeff's is from the
+same day with more runs sharing the cores, and the other two are the wall
+times of the clean-clone CI of 2026-12-25 with every core busy.
 
 Loop benches
 ~~~~~~~~~~~~
@@ -2407,8 +2499,9 @@ The model bench (benches/model/run.tcl, a command bench) runs three decks
 at the corner's process and supply and the sample's mismatch seed, each
 behind the corner's header and cells:
 
-- benches/model/integrators.sp holds both integrators behind one clock
-  generator, with the bias and the trim DAC at code 32. The first integrator
+- benches/model/integrators.sp holds both integrators behind the clock
+  generator's drivers on the pulsed line (see Benches), with the bias and the
+  trim DAC at code 32. The first integrator
   sees a known vin and a known vout (a level and a step a period) and feeds
   its v1 to the second integrator, whose output integrates freely into E and
   the 2 pF ADC load. Four runs of two steps after two start periods, with v1

@@ -516,3 +516,24 @@ and ab behind the vcm and vss guards, the switch gates are driven from the
 phase side, and the switches on s2, x and bb carry contacts and metal1 over
 20% of their source and drain. The largest phase now couples 0.028 fF into
 S2 and 0.033 fF into x, and the excursion reads -0.025 to -0.035 mV.
+
+CI over its 120-minute limit on a slower host
+---------------------------------------------
+
+The landing CI of 2026-12-25 stopped at its 120-minute limit, and a
+clean-clone run on an 8-core 2.0 GHz host timed out inside signoff. The
+integ2 configuration alone took 33 minutes there against 16 before, and
+tr_sweep, one transient of 1,047 whole-biquad periods, ran past its own
+90-minute limit. Each run folder's files gave about 64,000 s of run time for
+the biquad's benches, 25,000 s of it in the thirty model runs, and a
+whole-biquad period cost 5.6 s of CPU on an idle core and 7 to 8 s with
+every core busy. The budget had been set on a host about twice as fast, and
+three quarters of every period was the generator's 33-cell delay line, even
+in the block benches, which only need its phases.
+
+The block benches (integ1_coeff, integ2_coeff, trim_step and the model's
+integrators and offsets decks) now keep the generator's drivers and the
+cells around each tap and feed the rest of the line from two pulses timed at
+the deck's own corner (see the design note, Benches). tr_sweep runs its
+common period as four concurrent segments, and the configurations run side
+by side.
