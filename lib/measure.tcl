@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_columns linfit tone_fit tone_gains segment_fit segment_gains f3db
+    namespace export read_columns linfit segment_fit segment_gains f3db
 }
 
 # READ NGSPICE WRDATA
@@ -161,38 +161,6 @@ proc measure::f3db {f1 db1 f2 db2} {
     expr {exp(log($f1) - [lindex $shape 0] / $slope)}
 }
 
-# TONE FIT
-# Least squares of dc plus a sine and a cosine at each harmonic of a common
-# period, over the first whole common periods of the samples. Over whole
-# periods these terms are orthogonal, so each tone's pair is its correlation
-# with the samples. modes lists decaying oscillations {radius angle} (per
-# sample) that are fitted alongside, so that a start transient of known poles
-# leaves the tones alone. Returns dc and, in the order of harmonics, each
-# tone's amplitude and phase (of a sine).
-proc measure::tone_fit {samples period harmonics {modes {}}} {
-    check_tones $period $harmonics $modes
-    set count [llength $samples]
-    if {$count < $period} {
-        error "need at least one common period of $period samples, got $count"
-    }
-    set count [expr {$count / $period * $period}]
-
-    set rows {}
-    for {set n 0} {$n < $count} {incr n} {
-        set value [lindex $samples $n]
-        if {![string is double -strict $value]} {
-            error "sample $n '$value' is not a number"
-        }
-        set row [concat [list $value 1.0] [tone_terms $n $period $harmonics]]
-        foreach mode $modes {
-            lappend row {*}[mode_terms $n $mode]
-        }
-        lappend rows $row
-    }
-    set fit [linfit $rows]
-    dict replace [tone_parts $fit $harmonics] used $count
-}
-
 # TONES AND MODES OF A FIT
 proc measure::check_tones {period harmonics modes} {
     if {![string is integer -strict $period] || $period < 4} {
@@ -248,11 +216,14 @@ proc measure::tone_parts {fit harmonics} {
 }
 
 # SEGMENT FIT
-# The tone fit over segments of one common period that were simulated apart.
-# Sample j of segment k stands at index stride k + j, where the tones are
-# fitted. Each segment rings from its own start, so the modes are fitted for
-# each segment alone, in its own index j. Returns what tone_fit does and the
-# rms of the residual.
+# Least squares of dc plus a sine and a cosine at each harmonic of a common
+# period, over segments of that period that were simulated apart. Sample j
+# of segment k stands at index stride k + j, where the tones are fitted.
+# modes lists decaying oscillations {radius angle} (per sample), fitted for
+# each segment alone in its own index j, so that each segment's start
+# transient of known poles leaves the tones alone. Returns dc and, in the
+# order of harmonics, each tone's amplitude and phase (of a sine), the count
+# of samples used and the rms of the residual.
 proc measure::segment_fit {segments stride period harmonics {modes {}}} {
     check_tones $period $harmonics $modes
     if {![string is integer -strict $stride] || $stride < 1} {
@@ -324,28 +295,6 @@ proc measure::segment_gains {inputs outputs stride period harmonics {modes {}}} 
         lappend gains [expr {20.0 * log10($out / $in)}]
     }
     dict create gain $gains rms [dict get $outputFit rms]
-}
-
-# TONE GAINS
-# Gain in dB of each tone from an input to an output record, each a wrdata
-# pair of columns sampled once a clock period from the same instant. Only
-# the output is fitted with the modes, because the input carries no transient.
-proc measure::tone_gains {inputPath outputPath period harmonics {modes {}}} {
-    set input [lindex [read_columns $inputPath] 1]
-    set output [lindex [read_columns $outputPath] 1]
-    if {[llength $input] != [llength $output]} {
-        error "$inputPath and $outputPath hold different sample counts"
-    }
-    set inputFit [tone_fit $input $period $harmonics]
-    set outputFit [tone_fit $output $period $harmonics $modes]
-    set gains {}
-    foreach harmonic $harmonics in [dict get $inputFit amplitude] out [dict get $outputFit amplitude] {
-        if {$in <= 1e-9} {
-            error "no input tone at harmonic $harmonic in $inputPath"
-        }
-        lappend gains [expr {20.0 * log10($out / $in)}]
-    }
-    return $gains
 }
 
 # DRIFT

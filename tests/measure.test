@@ -61,8 +61,13 @@ proc ringing {samples radius angle size} {
     return $result
 }
 
+# A whole common period as one segment
+proc whole {samples period harmonics {modes {}}} {
+    measure::segment_fit [list $samples] $period $period $harmonics $modes
+}
+
 test tone-known {two tones with their amplitudes, phases and the dc} -body {
-    set fit [measure::tone_fit [tones 1000 1000 {1 0.2 0.7 2 0.05 -1.1} 0.9] 1000 {1 2}]
+    set fit [whole [tones 1000 1000 {1 0.2 0.7 2 0.05 -1.1} 0.9] 1000 {1 2}]
     lassign [dict get $fit amplitude] low high
     lassign [dict get $fit phase] lowPhase highPhase
     list [near $low 0.2 1e-9] [near $high 0.05 1e-9] [near $lowPhase 0.7 1e-9] [near $highPhase -1.1 1e-9] \
@@ -73,67 +78,41 @@ test tone-order {amplitudes come back in the order of the harmonics asked for} -
     set samples [tones 100 100 {1 0.2 0 2 0.05 0}]
     set result {}
     foreach order {{2 1} {1 2}} {
-        lappend result [lmap value [dict get [measure::tone_fit $samples 100 $order] amplitude] {format %.4f $value}]
+        lappend result [lmap value [dict get [whole $samples 100 $order] amplitude] {format %.4f $value}]
     }
     return $result
 } -result {{0.0500 0.2000} {0.2000 0.0500}}
 
-test tone-sign {an inverted tone shows a phase of pi} -body {
-    set fit [measure::tone_fit [tones 100 100 {1 -0.3 0}] 100 {1}]
-    list [near [lindex [dict get $fit amplitude] 0] 0.3 1e-9] [near [expr {abs([lindex [dict get $fit phase] 0])}] [expr {acos(-1)}] 1e-9]
-} -result {1 1}
-
-test tone-whole {a trailing part period is dropped} -body {
-    dict get [measure::tone_fit [tones 250 100 {1 0.3 0}] 100 {1}] used
-} -result 200
-
 test tone-modes {ringing at known poles is fitted out, and without the modes it is not} -body {
     set samples [ringing [tones 1000 1000 {1 0.14 0.2 2 0.024 0.5}] 0.99557 0.004444 0.002]
-    set with [dict get [measure::tone_fit $samples 1000 {1 2} {{0.99557 0.004444}}] amplitude]
-    set without [dict get [measure::tone_fit $samples 1000 {1 2}] amplitude]
+    set with [dict get [whole $samples 1000 {1 2} {{0.99557 0.004444}}] amplitude]
+    set without [dict get [whole $samples 1000 {1 2}] amplitude]
     list [near [lindex $with 0] 0.14 1e-9] [near [lindex $with 1] 0.024 1e-9] [expr {abs([lindex $without 0] / 0.14 - 1) > 1e-4}]
 } -result {1 1 1}
 
-test tone-short {fewer samples than a common period fail} -body {
-    measure::tone_fit [tones 999 1000 {1 0.2 0}] 1000 {1 2}
-} -returnCodes error -match glob -result {need at least one common period*}
-
 test tone-nyquist {a harmonic at half the samples of a period fails} -body {
-    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {50}
+    whole [tones 100 100 {1 0.2 0}] 100 {50}
 } -returnCodes error -match glob -result {*does not fit*}
 
 test tone-repeat {a harmonic asked for twice fails} -body {
-    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {1 1}
+    whole [tones 100 100 {1 0.2 0}] 100 {1 1}
 } -returnCodes error -match glob -result {*repeat}
 
 test tone-mode-growing {a mode that does not decay fails} -body {
-    measure::tone_fit [tones 100 100 {1 0.2 0}] 100 {1} {{1.01 0.1}}
+    whole [tones 100 100 {1 0.2 0}] 100 {1} {{1.01 0.1}}
 } -returnCodes error -match glob -result {*not a decaying*}
 
-# TONE GAINS
-proc record {name samples} {
-    set lines {}
-    set n 0
-    foreach value $samples {
-        lappend lines "[expr {($n + 5.45) * 1e-6}] $value"
-        incr n
-    }
-    makeFile [join $lines \n] $name
-}
-
-proc corner_case {inputParts outputParts} {
-    set input [record tones_vin.txt [tones 1000 1000 $inputParts 0.9]]
-    set output [record tones_vout.txt [ringing [tones 1000 1000 $outputParts 0.9] 0.99557 0.004444 0.001]]
-    set gains [measure::tone_gains $input $output 1000 {1 2} {{0.99557 0.004444}}]
-    removeFile tones_vin.txt
-    removeFile tones_vout.txt
-    measure::f3db 1000 [lindex $gains 0] 2000 [lindex $gains 1]
-}
-
+# RECORDS AND GAINS
 set lowGain [expr {pow(10, [butterworth [expr {1000 / 993.6}]] / 20)}]
 set highGain [expr {pow(10, [butterworth [expr {2000 / 993.6}]] / 20)}]
-
 set output [list 1 [expr {0.2 * $lowGain}] -0.4 2 [expr {0.15 * $highGain}] -0.9]
+
+proc corner_case {inputParts outputParts} {
+    set input [list [tones 1000 1000 $inputParts 0.9]]
+    set output [list [ringing [tones 1000 1000 $outputParts 0.9] 0.99557 0.004444 0.001]]
+    set gains [dict get [measure::segment_gains $input $output 1000 1000 {1 2} {{0.99557 0.004444}}] gain]
+    measure::f3db 1000 [lindex $gains 0] 2000 [lindex $gains 1]
+}
 
 test gains-corner {tones of known gains at 1 and 2 kHz give the known corner} -body {
     near [corner_case {1 0.2 0 2 0.15 0} $output] 993.6 1e-4
@@ -146,36 +125,22 @@ test gains-swapped {input tones exchanged give another corner} -body {
 
 set cases [file join $::projectRoot tests cases]
 
-test gains-short {a record shorter than the common period fails} -body {
-    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_short_vout.txt] 1000 {1 2}
-} -returnCodes error -match glob -result {need at least one common period*}
-
-test gains-garbled {a garbled output record fails} -body {
-    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_garbled_vout.txt] 1000 {1 2}
+test record-garbled {a garbled record fails} -body {
+    measure::read_columns [file join $cases tones_garbled_vout.txt]
 } -returnCodes error -match glob -result {*tones_garbled_vout.txt:3: *not a number}
 
-test gains-nan {a nan from a failed run fails} -body {
-    measure::tone_gains [file join $cases tones_short_vin.txt] [file join $cases tones_nan_vout.txt] 1000 {1 2}
+test record-nan {a nan from a failed run fails} -body {
+    measure::read_columns [file join $cases tones_nan_vout.txt]
 } -returnCodes error -match glob -result {*tones_nan_vout.txt:3: 'nan' is not a number}
 
-test gains-mismatch {records of different lengths fail} -setup {
-    set input [record long_vin.txt [tones 1001 1000 {1 0.2 0} 0.9]]
-    set output [record long_vout.txt [tones 1000 1000 {1 0.14 0} 0.9]]
-} -body {
-    measure::tone_gains $input $output 1000 {1}
-} -cleanup {
-    removeFile long_vin.txt
-    removeFile long_vout.txt
+test gains-mismatch {segments of different lengths fail} -body {
+    measure::segment_gains [list [tones 1000 1000 {1 0.2 0} 0.9]] [list [tones 999 1000 {1 0.14 0} 0.9]] \
+        1000 1000 {1}
 } -returnCodes error -match glob -result {*different sample counts}
 
-test gains-no-input {a record without the input tone fails} -setup {
-    set input [record flat_vin.txt [tones 1000 1000 {1 0.2 0} 0.9]]
-    set output [record flat_vout.txt [tones 1000 1000 {1 0.14 0 2 0.02 0} 0.9]]
-} -body {
-    measure::tone_gains $input $output 1000 {1 2}
-} -cleanup {
-    removeFile flat_vin.txt
-    removeFile flat_vout.txt
+test gains-no-input {a record without the input tone fails} -body {
+    measure::segment_gains [list [tones 1000 1000 {1 0.2 0} 0.9]] [list [tones 1000 1000 {1 0.14 0 2 0.02 0} 0.9]] \
+        1000 1000 {1 2}
 } -returnCodes error -match glob -result {no input tone at harmonic 2*}
 
 # SEGMENT FIT
@@ -230,7 +195,7 @@ test segment-sign {an inverted tone shows a phase of pi} -body {
 } -result {1 1}
 
 test segment-own-modes {the joined segments with one set of modes misread the tones} -body {
-    set fit [measure::tone_fit [concat {*}$segmentSamples] 1000 {1 2} [list $mode]]
+    set fit [whole [concat {*}$segmentSamples] 1000 {1 2} [list $mode]]
     expr {abs([lindex [dict get $fit amplitude] 0] / 0.14 - 1) > 1e-4}
 } -result 1
 
