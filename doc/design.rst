@@ -1263,19 +1263,20 @@ edges, and loads vout with 2 pF. Rest states come from shooting over 30
 periods (benches/shooting.ngspice, which every such deck sources). From v1
 and vout at periods 10 and 40 of a short run, the ideal difference
 equation's 30-period matrix gives the fixed point, and the deck moves its
-start by the correction. The step bench takes two such steps, the DC bench
-one at each level and the trim bench one for each code. The simulator rings
+start by the correction. The step bench takes one such step (two before
+2026-12-26), the DC bench one at each level and the trim bench one for each
+code. The simulator rings
 on vin by up to 0.4 mV from one time step to the next, so the input level is
 averaged over the 30 periods.
 
 - tr_sweep: tones of 0.2 V at 1 kHz and 0.1 V at 2 kHz, whose common period
   is 1,000 clock periods, in a command bench (benches/tr_sweep.tcl). One
   shooting step at vin = vcm finds the circuit's own rest state, which
-  carries the offset. The common period then runs as four segments of 250
-  periods at once, each in its own ngspice. Each starts at the rest state
-  plus the ideal equation's steady state of both tones at its own start,
-  with the tones' phases turned to that start, and after 5 periods records
-  vout once a clock period. The four records are fitted together with their
+  carries the offset. The common period then runs as four segments at once,
+  each in its own ngspice and each over the first 125 periods of its quarter.
+  Each starts at the rest state plus the ideal equation's steady state of
+  both tones at its own start, with the tones' phases turned to that start,
+  and after 5 periods records vout once a clock period. The four records are fitted together with their
   dc and both tones in absolute time, and with the ideal equation's decaying
   pole pair from each segment's own start, which takes up what is left of
   that start. The input tones are read at the source. f3db comes
@@ -1330,7 +1331,11 @@ whole line.
 
 The macro's top level places the generator last. ngspice draws the kit's
 mismatch in device order, so a deck with the pulsed line draws the same
-mismatch for every other device as the whole macro with the same seed.
+mismatch for every other device as the whole macro with the same seed. The
+move and the shorter line change every mismatch sample of the block decks,
+trim_step and the trim record against the runs before 2026-12-26, so a
+sample's figure quoted elsewhere in this note belongs to the run that it
+names.
 
 At tt on the schematic with integ2 extracted (`signoff sim ... --corner tt
 --samples 0`, 2026-12-26, six to ten runs sharing the eight cores), each
@@ -2193,6 +2198,43 @@ busy. The run is still inside the 120-minute limit and well over the 30-minute
 aim. The model's thirty runs are about 140 CPU-minutes of it, and the clock
 generator's cost per period in the model's block decks is the next lever.
 
+On an 8-core host at 2.0 GHz the same CI did not finish. A whole-biquad
+period there costs 5.6 s of CPU on an idle core and 7 to 8 s with every core
+busy, and tr_sweep ran past its 90-minute time-out (see the design
+failures). The block benches now run on the pulsed line (see Benches), and
+tr_sweep runs its common period as four segments at once. At tt (`signoff
+sim signoff/mulberry.toml tr_sweep --corner tt`, 2026-12-26, schematic with
+integ2 extracted, other runs sharing the cores) the segmented bench with
+whole quarters took 35 minutes of wall time. Its rest step took 242 s and
+each segment 1,802 to 1,837 s of ngspice analysis time. The bench now
+records only the first 125 periods of each quarter, which halves the
+segments' time. Fitted from the first 125 samples of each segment of the
+same run, f3db reads 1000.28 Hz, 0.35 Hz below the whole quarters.
+
+.. list-table:: tr_sweep at tt, one run and four segments
+   :header-rows: 1
+
+   * - Figure
+     - One run (2026-12-25)
+     - Four segments (2026-12-26)
+   * - f3db
+     - 1000.10 Hz
+     - 1000.63 Hz
+   * - Ringing left from the start
+     - 1.8 mV
+     - 0.1 to 0.2 mV a segment
+   * - Wall time
+     - 59 minutes in CI
+     - 35 minutes
+
+The ideal equation gives 1000.36 Hz. The segments start closer to their
+steady state, so less of the fit rests on the ideal pole pair, whose poles
+are not quite the circuit's. Leaving out the first 10, 30 or 60 samples of
+every segment moves f3db to 1000.64, 1000.67 and 1000.72 Hz. We did not run
+the single deck again, so the 0.53 Hz between the two is not separated
+further. The fit's residual is 1.6 uV rms over 1,000 samples, with gains of
+-3.00486 dB at 1 kHz and -12.29672 dB at 2 kHz.
+
 Clock generator flow
 --------------------
 
@@ -2885,7 +2927,7 @@ Transistor step against the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 step_match is a command bench (benches/model/step_match.tcl). It runs the
-transistor step of benches/step_match.sp (two shooting steps, 5 periods for
+transistor step of benches/step_match.sp (one shooting step, 5 periods for
 the generator, 50 at rest and 400 after a 0.4 V step, integ2 extracted),
 then its own integrators, offsets and trim decks at the corner, and then the
 model from the step's first sample (its v1 and vout), fed the vin of each

@@ -663,3 +663,117 @@ We found one case that blocks the change as it stands (case 38). These held:
        value in lib/biquad.tcl, and a difference of more than 0.05 unit
        fails.
      - The coupling bench on the extracted integ2.
+
+Review of the pulsed line in the block benches
+----------------------------------------------
+
+The pulsed line in the block benches, the side-by-side configurations in
+`make test` and the segmented tr_sweep were reviewed from the specification,
+the plan and its review, the design note's sections on the clock generator,
+the benches and the simulation cost, and the diff of the change, before CI
+was run on it. The first cut drove the three far taps themselves with
+pulses timed from cell 3 alone. The review ran the new tests and the two
+netlist scripts on a copy of rtl/ with the planted short line, and no
+ngspice. The figures it used are those of the design note (Block benches on
+a pulsed line) and of signoff's time-outs, read from the installed command.
+
+These held:
+
+- The pulse arithmetic. The delay is the 50% time less half the ramp, the
+  width ends the ramp at the falling 50% time, and 10 to 90% of a linear
+  ramp is 0.8 of it.
+- The time-outs and the edges. Every changed deck's clock rises at 1 ns, so
+  the measured edges lie inside the timing run even at ss_cold.
+- The margins of the phases. The first cut's timing error of about 2.7% of
+  the gap still left 6.71 ns of gap and 4.11 ns of lead at ff_hot, and no
+  pulses overlapped.
+- A failed measure voids the run, through the deck's error line or the
+  model bench's log check.
+- The decks' own vectors land in the constants plot as before, and
+  alterparam with reset keeps the tap values through the decks' later
+  resets.
+- The coefficients move by 0.02% at most, far inside a tenth of their 1%
+  rows.
+- Both planted faults that rebuild the netlists still build, and the
+  damping fault is still caught by integ1_e.
+- The status handling of `make test`, with a configuration that errors.
+- The crossings target still builds and runs the pulsed benches at each
+  crossing's own corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - tr_sweep was still one run of 1,047 whole periods, 131 minutes at
+       7.5 s a period with every core busy, against its own 90-minute
+       time-out. The rest of CI came to about 620 to 650 CPU-minutes, so
+       step_match's 538 periods (about 72 minutes a corner) become the
+       critical path.
+     - serious
+     - tr_sweep runs its common period as four concurrent segments of 250
+       periods after one shooting step (35 minutes at tt). step_match's
+       3 x 538 periods stay the next lever, in signoff/pending.
+     - The clean-clone CI's wall time, in the design note.
+   * - 46
+     - The offsets deck read the first integrator's step 0.60 uV a period
+       more negative with the first cut, about 95 uV at vout, more than a
+       tenth of offset_trimmed's margin (78 uV).
+     - moderate
+     - Each tap is now the output of its own cell with the next cell as
+       its load, fed by pulses at line12 and line30 through 1 kOhm, and the
+       line30 pulse is timed from the measured line13. Six-step runs of the
+       deck at reltol 1e-5 read -0.05 uV a period on the whole line and
+       -0.06 uV on the pulsed line. At 1e-4 the whole line itself reads
+       -0.52 uV, so the tolerance, and not the line, sets the difference.
+     - The paired runs in the design note.
+   * - 47
+     - trim_step's xclk came first in the top level, so dropping 232
+       transistors changed every later device's mismatch draw, and each of
+       the five samples of trim_headroom_untrimmed became another die. A
+       sample's pulses also carry cell 3's mismatch times 9 and 17 cells,
+       where the line averages its cells.
+     - moderate
+     - The top level and the block decks place the generator last. The
+       pulses are still timed from cell 3 alone, and we did not measure
+       the scatter that its mismatch gives the later taps.
+     - The design note. The scatter is not covered.
+   * - 48
+     - With the planted short line the generated netlist did not change,
+       and the control script still placed line31 at 29 cells, so a wrong
+       line length could not reach the block benches.
+     - moderate
+     - The script follows the line from clk and types out the control
+       script with the counts it finds. A line a cell short moves the
+       pulses.
+     - tests/nonoverlap_taps.test, taps-8 and bad-3.
+   * - 49
+     - trim_step is a whole-biquad bench, and its rows are judged with most
+       of the generator's line replaced by pulses. The specification asks
+       for the whole circuit, with whatever logic acts during the run.
+     - serious
+     - None. trim_step's rows judge the trim's step and reach at the
+       output, which the line's timing does not set, and the whole circuit
+       is shown by tr_dc, tr_sweep and step_match, which keep the whole
+       line. Every tap is now a kit cell's output, and the paired run at tt
+       moves the step by 0.25% and the offsets by 0.09 mV at most.
+     - The paired trim_step run in the design note.
+   * - 50
+     - The first cut's timing run simulated 2.2 us, which made each
+       3.46-period offsets run 64% dearer.
+     - minor
+     - The timing runs measure the first period, 0.53 and 0.55 us.
+     - The control script.
+   * - 51
+     - Two signoff runs side by side each use all eight cores, so the
+       integ2 configuration slows the biquad's longest runs, and the new
+       files were not yet committed.
+     - minor
+     - The configurations beside the last take two cores, and the files
+       are committed and checked by check-generated.
+     - The Makefile and `make check-generated`.

@@ -135,9 +135,10 @@ the main job of the macro:
 
     make typical
 
-It simulates 1,047 clock periods of the whole biquad on one core and took
-44 minutes (2,622 s of CPU) in a run of 2026-12-25 on a machine busy with
-other simulations; expect less on an idle one.
+It simulates one shooting step of 41 clock periods of the whole biquad and
+then four segments of 130 periods at once, on four cores. With segments twice
+as long it took 35 minutes of wall time (about 7,500 s of CPU) in a run of
+2026-12-26 on a machine busy with other simulations.
 
 Run the tests, the Tcl tests and `signoff run` on every configuration in
 signoff/ (this is what CI runs):
