@@ -61,9 +61,9 @@ save v(v1) v(vout) v(vin)
 set tapgen = xclk
 source $ROOT/benches/taps.ngspice
 
-* 12 periods a run after two for the start, 48 steps in all
+* 9 periods a run after two for the start, 36 steps in all
 let tfirst = 2.45u
-let tlast = 14.45u
+let tlast = 11.45u
 
 tran 1u $&tlast $&tfirst 10n
 linearize v(v1) v(vout) v(vin)

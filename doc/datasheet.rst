@@ -154,6 +154,12 @@ offsets of the OTAs alone.
 
 .. include:: datasheet_figures.rst
 
+The table comes from the clean-clone CI run of 2026-12-26 (commit 7b826c0),
+in which tr_dc at ss_cold passed its time-out, so the table gives no
+transistor DC gain. On the same deck the run of 2026-12-25 (commit 376544a)
+read -0.0006, +0.0003 and +0.0010 dB at tt, ss_cold and ff_hot, and the run
+of 2026-12-26 read the same at tt and ff_hot.
+
 trim_step runs at ngspice's default tolerance, at which its absolute offsets
 are not settled, while its step and reach are, so this datasheet quotes only
 its step and reach. The model's trim reach does not yet follow the

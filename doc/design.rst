@@ -1289,7 +1289,7 @@ averaged over the 30 periods.
   either side of vcm, fitted as dvout = k2 (v1 - vcm) - leak (vout - vcm) +
   offset.
 - integ1_coeff: the first integrator with OTA1, the trim DAC at code 32 and
-  integ2 as its load, behind the pulsed line (below), over four 12-period runs of
+  integ2 as its load, behind the pulsed line (below), over four 9-period runs of
   known vin and vout (vout steps once a period in p2, as OTA2 moves it),
   fitted as dv1 = g (vin - vcm) - c (vout' - vcm) - e (vout' - vout) + offset,
   where vout' is the level that vout settles to in p2. At tt on the schematic
@@ -2235,6 +2235,70 @@ the single deck again, so the 0.53 Hz between the two is not separated
 further. The fit's residual is 1.6 uV rms over 1,000 samples, with gains of
 -3.00486 dB at 1 kHz and -12.29672 dB at 2 kHz.
 
+A clean-clone .ci/run with the pulsed line, the half-quarter segments and
+one shooting step in step_match (2026-12-26, commit 7b826c0, 8 cores at 2.0
+GHz) took 115 minutes. The biquad's spec check took 6,090 s, with the integ2
+configuration (1,744 s of spec check on two cores) beside it, and its faults
+check 787 s, most of it the damping fault's three integ1_coeff runs two at a
+time. The spec check ended in ERROR, because tr_dc at ss_cold had not
+finished within its 20 minutes. The run folders give each run's wall time with every core busy,
+and eleven to thirteen runs shared the eight cores while tr_sweep's segments
+and the integ2 configuration ran.
+
+.. list-table:: Wall time of the runs in the clean-clone CI of 2026-12-26
+   :header-rows: 1
+
+   * - Bench
+     - Clock periods
+     - Wall time
+   * - step_match
+     - 41 + 455.5 whole, then the block benches
+     - 5,283 to 5,726 s
+   * - tr_sweep
+     - 41, then 4 x 130.5 at once
+     - 2,339 s (segments 1,790 to 1,857 s)
+   * - tr_dc
+     - 2 x 41
+     - 1,104 and 1,163 s, over 1,200 s at ss_cold
+   * - integ2_coeff
+     - 1.1 + 4 x 22.45 pulsed, reltol 1e-4
+     - 797 to 991 s
+   * - model, 30 runs
+     - about 34 pulsed at reltol 1e-4, then Icarus
+     - 313 to 678 s
+   * - nonoverlap
+     - 3 whole, 0.1 ns steps
+     - 610 to 619 s
+   * - integ1_coeff
+     - 1.1 + 4 x 14.45 pulsed, reltol 1e-4 (now 4 x 11.45)
+     - 403 to 498 s
+   * - excursion
+     - 41 + 3 whole
+     - 447 to 496 s
+   * - trim_step, 3 corners and 5 samples
+     - 1.1 + 3 x 41 pulsed
+     - 380 to 459 s
+   * - power
+     - 30 whole
+     - 438 s
+
+A whole period took 10 to 14 s of wall time with eleven to thirteen runs on
+the cores, against 5.6 s of CPU on an idle core, so step_match's 496 periods
+set the critical path at 88 to 95 minutes, and nonoverlap, whose rows came
+last, ran alone with step_match at the end. Since that run step_match runs
+its block benches beside its transistor step, which takes their 6 to 8
+minutes off that path, the generator's rows come first among the project's
+rows, integ1_coeff takes 9 steps a run in place of 12 (which also shortens
+the faults check), and tr_dc, excursion and power have 45, 20 and 20
+minutes. With 9 steps a run integ1_coeff read g, c and e 0.0173, 0.0455 and
+-0.0300% from G/D, C/D and E/D at tt, against 0.0161, 0.0452 and -0.0302%
+with 12, in 259 s of CPU on an idle machine (`signoff sim`, 2026-12-26). The
+step_match change was run once on a scratch copy whose step was cut to 20
+periods, and its block benches ran beside the step until the short record
+failed the bench as it must. No whole CI has been run on these changes. CI is still far above
+the 30-minute aim and near the 120-minute limit on this host
+(signoff/pending).
+
 Clock generator flow
 --------------------
 
@@ -2665,7 +2729,7 @@ runs come to about 115 CPU-minutes.
 
 The step bench now runs its own block benches (the integrators deck at the
 corner's temperature, then the offsets and trim decks at the same
-temperature) after the transistor step, and the model from the step's first
+temperature) beside the transistor step, and the model from the step's first
 sample.
 
 Offset over every code

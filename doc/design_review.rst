@@ -716,9 +716,11 @@ These held:
        step_match's 538 periods (about 72 minutes a corner) become the
        critical path.
      - serious
-     - tr_sweep runs its common period as four concurrent segments of 250
-       periods after one shooting step (35 minutes at tt). step_match's
-       3 x 538 periods stay the next lever, in signoff/pending.
+     - tr_sweep runs its common period as four concurrent segments after
+       one shooting step, each over the first 125 periods of its quarter.
+       step_match rests after one shooting step in place of two, 496
+       periods in all, and its 3 x 496 periods stay the next lever, in
+       signoff/pending.
      - The clean-clone CI's wall time, in the design note.
    * - 46
      - The offsets deck read the first integrator's step 0.60 uV a period

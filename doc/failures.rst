@@ -534,6 +534,15 @@ in the block benches, which only need its phases.
 The block benches (integ1_coeff, integ2_coeff, trim_step and the model's
 integrators and offsets decks) now keep the generator's drivers and the
 cells around each tap and feed the rest of the line from two pulses timed at
-the deck's own corner (see the design note, Benches). tr_sweep runs its
-common period as four concurrent segments, and the configurations run side
-by side.
+the deck's own corner (see the design note, Benches). tr_sweep runs four
+concurrent segments over half of each quarter of its common period,
+step_match rests after one shooting step in place of two, and the
+configurations run side by side. A first rerun with whole quarters and two
+shooting steps ran whole-biquad periods at about 12 s each with eleven to
+thirteen runs on the eight cores, so step_match would again have passed its
+time-out, and it was stopped after 44 minutes. The next run kept inside
+step_match's time-out, but tr_dc at ss_cold passed its own 20 minutes, which
+had been set on the faster host, and the whole run took 115 minutes. tr_dc,
+excursion and power now have about twice their time on this host,
+step_match runs its block benches beside its transistor step, the
+generator's bench starts earlier, and integ1_coeff is shorter.

@@ -83,6 +83,28 @@ proc spice::run {path done} {
     check $folder $done
 }
 
+# RUN IN THE BACKGROUND
+# ngspice on one deck while the caller goes on. spice::finish waits for it
+# and checks it as spice::run does.
+proc spice::start {path} {
+    set folder [file dirname $path]
+    list $folder [open "|sh -c {cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1}" r]
+}
+
+proc spice::stop {run} {
+    lassign $run folder channel
+    catch {exec kill {*}[pid $channel]}
+    catch {close $channel}
+}
+
+proc spice::finish {run done} {
+    lassign $run folder channel
+    if {[catch {close $channel} message]} {
+        error "ngspice failed in $folder: $message"
+    }
+    check $folder $done
+}
+
 # RUNS AT ONCE
 # One ngspice for each deck, all started together, each checked as by
 # spice::run. Every run is waited for before any failure is raised. Returns

@@ -16,9 +16,21 @@ set after 400
 
 # TRANSISTOR STEP
 # Samples at the end of p1 of each period, so sample k holds vout and v1 of
-# the period before and the vin that G takes in this one.
+# the period before and the vin that G takes in this one. The step runs
+# beside the block benches, because it holds the bench's whole length.
 set deck [spice::deck benches/step_match.sp [file join $folder step]]
-spice::run $deck "periods = 450"
+set step [spice::start $deck]
+
+# BLOCK BENCHES AT THE CORNER
+if {[catch {
+    set fit [blocks::coefficients $folder $vcm]
+    set parameters [blocks::parameters $folder $vcm $fit {}]
+} message options]} {
+    spice::stop $step
+    return -options $options $message
+}
+
+spice::finish $step "periods = 450"
 foreach name {vout vin v1} {
     set $name [lindex [measure::read_columns [file join $folder step step_$name.txt]] 1]
     if {[llength [set $name]] < $before + $after + 1} {
@@ -28,10 +40,6 @@ foreach name {vout vin v1} {
 set height [expr {[lindex $vin end] - [lindex $vin 0]}]
 blocks::figure drift_pct [measure::drift_pct [lrange $vout 0 [expr {$before - 1}]] $height]
 blocks::figure rise_400_pct [expr {([lindex $vout [expr {$before + $after - 1}]] - [lindex $vout 0]) / $height * 100.0}] %.3f
-
-# BLOCK BENCHES AT THE CORNER
-set fit [blocks::coefficients $folder $vcm]
-set parameters [blocks::parameters $folder $vcm $fit {}]
 
 # MODEL FROM THE SAME START
 # Period k of the model takes sample k's vin and ends at sample k + 1.

@@ -29,12 +29,17 @@ cap_mim_m3_1 (0.100 pF), and the filter holds 469 of them.
 ## Results
 
 Every figure below comes from the last whole `.ci/run` on a clean clone
-(2026-12-25, commit 376544a, 8 cores, 81 minutes of wall time), which wrote
-them to build/signoff/mulberry/spec/values.csv and build/signoff/integ2/spec.
-That run failed only on its fault check, because the planted damping fault no
-longer applied to the bank generator. The next commit redraws that patch and
-changes no circuit, bench or limit. The second integrator is
-drawn, so every bench that includes it (integ2_coeff, step_match, the
+(2026-12-26, commit 7b826c0, 8 cores at 2.0 GHz, 115 minutes of wall time),
+which wrote them to build/signoff/mulberry/spec/values.csv and
+build/signoff/integ2/spec. That run ended in ERROR, because tr_dc at ss_cold
+passed its 20-minute time-out with every core busy. The transistor DC gain
+at ss_cold therefore comes from the run of 2026-12-25 (commit 376544a) on the
+same deck, whose tt and ff_hot figures this run repeats exactly. The
+time-outs were raised after it, step_match now runs its block benches beside
+its transistor step, the generator's rows start earlier, and integ1_coeff
+takes 9 steps a run in place of 12. None of this moves a circuit or a limit,
+and no whole CI has been run on it.
+The second integrator is drawn, so every bench that includes it (integ2_coeff, step_match, the
 model's block benches and the whole-circuit benches) simulates its extracted
 netlist, capacitance only. signoff's table calls those figures "on the
 schematic", but the run folders hold integ2's extracted netlist. Every other
@@ -51,22 +56,22 @@ corner.
 
 | Figure | Bench | tt | Worst corner | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, transistors | tr_sweep | 1000.5 Hz | tt only | 980 to 1020 Hz |
-| -3 dB frequency, model, 10 samples a corner | model | 998.59 to 1000.83 Hz | 997.68 Hz, ss_cold | 980 to 1020 Hz |
-| DC gain, model | model | -0.008 to +0.024 dB | +0.030 dB, ff_hot | -0.1 to 0.1 dB |
-| Attenuation at 10 kHz, model | model | 39.98 dB at least | 39.98 dB, ss_cold | 38 dB at least |
-| Transistor step against the model, 400 periods | step_match | 0.187% | 0.475%, ff_hot | 1% at most |
-| Trim headroom over the untrimmed offset, model | model | 13.17 mV at least | 12.57 mV, ss_cold | 0 mV at least |
-| Output offset before trim, model, 27 C | model | -1.83 to +1.26 mV | -1.85 mV, ss_cold | reported |
-| Output offset after trim at 27 C, model, each code read from rest; the search fails on a part that carries its state (pending) | model | 0.207 mV at most | 0.240 mV, ff_hot | 1.0 mV at most (0.5 stretch, met) |
-| Output offset with the code held, -40 to 85 C, model | model | 0.547 mV at most | 0.547 mV, ff_hot | 3.0 mV at most |
+| -3 dB frequency, transistors | tr_sweep | 1000.28 Hz | tt only | 980 to 1020 Hz |
+| -3 dB frequency, model, 10 samples a corner | model | 998.42 to 1001.46 Hz | 998.02 Hz, ss_cold | 980 to 1020 Hz |
+| DC gain, model | model | -0.006 to +0.012 dB | +0.012 dB, tt | -0.1 to 0.1 dB |
+| Attenuation at 10 kHz, model | model | 39.98 dB at least | 39.98 dB, tt and ss_cold | 38 dB at least |
+| Transistor step against the model, 400 periods | step_match | 0.195% | 0.478%, ff_hot | 1% at most |
+| Trim headroom over the untrimmed offset, model | model | 13.23 mV at least | 12.61 mV, ss_cold | 0 mV at least |
+| Output offset before trim, model, 27 C | model | -1.39 to +1.20 mV | -1.42 mV, ss_cold | reported |
+| Output offset after trim at 27 C, model, each code read from rest; the search fails on a part that carries its state (pending) | model | 0.214 mV at most | 0.242 mV, ff_hot | 1.0 mV at most (0.5 stretch, met) |
+| Output offset with the code held, -40 to 85 C, model | model | 0.386 mV at most | 0.754 mV, ff_hot | 3.0 mV at most |
 | Whole-period average less the sampled output, at rest | excursion | -0.010 mV | -0.014 mV, ff_hot | 0.1 mV at most in magnitude |
 | DC gain, transistors | tr_dc | -0.0006 dB | +0.0010 dB, ff_hot | -0.1 to 0.1 dB |
 | Power, whole macro | power | 269.3 uW | tt only | 360 uW at most |
-| PCT coefficient k2 against its capacitor-ratio value, extracted | integ2_coeff | 1.64% low | 1.87%, ff_hot | 1.0% at most, unmet |
+| PCT coefficient k2 against its capacitor-ratio value, extracted | integ2_coeff | 1.66% low | 1.86%, ff_hot | 1.0% at most, unmet |
 | Largest phase coupling into S2 and into x, extracted | coupling | 0.0276 and 0.0331 fF | same at every corner | 0.05 fF at most |
-| First integrator's g, c and e against G/D, C/D and E/D | integ1_coeff | +0.017, +0.075 and -0.030% | -0.065% (g, ss_cold), +0.075% (c, tt) | 1.0% at most each |
-| vout drift over the 50 periods before the step | step_match | 0.0024% | 0.0024%, tt | 0.1% at most |
+| First integrator's g, c and e against G/D, C/D and E/D | integ1_coeff | +0.016, +0.045 and -0.030% | -0.065% (g, ss_cold) | 1.0% at most each |
+| vout drift over the 50 periods before the step | step_match | 0.0022% | 0.0132%, ff_hot | 0.1% at most |
 | OTA1 phase margin, worse phase, loop through OTA2 | ota1_loop | 68.6 deg | 63.8 deg, ff_hot | 55 deg at least |
 | OTA2 phase margin, worse phase, switched load | ota2_loop | 72.6 deg | 63.1 deg, ff_hot | 55 deg at least |
 | OTA1 DC gain at mid swing | ota1_gain | 82.5 dB | 81.4 dB, ff_hot | 60 dB at least |
@@ -76,8 +81,8 @@ corner.
 | OTA2 offset, mean and 3 sigma, 10 samples | ota_offset | -1.44 to 1.96 mV | 2.02 mV, ss_cold | 6.25 mV at most |
 | Bias current after a 1, 10 or 100 us ramp, against the forced state | bias_startup | 0.99999 | 0.99998, ss_cold | 0.95 to 1.05 |
 | Trim step at vout | trim_step | 0.53 mV | 0.66 mV, ff_hot | 1.0 mV at most |
-| Trim reach below and above code 32 | trim_step | 16.5 and 16.8 mV | 11.1 and 13.2 mV, ss_cold | 8 mV at least |
-| Trim headroom over the untrimmed offset, 5 samples | trim_step | 12.78 mV at worst | tt only | 0 mV at least |
+| Trim reach below and above code 32 | trim_step | 16.6 and 16.7 mV | 11.1 and 13.2 mV, ss_cold | 8 mV at least |
+| Trim headroom over the untrimmed offset, 5 samples | trim_step | 14.66 mV at worst | tt only | 0 mV at least |
 | Worst switch settling constant (Ron C) | tgate | 8.6 ns | 28.0 ns, ss_cold | 30 ns at most |
 | Clock non-overlap and early lead | nonoverlap | 9.45 and 5.56 ns | 6.90 and 4.18 ns, ff_hot | 5 and 3 ns at least |
 | Shorter phase width and complement skew | nonoverlap | 489.6 and 0.071 ns | 481.4 and 0.144 ns, ss_cold | 480 ns at least, 0.3 ns at most |
