@@ -3,9 +3,11 @@
 # with most of its cells replaced by pulses, because the 33-cell line holds
 # most of a period's simulation time. Every tap keeps its own cell and the
 # next one, so that it carries its own load and edges, and the first cells
-# stay, so that a bench can time one cell at its own corner. The pulses are timed by the
-# control script written beside the netlist. The macro's top level is copied
-# with this generator in place of its own.
+# stay, so that a bench can time one cell at its own corner. The pulses are
+# timed by the control script written beside the netlist. The macro's top
+# level is copied with this generator in place of its own.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 
 namespace eval taps {
     variable proxy 4    ;# the line's first cells, which time one cell
@@ -118,18 +120,18 @@ proc taps::plan {generatorText} {
             lappend runs [list $position]
         }
     }
+    set pulses [lmap run [lrange $runs 1 end] {expr {[lindex $run 0] - 1}}]
     dict create ports $ports nets $nets order $order cells $cells drivers $drivers wires $wires \
-        kept $kept runs $runs taps $taps
+        kept $kept runs $runs pulses $pulses
 }
 
 # NETLIST
 
 proc taps::netlist {plan} {
     set nets [dict get $plan nets]
-    set runs [dict get $plan runs]
+    set pulses [dict get $plan pulses]
     set lines {}
-    foreach run [lrange $runs 1 end] {
-        set index [expr {[lindex $run 0] - 1}]
+    foreach index $pulses {
         lappend lines ".param tap${index}_delay=[expr {$index * 0.5}]n tap${index}_rise=0.2n\
 tap${index}_fall=0.2n tap${index}_width=500n"
     }
@@ -138,18 +140,16 @@ tap${index}_fall=0.2n tap${index}_width=500n"
         set name [lindex [dict get $plan order] [expr {$position - 1}]]
         lappend lines [lsearch -inline -regexp [dict get $plan cells] "^$name\\s"]
     }
-    foreach run [lrange $runs 1 end] {
-        set index [expr {[lindex $run 0] - 1}]
+    foreach index $pulses {
         set net [lindex $nets $index]
         lappend lines "vtap$index tap$index vss pulse(0 {vdd} {tap${index}_delay} {tap${index}_rise}\
 {tap${index}_fall} {tap${index}_width} 1u)"
         lappend lines "rtap$index tap$index $net 1k"
     }
     lappend lines {*}[dict get $plan drivers]
-    set fed [lmap run [lrange $runs 1 end] {expr {[lindex $run 0] - 1}}]
     dict for {net line} [dict get $plan wires] {
         set position [lsearch -exact $nets $net]
-        if {$position < 0 || $position in [dict get $plan kept] || $position in $fed} {
+        if {$position < 0 || $position in [dict get $plan kept] || $position in $pulses} {
             lappend lines $line
         }
     }
@@ -205,8 +205,7 @@ proc taps::control {plan} {
         "set tap_anchor_rise = \"\$&${secondNet}_rise\"" \
         "set tap_anchor_fall = \"\$&${secondNet}_fall\""
     set anchor $second
-    foreach run [lrange $runs 1 end] {
-        set index [expr {[lindex $run 0] - 1}]
+    foreach run [lrange $runs 1 end] index [dict get $plan pulses] {
         set cells [expr {$index - $anchor}]
         lappend lines "" "* PULSE AT [string toupper [lindex $nets $index]], $cells CELLS AFTER [string toupper [lindex $nets $anchor]]" \
             "let delay$index = \$tap_anchor_rise + $cells * \$tap_cell_rise - \$tap_ramp_rise / 2" \
@@ -275,19 +274,12 @@ proc taps::translate {generatorText topText {origins {}}} {
     list "[join $netlist \n]\n" "[join $control \n]\n"
 }
 
-proc taps::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc taps::main {arguments} {
     if {[llength $arguments] != 4} {
         error "usage: nonoverlap_taps.tcl GENERATOR.spice TOP.spice NETLIST.spice CONTROL.ngspice"
     }
     lassign $arguments generator top netlistPath controlPath
-    lassign [translate [slurp $generator] [slurp $top] [list $generator $top]] netlist control
+    lassign [translate [files::slurp $generator] [files::slurp $top] [list $generator $top]] netlist control
     foreach path [list $netlistPath $controlPath] text [list $netlist $control] {
         set channel [open $path w]
         puts -nonewline $channel $text

@@ -75,12 +75,7 @@ proc spice::deck {template folder {temperature {}} {parameters {}}} {
 # ngspice in batch in the deck's folder. Any error line, or a missing last
 # echo, fails the run. Returns the log.
 proc spice::run {path done} {
-    set folder [file dirname $path]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
-    check $folder $done
+    finish [start $path] $done
 }
 
 # RUN IN THE BACKGROUND
@@ -110,23 +105,22 @@ proc spice::finish {run done} {
 # spice::run. Every run is waited for before any failure is raised. Returns
 # the logs in the order of the decks.
 proc spice::run_all {paths done} {
-    set script {status=0}
-    set index 0
-    foreach path $paths {
-        set folder [file dirname $path]
-        append script "\ncd '$folder' && ngspice -b deck.sp > run.log 2>&1 &\nrun$index=\$!"
-        incr index
+    set runs [lmap path $paths {start $path}]
+    set logs {}
+    set failure {}
+    foreach run $runs {
+        if {[catch {finish $run $done} log]} {
+            if {$failure eq ""} {
+                set failure $log
+            }
+        } else {
+            lappend logs $log
+        }
     }
-    set index 0
-    foreach path $paths {
-        append script "\nwait \$run$index || { echo 'ngspice failed in [file dirname $path]'; status=1; }"
-        incr index
+    if {$failure ne ""} {
+        error $failure
     }
-    append script "\nexit \$status"
-    if {[catch {exec sh -c $script} message]} {
-        error $message
-    }
-    lmap path $paths {check [file dirname $path] $done}
+    return $logs
 }
 
 # LOG CHECK
